@@ -1,0 +1,52 @@
+# vicsize: TIA sizing, layout and sign-off
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+# Stop with a clear message when a tool that a target needs is missing
+define require
+	@for tool in $(1); do \
+		command -v $$tool >/dev/null 2>&1 || { echo "make $@: $$tool is needed but is not on PATH" >&2; exit 1; }; \
+	done
+endef
+
+.PHONY: all size netlist layout signoff test suites pending clean require-netlist require-layout
+
+all: signoff
+
+# The sizing engine is not built yet, so the committed hand sizing stands
+size: design/tia.sizing.tcl
+	@echo "make size: using the hand sizing in design/tia.sizing.tcl"
+
+include xschem/xschem.mk
+include layout/layout.mk
+
+netlist: require-netlist
+layout: require-layout
+
+require-netlist:
+	$(call require,tclsh xschem)
+
+require-layout:
+	$(call require,tclsh klayout magic)
+
+# Sign off the block from fresh netlists and layout
+signoff: size
+	$(call require,tclsh xschem klayout magic netgen ngspice signoff)
+	$(MAKE) netlist
+	$(MAKE) layout
+	signoff run signoff/rx.toml
+
+# Build, sign off, then run the tcltest suites and print the open items
+test: signoff suites pending
+
+suites:
+	$(call require,tclsh ngspice xschem)
+	tclsh tests/all.tcl
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

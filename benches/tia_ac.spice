@@ -1,0 +1,125 @@
+TIA transimpedance, bandwidth and input impedance
+
+.param iph=0
+
+* supplies and reference
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Ireference vdd ibias {ibias}
+
+* photodiode and load
+Cdiode in vss 160f
+Iphoto vss in DC {iph} AC 1
+Cload out vss 50f
+
+xdut in out ibias vdd vss tia
+
+.control
+* Keep these equal to the transimpedance and bandwidth rows of
+* signoff/rx.limits.toml, since gain_bw_met is judged against them here.
+set zt_limit = 50
+set bw_limit = 3.5
+
+* sweep
+set points = 40
+set fstart = 1e6
+set fstop = 100e9
+set fref = 10e6
+
+* start the worse figures
+setplot const
+let zt_worse = 1e99
+let bw_worse = 1e99
+let peaking_worse = -1e99
+let zin_worse = -1e99
+
+foreach level 0 100u
+  alterparam iph = $level
+  reset
+  ac dec $points $fstart $fstop
+
+  * Add 1 pOhm so that a dead output still gives finite logarithms.
+  let f = real(frequency)
+  let zt = mag(v(out)) + 1e-12
+  let n = length(f)
+  let iref = floor($points*log10($fref/$fstart) + 0.5)
+  let zt0 = zt[iref]
+
+  * input impedance without the photodiode
+  let cdiode = @cdiode[capacitance]
+  let ydut = 1/(v(in) + 1e-30) - j(2*pi*f*cdiode)
+  let zin = 1/(mag(ydut) + 1e-30)
+
+  * find the first point 3 dB under the 10 MHz value
+  let threshold = zt0/sqrt(2)
+  let i = 0
+  let found = 0
+  while i lt n and found eq 0
+    if zt[i] lt threshold
+      let found = 1
+    else
+      let i = i + 1
+    end
+  end
+
+  * interpolate the crossing in dB over log frequency
+  let bw = f[0]
+  let zin_level = zin[0]
+  if zt0 lt 1
+    echo "note: level $level output is dead, under 1 Ohm at 10 MHz, bw_ghz is the sweep start"
+  else
+    if i eq 0
+      echo "note: level $level falls 3 dB below the sweep start, bw_ghz is the sweep start"
+    end
+    if i eq n
+      echo "note: level $level does not fall 3 dB within the sweep, bw_ghz is the sweep end"
+      let bw = f[n - 1]
+      let zin_level = zin[n - 1]
+    end
+    if i gt 0 and i lt n
+      let above = 20*log10(zt[i - 1]/threshold)
+      let under = 20*log10(threshold/zt[i])
+      let weight = above/(above + under)
+      let bw = f[i - 1]*(f[i]/f[i - 1])^weight
+      let zin_level = zin[i - 1] + weight*(zin[i] - zin[i - 1])
+    end
+  end
+
+  * figures of this level
+  let zt_level = 20*log10(zt0)
+  let bw_level = bw/1e9
+  let peaking_level = 20*log10(vecmax(zt)/zt0)
+  echo "level $level: zt $&zt_level dBOhm, bw $&bw_level GHz, peaking $&peaking_level dB, zin $&zin_level Ohm"
+
+  * keep the worse of the two levels
+  if zt_level lt zt_worse
+    let zt_worse = zt_level
+  end
+  if bw_level lt bw_worse
+    let bw_worse = bw_level
+  end
+  if peaking_level gt peaking_worse
+    let peaking_worse = peaking_level
+  end
+  if zin_level gt zin_worse
+    let zin_worse = zin_level
+  end
+end
+
+* print the figures
+let zt_dbohm = zt_worse
+let bw_ghz = bw_worse
+let peaking_db = peaking_worse
+let zin_ohm = zin_worse
+let gain_bw_met = 0
+if zt_worse ge $zt_limit and bw_worse ge $bw_limit
+  let gain_bw_met = 1
+end
+print zt_dbohm
+print bw_ghz
+print peaking_db
+print zin_ohm
+print gain_bw_met
+.endc
+
+.end

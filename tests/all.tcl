@@ -1,0 +1,83 @@
+# tcltest suite runner
+#
+# Runs every tests/*.test in its own tclsh and fails on any failed or
+# skipped case that tests/misses does not list.
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# Read the listed misses
+set misses [dict create]
+if {![file readable tests/misses]} {
+    puts stderr "all.tcl: tests/misses cannot be read"
+    exit 1
+}
+set channel [open tests/misses]
+foreach line [split [read $channel] \n] {
+    if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\S+)\s+(.+)$} $line -> file case reason]} {
+        puts stderr "all.tcl: tests/misses: cannot read the line '$line'"
+        exit 1
+    }
+    dict set misses "$file $case" $reason
+}
+close $channel
+
+set status 0
+set totals {total 0 passed 0 failed 0 skipped 0}
+set seen_misses {}
+foreach file [lsort [glob -nocomplain tests/*.test]] {
+    puts "all.tcl: running $file"
+    set code [catch {exec tclsh $file 2>@1} output]
+    puts $output
+    set name [file tail $file]
+
+    # Read the tcltest summary line
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total passed skipped failed]} {
+        puts stderr "all.tcl: $file printed no tcltest summary"
+        set status 1
+        continue
+    }
+    foreach key {total passed skipped failed} {
+        dict incr totals $key [set $key]
+    }
+    set failed_cases [regexp -all -inline -line {^==== (\S+) .*FAILED} $output]
+    set failed_names {}
+    foreach {line case} $failed_cases {
+        lappend failed_names $case
+    }
+    foreach case $failed_names {
+        if {[dict exists $misses "$name $case"]} {
+            puts "all.tcl: listed miss $name $case: [dict get $misses "$name $case"]"
+            lappend seen_misses "$name $case"
+        } else {
+            puts stderr "all.tcl: $name $case failed and is not a listed miss"
+            set status 1
+        }
+    }
+    if {$failed != [llength $failed_names]} {
+        puts stderr "all.tcl: $file reports $failed failures but names [llength $failed_names]"
+        set status 1
+    }
+    if {$skipped > 0} {
+        puts stderr "all.tcl: $file skipped $skipped cases"
+        set status 1
+    }
+    if {$code && $failed == 0} {
+        puts stderr "all.tcl: $file exited with an error"
+        set status 1
+    }
+}
+
+# Flag listed misses that now pass, so that the list stays true
+dict for {key reason} $misses {
+    if {$key ni $seen_misses} {
+        puts stderr "all.tcl: listed miss $key did not fail; remove it from tests/misses"
+        set status 1
+    }
+}
+puts [format "all.tcl: %d cases, %d passed, %d failed (%d listed misses), %d skipped" \
+    [dict get $totals total] [dict get $totals passed] [dict get $totals failed] \
+    [llength $seen_misses] [dict get $totals skipped]]
+exit $status

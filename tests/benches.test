@@ -1,0 +1,337 @@
+# Bench deck tests
+package require tcltest
+namespace import ::tcltest::*
+
+set root [pwd]
+set cases [file join $root tests cases]
+set work [file join $root build tests benches]
+
+# thermal noise at 27 C
+set four_kt [expr {4*1.380649e-23*300.15}]
+set pi [expr {acos(-1)}]
+
+# Write a bench deck around one case netlist
+proc write_deck {bench case folder {garble {}}} {
+    global root cases
+    set channel [open [file join $root benches tia_$bench.spice]]
+    set text [read $channel]
+    close $channel
+    foreach {good bad} $garble {
+        if {[string first $good $text] < 0} {
+            error "text to garble not found in tia_$bench.spice: $good"
+        }
+        set text [string map [list $good $bad] $text]
+    }
+    set lines [split $text \n]
+
+    # keep the title line first
+    set deck [file join $folder deck.spice]
+    set channel [open $deck w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".param vdd=1.2 ibias=50u"
+    puts $channel ".include [file join $cases bench_$case.spice]"
+    puts $channel [join [lrange $lines 1 end] \n]
+    close $channel
+}
+
+# Run ngspice in the folder and read what it printed
+proc simulate {folder} {
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.spice 2>@1} output]
+    } finally {
+        cd $here
+    }
+    set channel [open [file join $folder run.log] w]
+    puts $channel $output
+    close $channel
+
+    # fail on a bad exit or any error line
+    if {$status} {
+        error "ngspice failed in $folder: [lrange [split $output \n] end-5 end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            error "ngspice failed in $folder: $line"
+        }
+    }
+
+    # collect figures, level lines and notes
+    set figures [dict create]
+    set levels [dict create]
+    set notes {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "figure $name is not a number: $value"
+            }
+            dict set figures $name $value
+        } elseif {[regexp {^level (\S+): (.*)$} $line -> level rest]} {
+            foreach part [split $rest ,] {
+                if {[regexp {^\s*(\w+) (\S+)} $part -> name value]} {
+                    dict set levels $level $name $value
+                }
+            }
+            if {[regexp { to (\S+) Hz$} $rest -> edge]} {
+                dict set levels $level edge $edge
+            }
+        } elseif {[string match note:* $line]} {
+            lappend notes $line
+        }
+    }
+    return [dict create figures $figures levels $levels notes $notes]
+}
+
+# Run one bench on one case in a fresh folder
+proc run_bench {bench case {garble {}}} {
+    global work
+    puts "running the $bench bench on bench_$case"
+    set folder [file join $work ${case}_$bench]
+    file delete -force $folder
+    file mkdir $folder
+    write_deck $bench $case $folder $garble
+    return [simulate $folder]
+}
+
+# Compare a figure with its expected value
+proc relative {name value expected fraction} {
+    if {abs($value - $expected) > $fraction*abs($expected)} {
+        return [list "$name is $value, expected $expected within [expr {100*$fraction}] %"]
+    }
+    return {}
+}
+
+proc absolute {name value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        return [list "$name is $value, expected $expected within $tolerance"]
+    }
+    return {}
+}
+
+# Check that a figure comes from the expected level and that it is worse there
+proc picked {result figure key level sense} {
+    set value [dict get $result figures $figure]
+    set chosen [dict get $result levels $level $key]
+    set other [dict get $result levels [expr {$level eq "0" ? "100u" : "0"}] $key]
+    set misses [relative "$figure against level $level" $value $chosen 1e-4]
+    set margin [expr {abs($chosen - $other)}]
+    if {$margin < 0.01*abs($other)} {
+        lappend misses "$key of the two levels is too close to tell ($chosen, $other)"
+    } elseif {($sense eq "lower") != ($chosen < $other)} {
+        lappend misses "$key of level $level is not the $sense one ($chosen, $other)"
+    }
+    return $misses
+}
+
+proc names {result} {
+    return [lsort [dict keys [dict get $result figures]]]
+}
+
+set ac_names {bw_ghz gain_bw_met peaking_db zin_ohm zt_dbohm}
+
+# one-pole transimpedance
+test ac-1.1 {one pole of 500 Ohm at 4 GHz matches the hand values} -body {
+    set result [run_bench ac one_pole]
+    set figures [dict get $result figures]
+    set misses {}
+    if {[names $result] ne $ac_names} {
+        lappend misses "figures are [names $result]"
+    }
+    lappend misses {*}[absolute zt_dbohm [dict get $figures zt_dbohm] [expr {20*log10(500)}] 0.01]
+    lappend misses {*}[relative bw_ghz [dict get $figures bw_ghz] 4.0 0.01]
+    lappend misses {*}[absolute peaking_db [dict get $figures peaking_db] 0 0.01]
+    lappend misses {*}[relative zin_ohm [dict get $figures zin_ohm] [expr {1.0*50/51}] 0.01]
+    lappend misses {*}[absolute gain_bw_met [dict get $figures gain_bw_met] 1 0]
+    set misses
+} -result {}
+
+test noise-1.1 {one pole: noise of the 50 Ohm input and 20 kOhm output resistors} -body {
+    set result [run_bench noise one_pole]
+    set gain [expr {500*2*$pi*4e9*10e-15}]
+    set expected [expr {1e12*sqrt($four_kt/50 + $four_kt/20e3/($gain*$gain))}]
+    set misses {}
+    if {[names $result] ne {irn_pa}} {
+        lappend misses "figures are [names $result]"
+    }
+    lappend misses {*}[relative irn_pa [dict get $result figures irn_pa] $expected 0.01]
+    set misses
+} -result {}
+
+# Average the noise of a series RC branch from 1 MHz to the band edge
+proc branch_noise {resistance capacitance edge} {
+    global four_kt pi
+    set a [expr {2*$pi*$resistance*$capacitance}]
+    set start 1e6
+    set mean [expr {$four_kt/$resistance*(1 - (atan($a*$edge) - atan($a*$start))/($a*($edge - $start)))}]
+    return [expr {1e12*sqrt($mean)}]
+}
+
+test noise-1.2 {rising noise is averaged up to each level's own bandwidth} -body {
+    set result [run_bench noise rising_noise]
+    set misses [relative irn_pa [dict get $result figures irn_pa] [branch_noise 100 200e-15 5e9] 0.01]
+    lappend misses {*}[relative "dark level" [dict get $result levels 0 irn] [branch_noise 100 200e-15 3e9] 0.01]
+    lappend misses {*}[relative "band edge" [dict get $result levels 100u edge] 5e9 0.01]
+    set misses
+} -result {}
+
+# second-order response
+test ac-2.1 {quality factor 1 at 3 GHz gives 1.25 dB of peaking} -body {
+    set result [run_bench ac peaking]
+    set figures [dict get $result figures]
+    set q 1.0
+    set expected_peaking [expr {20*log10($q/sqrt(1 - 1/(4*$q*$q)))}]
+    set b [expr {2 - 1/($q*$q)}]
+    set expected_bw [expr {3.0*sqrt(($b + sqrt($b*$b + 4))/2)}]
+    set misses [absolute peaking_db [dict get $figures peaking_db] $expected_peaking 0.02]
+    lappend misses {*}[relative bw_ghz [dict get $figures bw_ghz] $expected_bw 0.01]
+    set misses
+} -result {}
+
+# input impedance
+test ac-3.1 {input impedance leaves out the photodiode and reads the 1 kOhm input} -body {
+    set result [run_bench ac input_resistor]
+    relative zin_ohm [dict get $result figures zin_ohm] 1000 0.01
+} -result {}
+
+# worse of the two levels
+test ac-4.1 {every ac figure is taken from the dark level} -body {
+    set result [run_bench ac dark_worse]
+    concat [picked $result zt_dbohm zt 0 lower] [picked $result bw_ghz bw 0 lower] \
+        [picked $result peaking_db peaking 0 higher] [picked $result zin_ohm zin 0 higher]
+} -result {}
+
+test ac-4.2 {every ac figure is taken from the 100 uA level} -body {
+    set result [run_bench ac light_worse]
+    concat [picked $result zt_dbohm zt 100u lower] [picked $result bw_ghz bw 100u lower] \
+        [picked $result peaking_db peaking 100u higher] [picked $result zin_ohm zin 100u higher]
+} -result {}
+
+test ac-4.3 {each ac figure picks its own worse level} -body {
+    set result [run_bench ac mixed]
+    concat [picked $result zt_dbohm zt 0 lower] [picked $result bw_ghz bw 100u lower] \
+        [picked $result peaking_db peaking 0 higher] [picked $result zin_ohm zin 100u higher] \
+        [absolute gain_bw_met [dict get $result figures gain_bw_met] 0 0]
+} -result {}
+
+test noise-4.1 {noise is taken from the dark level} -body {
+    picked [run_bench noise dark_worse] irn_pa irn 0 higher
+} -result {}
+
+test noise-4.2 {noise is taken from the 100 uA level} -body {
+    picked [run_bench noise light_worse] irn_pa irn 100u higher
+} -result {}
+
+# limits of gain_bw_met
+test ac-5.1 {49.9 dBOhm at 100 uA fails the gain and bandwidth check} -body {
+    set figures [dict get [run_bench ac zt_under] figures]
+    concat [absolute zt_dbohm [dict get $figures zt_dbohm] 49.9 0.01] \
+        [absolute gain_bw_met [dict get $figures gain_bw_met] 0 0]
+} -result {}
+
+test ac-5.2 {50.1 dBOhm in the dark meets the gain and bandwidth check} -body {
+    set figures [dict get [run_bench ac zt_over] figures]
+    concat [absolute zt_dbohm [dict get $figures zt_dbohm] 50.1 0.01] \
+        [absolute gain_bw_met [dict get $figures gain_bw_met] 1 0]
+} -result {}
+
+test ac-5.3 {3.45 GHz in the dark fails the gain and bandwidth check} -body {
+    set figures [dict get [run_bench ac bw_under] figures]
+    concat [relative bw_ghz [dict get $figures bw_ghz] 3.45 0.005] \
+        [absolute gain_bw_met [dict get $figures gain_bw_met] 0 0]
+} -result {}
+
+test ac-5.4 {3.55 GHz at 100 uA meets the gain and bandwidth check} -body {
+    set figures [dict get [run_bench ac bw_over] figures]
+    concat [relative bw_ghz [dict get $figures bw_ghz] 3.55 0.005] \
+        [absolute gain_bw_met [dict get $figures gain_bw_met] 1 0]
+} -result {}
+
+# dead and out-of-range responses
+test ac-6.1 {a dead output prints the sweep start with a note} -body {
+    set result [run_bench ac dead]
+    set figures [dict get $result figures]
+    set misses {}
+    if {[names $result] ne $ac_names} {
+        lappend misses "figures are [names $result]"
+    }
+    lappend misses {*}[relative bw_ghz [dict get $figures bw_ghz] 0.001 1e-6]
+    lappend misses {*}[absolute gain_bw_met [dict get $figures gain_bw_met] 0 0]
+    if {[dict get $figures zt_dbohm] > 0} {
+        lappend misses "zt_dbohm of a dead output is [dict get $figures zt_dbohm]"
+    }
+    if {[llength [lsearch -all [dict get $result notes] *dead*]] != 2} {
+        lappend misses "notes are [dict get $result notes]"
+    }
+    set misses
+} -result {}
+
+test noise-6.1 {a dead output averages the noise up to 10 MHz with a note} -body {
+    set result [run_bench noise dead]
+    set misses [relative "band edge" [dict get $result levels 0 edge] 1e7 1e-6]
+    if {[names $result] ne {irn_pa}} {
+        lappend misses "figures are [names $result]"
+    }
+    if {[llength [lsearch -all [dict get $result notes] "*10 MHz*"]] != 2} {
+        lappend misses "notes are [dict get $result notes]"
+    }
+    set misses
+} -result {}
+
+test ac-6.2 {a response already 3 dB down at 1 MHz prints the sweep start} -body {
+    set result [run_bench ac highpass]
+    set misses [relative bw_ghz [dict get $result figures bw_ghz] 0.001 1e-6]
+    if {[llength [lsearch -all [dict get $result notes] "*sweep start*"]] != 2} {
+        lappend misses "notes are [dict get $result notes]"
+    }
+    set misses
+} -result {}
+
+test ac-6.3 {a response flat to 100 GHz prints the sweep end} -body {
+    set result [run_bench ac wideband]
+    set misses [relative bw_ghz [dict get $result figures bw_ghz] 100 1e-6]
+    if {[llength [lsearch -all [dict get $result notes] "*sweep end*"]] != 2} {
+        lappend misses "notes are [dict get $result notes]"
+    }
+    set misses
+} -result {}
+
+# operating point
+test op-1.1 {supply current and node levels of resistor dividers} -body {
+    set result [run_bench op resistor_load]
+    set figures [dict get $result figures]
+    set misses {}
+    if {[names $result] ne {ibias_v idd_ma in_v out_v}} {
+        lappend misses "figures are [names $result]"
+    }
+
+    # 1 mA, 96 uA and 100 uA in the loads plus the 50 uA reference
+    lappend misses {*}[relative idd_ma [dict get $figures idd_ma] 1.246 0.001]
+    lappend misses {*}[relative in_v [dict get $figures in_v] 0.24 0.001]
+    lappend misses {*}[relative out_v [dict get $figures out_v] 0.6 0.001]
+    lappend misses {*}[relative ibias_v [dict get $figures ibias_v] 0.2 0.001]
+    set misses
+} -result {}
+
+# broken inputs
+test fail-1.1 {a missing cell netlist makes the run fail} -body {
+    if {[file exists [file join $cases bench_absent.spice]]} {
+        error "bench_absent.spice must not exist"
+    }
+    run_bench ac absent
+} -returnCodes error -match glob -result {ngspice failed*}
+
+test fail-1.2 {a gain source with an unclosed expression makes the run fail} -body {
+    run_bench op garbled_source
+} -returnCodes error -match glob -result {ngspice failed*}
+
+test fail-1.3 {a resistor with a missing node makes the run fail} -body {
+    run_bench noise garbled_line
+} -returnCodes error -match glob -result {ngspice failed*}
+
+test fail-1.4 {a deck whose cell instance lacks two ports makes the run fail} -body {
+    run_bench op resistor_load {{xdut in out ibias vdd vss tia} {xdut in out ibias tia}}
+} -returnCodes error -match glob -result {ngspice failed*}
+
+cleanupTests
