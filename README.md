@@ -1,0 +1,65 @@
+# vicsize
+
+vicsize sizes broadband amplifiers for IHP SG13G2 and proves itself on the front end of a 5 Gb/s optical receiver: a photodiode transimpedance amplifier (TIA), laid out and signed off, and a limiting-amplifier gain cell. In this release the TIA runs from a hand sizing through an emitted xschem schematic, ngspice testbenches and a Magic layout to sign-off. The characterisation tables, the sizing engine and the LA cell come in later releases, and `signoff/pending` lists every part that is not built or not met yet.
+
+## Setting up
+
+You need a Linux machine with these tools on `PATH` and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`):
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 | the vicsize package, the emitter and the tcltest suites |
+| xschem | netlisting the emitted schematic |
+| ngspice | the testbenches |
+| magic | drawing the layout from the PDK's device generators |
+| klayout | the npn13G2 PCell and the EXTBlock step |
+| netgen | LVS, run by signoff |
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification table |
+
+`signoff` is the machine's sign-off command, and the project needs it. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the work on a fresh machine:
+
+```
+make        # build the netlist and layout of the TIA and sign it off
+make test   # the same, then the tcltest suites, then print signoff/pending
+```
+
+`.ci/run` installs the Debian packages that the build uses (make and tcl), checks the other tools, and runs `make test` from a clean tree. It passes with an empty `HOME`.
+
+## Flow
+
+| Step | Command | Reads | Writes |
+|---|---|---|---|
+| Size | `make size` | | the hand sizing in `design/tia.sizing.tcl` stands until the engine writes it |
+| Emit | `make netlist` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `xschem/tia.sch`, `xschem/tia.sym`, `build/netlist/tia.spice` |
+| Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef` |
+| Sign off | `make signoff` | the netlist, layout and `signoff/rx.toml` | `build/signoff/rx/` |
+
+One edit of `design/tia.sizing.tcl` re-sizes both the schematic and the layout. The schematic is written by the first emitter, `bin/vicsize emit tia`, which places the PDK's xschem symbols with their sizes as plain attributes. The committed `xschem/tia.sch` and `xschem/tia.sym` carry a comment naming that generator, so do not edit them by hand. `make netlist` emits them again on every run and then checks xschem's netlist against the sizing file with `bin/vicsize compare tia`, because xschem drops a device silently when a symbol is missing.
+
+## The TIA
+
+| Pin | Direction | Description |
+|---|---|---|
+| IN | input | photodiode anode, low impedance |
+| OUT | output | single-ended output, about 0.65 V DC |
+| IBIAS | input | 50 uA reference current into a diode-connected NMOS |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground, also the substrate |
+
+The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizing.tcl`. The testbenches are plain ngspice decks in `benches/`:
+
+| Bench | Prints |
+|---|---|
+| `tia_ac.spice` | `zt_dbohm`, `bw_ghz`, `peaking_db`, `zin_ohm`, `gain_bw_met` |
+| `tia_noise.spice` | `irn_pa` |
+| `tia_op.spice` | `idd_ma`, `in_v`, `out_v`, `ibias_v` |
+
+The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
+
+`doc/layout.rst` describes the layout and `doc/design_review.rst` keeps the table of review findings with the test that covers each.
+
+## Tests
+
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own tclsh. A case listed in `tests/misses` may fail without failing the run, and it is printed as a miss. Inputs that the project writes are in `tests/cases/`.
