@@ -24,6 +24,24 @@ print idd_ma
 print in_v
 print out_v
 print ibias_v
+
+* inner nets of the cell, by their schematic names
+let v1_v = v(xdut.v1)
+let x_v = v(xdut.x)
+let b_v = v(xdut.b)
+let nb_v = v(xdut.nb)
+let pb3_v = v(xdut.pb3)
+let pb5_v = v(xdut.pb5)
+let g7_v = v(xdut.g7)
+let g8_v = v(xdut.g8)
+print v1_v
+print x_v
+print b_v
+print nb_v
+print pb3_v
+print pb5_v
+print g7_v
+print g8_v
 .endc
 
 .end

@@ -302,12 +302,15 @@ test op-1.1 {supply current and node levels of resistor dividers} -body {
     set result [run_bench op resistor_load]
     set figures [dict get $result figures]
     set misses {}
-    if {[names $result] ne {ibias_v idd_ma in_v out_v}} {
+    if {[names $result] ne {b_v g7_v g8_v ibias_v idd_ma in_v nb_v out_v pb3_v pb5_v v1_v x_v}} {
         lappend misses "figures are [names $result]"
     }
 
-    # 1 mA, 96 uA and 100 uA in the loads plus the 50 uA reference
-    lappend misses {*}[relative idd_ma [dict get $figures idd_ma] 1.246 0.001]
+    # 1 mA, 96 uA and 100 uA in the loads, 8 x 50 uA in the inner dividers, plus the 50 uA reference
+    lappend misses {*}[relative idd_ma [dict get $figures idd_ma] 1.646 0.001]
+    foreach {name level} {v1_v 0.7 x_v 0.9 b_v 1.1 nb_v 0.5 pb3_v 0.4 pb5_v 0.3 g7_v 0.2 g8_v 0.65} {
+        lappend misses {*}[relative $name [dict get $figures $name] $level 0.001]
+    }
     lappend misses {*}[relative in_v [dict get $figures in_v] 0.24 0.001]
     lappend misses {*}[relative out_v [dict get $figures out_v] 0.6 0.001]
     lappend misses {*}[relative ibias_v [dict get $figures ibias_v] 0.2 0.001]

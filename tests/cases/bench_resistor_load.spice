@@ -6,4 +6,21 @@ Rinput_top VDD IN 10k
 Rinput_bottom IN VSS 2.5k
 Routput_top VDD OUT 6k
 Routput_bottom OUT VSS 6k
+* inner nets, 50 uA each, at levels 0.1 V apart so that a swapped name shows
+Rv1_top VDD V1 10k
+Rv1_bottom V1 VSS 14k
+Rx_top VDD X 6k
+Rx_bottom X VSS 18k
+Rb_top VDD B 2k
+Rb_bottom B VSS 22k
+Rnb_top VDD NB 14k
+Rnb_bottom NB VSS 10k
+Rpb3_top VDD PB3 16k
+Rpb3_bottom PB3 VSS 8k
+Rpb5_top VDD PB5 18k
+Rpb5_bottom PB5 VSS 6k
+Rg7_top VDD G7 20k
+Rg7_bottom G7 VSS 4k
+Rg8_top VDD G8 11k
+Rg8_bottom G8 VSS 13k
 .ends tia

@@ -54,7 +54,7 @@ The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizin
 |---|---|
 | `tia_ac.spice` | `zt_dbohm`, `bw_ghz`, `peaking_db`, `zin_ohm`, `gain_bw_met` |
 | `tia_noise.spice` | `irn_pa` |
-| `tia_op.spice` | `idd_ma`, `in_v`, `out_v`, `ibias_v` |
+| `tia_op.spice` | `idd_ma`, the pin levels `in_v`, `out_v`, `ibias_v` and the inner levels `v1_v`, `x_v`, `b_v`, `nb_v`, `pb3_v`, `pb5_v`, `g7_v`, `g8_v` |
 
 The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
 
