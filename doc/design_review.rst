@@ -19,7 +19,7 @@ Findings
      - A DC photocurrent of 100 uA lowers Ic1, so M4 takes k x 100 uA more and M7 and M8 lose it. At Zt = 684 Ohm and a gm/ID of 8 to 10 in M8, M7 loses 56 % to 78 % of its current, and it cuts off at 128 uA to 178 uA of DC input. With Nx = 1 the input pole at ss_hot drops from 6.5 to 4.6 GHz on '1' bits.
      - high
      - The engine holds every branch at or above half its quiescent current at 100 uA and ss_hot (I7 at least 2 k alpha x 100 uA). The ac and noise benches run at 0 and 100 uA DC and print the worse figure.
-     - Built in part. benches/tia_ac.spice and benches/tia_noise.spice run at 0 and 100 uA at every corner of ``signoff run``. The op bench that prints I(M7) and V(X) at ss_hot and ff_cold with 0, 100 and 150 uA is not built yet and comes with the Size step's benches. Today the op bench prints idd_ma and the top-level pin levels only.
+     - Built in part. benches/tia_ac.spice and benches/tia_noise.spice run at 0 and 100 uA at every corner of ``signoff run``. benches/tia_op.spice prints V(X) and the other inner levels at every corner, but only without DC photocurrent. The op runs at 100 and 150 uA that print I(M7) are not built yet and come with the Size step's benches.
    * - DR2
      - A half_input_bias patch that halves M1 alone moves I3 - Ic1 by half of Ic1, starves M7 and kills the output. A bandwidth measurement that finds no crossing then voids the run, and signoff counts a crash as a fault that was not caught.
      - high
@@ -29,7 +29,7 @@ Findings
      - With IN at 0.15 V, M1 is below its PSP Vdsat, which is at least 0.148 V at 125 C in any inversion and 0.19 V for an M1 of 8 pA/sqrt(Hz) at ss_hot. M1 then carries only 0.62 to 0.85 of its ratio to M1R (0.64 at L = 0.13 um). Ic1 is no longer a ratio of IBIAS, and the engine fails its own 10 % gm check on a clean copy.
      - high
      - The IN target is Vdsat plus 30 mV at every corner (0.2 V to 0.27 V). M1R runs at M1's drain voltage, or the engine reads each mirror's current from the tables at its real VDS. Mirror currents are checked in the accuracy test at 10 %.
-     - Not built yet. The op bench that prints V(IN), the vdsat of M1 and the M1/M1R ratio at every corner (``--schematic``) comes with the Size step's benches, and the accuracy row on Ic1 with the Size step. The hand sizing already draws M1 at L = 0.7 um, so IN sits above its Vdsat.
+     - Not built yet. benches/tia_op.spice prints V(IN) at every corner, but the vdsat of M1 and the M1/M1R ratio (``--schematic``) come with the Size step's benches, and the accuracy row on Ic1 with the Size step. The hand sizing draws M1 at L = 0.7 um. An ngspice op of build/netlist/tia.spice at ff_cold, printing the vdss of M1's PSP instance, gave IN at 0.211 V against a vdsat of 0.188 V, which is 23 mV and short of the 30 mV margin.
    * - DR4
      - At -40 C and 1.08 V, VBE is 0.88 V to 0.89 V. The Q1 base then needs about 1.05 V, which leaves 30 mV for its bias leg. No corner, crossing or Monte Carlo run covered cold at low supply.
      - high
