@@ -33,10 +33,10 @@ set tia(CB)  {nf 4 wf 5 l 5}
 
 # Mirror-gate filters
 set tia(RF1) {nf 1 wf 0.3 l 48}
-set tia(CF1) {nf 10 wf 5 l 5}
+set tia(CF1) {nf 5 wf 10 l 5}
 set tia(RF3) {nf 1 wf 0.3 l 48}
-set tia(CF3) {nf 10 wf 5 l 5}
+set tia(CF3) {nf 5 wf 10 l 5}
 set tia(RF5) {nf 1 wf 0.3 l 48}
-set tia(CF5) {nf 10 wf 5 l 5}
+set tia(CF5) {nf 5 wf 10 l 5}
 set tia(RF7) {nf 1 wf 0.3 l 48}
-set tia(CF7) {nf 10 wf 5 l 5}
+set tia(CF7) {nf 5 wf 10 l 5}

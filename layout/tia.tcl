@@ -27,11 +27,15 @@ snap internal
 # Wiring rules in um
 set stub_width 0.3
 set track_width 0.3
-set track_pitch 0.72
-set power_width 4.0
+set power_width 0.8
+set track_space 0.3
+set riser_space 0.3
 set cell_gap 1.2
+set row_gap 1.2
 set exit_margin 0.5
-set channel_gap 0.6
+set pad_length 0.5
+set power_drop 0.4
+set band_clearance 0.9
 
 # Snap a coordinate to the 5 nm grid
 proc grid {value} {
@@ -98,7 +102,8 @@ proc make_device {generator params} {
 
 # Draw a metal2 stub from a point down to the exit line
 proc stub {x y_from y_exit} {
-    global stub_width
+    global stub_width stub_tops
+    dict set stub_tops [grid $x] $y_from
     set half [expr {$stub_width / 2.0}]
     rect metal2 [expr {$x - $half}] $y_exit [expr {$x + $half}] $y_from
 }
@@ -293,25 +298,129 @@ proc npn_cell {name nets} {
     return [list tia_$name $exit_y $exits]
 }
 
+# Find the x of a metal4 riser nearest a target, clear of the stubs of the
+# rows it crosses and of other risers over the same rows. Stubs and risers
+# of its own net block it too, because a near miss leaves a metal4 notch
+# and via4 cuts closer than their spacing.
+proc riser_x {net width row_low row_high target right_edge} {
+    global stubs risers stub_width riser_space
+    set blocked {}
+    foreach stub $stubs {
+        lassign $stub stub_net stub_x row
+        if {$row >= $row_low && $row <= $row_high} {
+            set reach [expr {$stub_width / 2.0 + $riser_space + $width / 2.0}]
+            lappend blocked [list [expr {$stub_x - $reach}] [expr {$stub_x + $reach}]]
+        }
+    }
+    foreach riser $risers {
+        lassign $riser other_net other_x other_width low high
+        if {$low <= $row_high && $high >= $row_low} {
+            set reach [expr {$other_width / 2.0 + $riser_space + $width / 2.0}]
+            lappend blocked [list [expr {$other_x - $reach}] [expr {$other_x + $reach}]]
+        }
+    }
+
+    # Walk the free gaps between the merged blocked spans
+    set gaps {}
+    set free_from [expr {$width / 2.0}]
+    foreach span [lsort -real -index 0 $blocked] {
+        lassign $span low high
+        if {$low > $free_from} {
+            lappend gaps [list $free_from $low]
+        }
+        set free_from [expr {max($free_from, $high)}]
+    }
+    if {$free_from < $right_edge - $width / 2.0} {
+        lappend gaps [list $free_from [expr {$right_edge - $width / 2.0}]]
+    }
+    set best ""
+    foreach gap $gaps {
+        lassign $gap low high
+        set low [expr {ceil($low * 20.0 - 1e-6) / 20.0}]
+        set high [expr {floor($high * 20.0 + 1e-6) / 20.0}]
+        if {$low > $high} {
+            continue
+        }
+        set x [expr {min(max([grid $target], $low), $high)}]
+        if {$best eq "" || abs($x - $target) < abs($best - $target)} {
+            set best $x
+        }
+    }
+    return $best
+}
+
+# Pack the tracks of one band with the left-edge rule and return their offsets
+proc pack_band {items} {
+    global track_space
+    set slots {}
+    set offsets [dict create]
+    foreach item $items {
+        lassign $item net low high width shared
+        set chosen -1
+        if {$shared} {
+            for {set i 0} {$i < [llength $slots]} {incr i} {
+                lassign [lindex $slots $i] slot_width slot_end
+                if {$slot_width == $width && $slot_end + $track_space < $low} {
+                    set chosen $i
+                    break
+                }
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $slots]
+            lappend slots [list $width 0]
+        }
+        lset slots $chosen 1 $high
+        dict set offsets $net $chosen
+    }
+    set bottom 0.0
+    set centres {}
+    foreach slot $slots {
+        set slot_width [lindex $slot 0]
+        lappend centres [expr {$bottom + $slot_width / 2.0}]
+        set bottom [expr {$bottom + $slot_width + $track_space}]
+    }
+    set result [dict create]
+    dict for {net slot} $offsets {
+        dict set result $net [lindex $centres $slot]
+    }
+    return [list $result [expr {$bottom - $track_space}]]
+}
+
 # Stop Magic with an error status on any failure below
 if {[catch {
 
-    # Draw every device in its own wrapper
-    set placement_order {
-        CF1 RF1 M1R MB MP0 RF3 CF3 RF5 CF5 MBB RB CB
-        M1 Q1 M3 M4D M4 M5 M7 M8 R8 C8
-        MN7 MC R7 RF7 CF7
+    # Stack the rows from top to bottom and the wrappers from left to right;
+    # a trailing /m mirrors a wrapper left to right
+    set floorplan {
+        {CF3 CF5}
+        {RF3 MP0}
+        {RF5 RB}
+        {M1/m Q1/m M4D M4 M3}
+        {M1R MN7 MC M5/m M7/m M8 R8 C8}
+        {RF7 MBB}
+        {RF1 MB}
+        {R7 CB}
+        {CF1 CF7}
     }
     foreach {name model role nets} $vicsize::tia::devices {
         set device_model($name) $model
         set device_nets($name) $nets
     }
-    if {[lsort $placement_order] ne [lsort [array names device_model]]} {
-        puts stderr "tia.tcl: the placement order does not list every device of the topology"
-        exit 1
+    set placement_order {}
+    foreach row $floorplan {
+        foreach entry $row {
+            lappend placement_order [lindex [split $entry /] 0]
+        }
     }
+    if {[lsort $placement_order] ne [lsort [array names device_model]]} {
+        error "the floorplan does not list every device of the topology exactly once"
+    }
+
+    # Draw every device in its own wrapper
     foreach name $placement_order {
         set size [dict get $sizing $name]
+        set stub_tops [dict create]
         switch -- $device_model($name) {
             npn13G2 {
                 if {[dict get $size nx] != [string range $npn_cell [string last x $npn_cell]+1 end]} {
@@ -322,118 +431,245 @@ if {[catch {
             rppd { set wrapper($name) [resistor_cell $name $size $device_nets($name)] }
             default { set wrapper($name) [mos_cell $name $device_model($name) $size $device_nets($name)] }
         }
+        lassign $wrapper($name) cell exit_y exits
+        set exits [lmap exit $exits {
+            linsert $exit end [expr {[dict get $stub_tops [grid [lindex $exit 2]]] - $exit_y}]
+        }]
+        set wrapper($name) [list $cell $exit_y $exits]
         puts "tia.tcl: drew $name"
     }
 
-    # Place the wrappers in one row with their exits on y = 0
-    load tia
-    set x 0.0
+    # Line up each row along x and collect its stubs
     set stubs {}
-    foreach name $placement_order {
-        lassign $wrapper($name) cell exit_y exits
-        load $cell
-        select top cell
-        lassign [box values] left bottom right top
-        load tia
-        set origin_x [grid [expr {$x - $left}]]
-        set origin_y [grid [expr {-$exit_y}]]
-        box values $origin_x $origin_y $origin_x $origin_y
-        getcell $cell child 0 0 parent $origin_x $origin_y
-        foreach exit $exits {
-            lassign $exit terminal net exit_x
-            lappend stubs [list $net [grid [expr {$origin_x + $exit_x}]] $name.$terminal]
+    set row_count [llength $floorplan]
+    set rows_right 0.0
+    for {set row 0} {$row < $row_count} {incr row} {
+        set x 0.0
+        set row_height($row) 0.0
+        foreach entry [lindex $floorplan $row] {
+            lassign [split $entry /] name flip
+            lassign $wrapper($name) cell exit_y exits
+            load $cell
+            select top cell
+            lassign [box values] left bottom right top
+            if {$flip eq "m"} {
+                set origin_x [grid [expr {$x + $right}]]
+                set sign -1
+            } else {
+                set origin_x [grid [expr {$x - $left}]]
+                set sign 1
+            }
+            set placement($name) [list $cell $row $origin_x [expr {-$exit_y}] $flip]
+            foreach exit $exits {
+                lassign $exit terminal net exit_x stub_height
+                lappend stubs [list $net [grid [expr {$origin_x + $sign * $exit_x}]] $row $stub_height $terminal]
+            }
+            set row_height($row) [expr {max($row_height($row), $top - $exit_y)}]
+            set x [expr {$x + $right - $left + $cell_gap}]
         }
-        set placed($name) $origin_x
-        set x [expr {$origin_x + $right + $cell_gap}]
+        set row_right [expr {$x - $cell_gap}]
+        set rows_right [expr {max($rows_right, $row_right)}]
+        puts [format "tia.tcl: row %d is %.2f um wide and %.2f um high" $row $row_right $row_height($row)]
     }
-    set row_right $x
-    set core_x [expr {($placed(M1) + $placed(C8)) / 2.0}]
+    load tia
 
-    # Pack the nets onto channel tracks, left edge first
-    set spans [dict create]
+    # Find the rows of every net
+    set net_rows [dict create]
     foreach stub $stubs {
-        lassign $stub net stub_x
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $stub_x)}] [expr {max($high, $stub_x)}]]
-        } else {
-            dict set spans $net [list $stub_x $stub_x]
+        lassign $stub net stub_x row
+        if {![dict exists $net_rows $net] || $row ni [dict get $net_rows $net]} {
+            dict lappend net_rows $net $row
         }
     }
-    # Give the signal nets the tracks nearest the row, so that their stubs stay short
+    set supplies {VDD VSS}
     set signal_nets {V1 X OUT IN G8}
-    set order [concat \
-        [lsort -real -index 1 [lmap net $signal_nets { list $net [lindex [dict get $spans $net] 0] }]] \
-        [lsort -real -index 1 [lmap net [dict keys $spans] {
-            if {$net in $signal_nets} { continue }
-            list $net [lindex [dict get $spans $net] 0]
-        }]]]
-    set track_ends {}
-    foreach item $order {
-        set net [lindex $item 0]
-        lassign [dict get $spans $net] low high
-        if {$net in {VDD VSS}} {
+
+    # Join the rows of each net with metal4 risers, the supplies first and
+    # at three places each, because they carry the stage currents
+    set risers {}
+    set right_edge $rows_right
+    set riser_order [concat $supplies $signal_nets [lsort [lmap net [dict keys $net_rows] {
+        if {$net in $supplies || $net in $signal_nets} { continue }
+        set net
+    }]]]
+    foreach net $riser_order {
+        if {![dict exists $net_rows $net]} {
             continue
         }
-        set chosen -1
-        for {set i 0} {$i < [llength $track_ends]} {incr i} {
-            if {[lindex $track_ends $i] + 1.0 < $low} {
-                set chosen $i
-                break
-            }
+        set rows [lsort -integer [dict get $net_rows $net]]
+        if {[llength $rows] < 2} {
+            continue
         }
-        if {$chosen < 0} {
-            set chosen [llength $track_ends]
-            lappend track_ends 0
-        }
-        lset track_ends $chosen $high
-        set track_y($net) [expr {-$channel_gap - $chosen * $track_pitch}]
-    }
-    set tracks [llength $track_ends]
-
-    # Run the supplies below the signal tracks on wide tracks, because a
-    # thin track over the whole row drops tens of millivolts
-    set y [expr {-$channel_gap - ($tracks - 1) * $track_pitch - $track_width / 2.0 - 0.5 - $power_width / 2.0}]
-    foreach net {VDD VSS} {
-        set track_y($net) $y
-        set y [expr {$y - $power_width - 0.6}]
-    }
-    puts "tia.tcl: [dict size $spans] nets on $tracks signal tracks and two supply tracks"
-
-    # Draw the tracks in metal3 and drop the stubs onto them
-    dict for {net span} $spans {
-        lassign $span low high
-        set y $track_y($net)
-        set half [expr {$net in {VDD VSS} ? $power_width / 2.0 : $track_width / 2.0}]
-        rect metal3 [expr {$low - 0.25}] [expr {$y - $half}] [expr {$high + 0.25}] [expr {$y + $half}]
-    }
-    foreach stub $stubs {
-        lassign $stub net stub_x
-        set y $track_y($net)
-        if {$net in {VDD VSS}} {
-            set bottom [expr {$y - $power_width / 2.0 + 0.1}]
-            rect metal2 [expr {$stub_x - $stub_width / 2.0}] $bottom [expr {$stub_x + $stub_width / 2.0}] 0
-            for {set via_y [expr {$bottom + 0.2}]} {$via_y < $y + $power_width / 2.0 - 0.2} {set via_y [expr {$via_y + 0.5}]} {
-                rect via2 [expr {$stub_x - 0.15}] [expr {$via_y - 0.1}] [expr {$stub_x + 0.15}] [expr {$via_y + 0.1}]
-            }
+        set row_low [lindex $rows 0]
+        set row_high [lindex $rows end]
+        if {$net in $supplies} {
+            set width $power_width
+            set targets [list 0.0 [expr {$rows_right / 2.0}] $rows_right]
         } else {
-            rect metal2 [expr {$stub_x - $stub_width / 2.0}] [expr {$y - 0.15}] [expr {$stub_x + $stub_width / 2.0}] 0
-            rect via2 [expr {$stub_x - 0.15}] [expr {$y - 0.1}] [expr {$stub_x + 0.15}] [expr {$y + 0.1}]
+            set width $track_width
+            set xs [lmap stub $stubs { if {[lindex $stub 0] eq $net} { lindex $stub 1 } else { continue } }]
+            set targets [list [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+        }
+        foreach target $targets {
+            set x [riser_x $net $width $row_low $row_high $target $rows_right]
+            if {$x eq ""} {
+                # Put the riser in a column right of the rows when no gap is free
+                set x [grid [expr {$right_edge + $riser_space + $width / 2.0 + $stub_width / 2.0}]]
+                puts "tia.tcl: riser of $net goes right of the rows"
+            }
+            set right_edge [expr {max($right_edge, $x + $width / 2.0)}]
+            lappend risers [list $net $x $width $row_low $row_high]
+        }
+    }
+    puts "tia.tcl: [llength $risers] risers join the rows"
+
+    # Pack each row's nets onto metal5 tracks above its exit line, the
+    # signal nets nearest to it
+    for {set row 0} {$row < $row_count} {incr row} {
+        set spans [dict create]
+        foreach stub $stubs {
+            lassign $stub net stub_x stub_row
+            if {$stub_row != $row} {
+                continue
+            }
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $stub_x)}] [expr {max($high, $stub_x)}]]
+            } else {
+                dict set spans $net [list $stub_x $stub_x]
+            }
+        }
+        foreach riser $risers {
+            lassign $riser net riser_x
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $riser_x)}] [expr {max($high, $riser_x)}]]
+            }
+        }
+        set items {}
+        foreach group [list $signal_nets $supplies {}] {
+            set members {}
+            dict for {net span} $spans {
+                set in_group [expr {$group eq {} ? ($net ni $signal_nets && $net ni $supplies) : ($net in $group)}]
+                if {!$in_group} {
+                    continue
+                }
+                lassign $span low high
+                if {$net in $supplies} {
+                    lappend members [list $net 0.0 $right_edge $power_width 0]
+                } else {
+                    set half [expr {max(0.3, ($high - $low) / 2.0 + $track_width / 2.0)}]
+                    set middle [expr {($low + $high) / 2.0}]
+                    lappend members [list $net [expr {$middle - $half}] [expr {$middle + $half}] $track_width 1]
+                }
+            }
+            lappend items {*}[lsort -real -index 1 $members]
+        }
+        lassign [pack_band $items] offsets span_height
+        set track_offset($row) $offsets
+        set track_span($row) [dict create]
+        foreach item $items {
+            dict set track_span($row) [lindex $item 0] [lrange $item 1 3]
+        }
+        set band_height($row) [expr {max($row_height($row) + $row_gap, $span_height + $band_clearance)}]
+        puts [format "tia.tcl: row %d has %d nets on tracks %.2f um high" $row [dict size $offsets] $span_height]
+    }
+
+    # Stack the rows from the bottom up
+    set y 0.0
+    for {set row [expr {$row_count - 1}]} {$row >= 0} {incr row -1} {
+        set exit_line($row) $y
+        set y [expr {$y + $band_height($row)}]
+    }
+
+    # Place the wrappers
+    foreach name $placement_order {
+        lassign $placement($name) cell row origin_x exit_offset flip
+        set origin_y [grid [expr {$exit_line($row) + $exit_offset}]]
+        box values $origin_x $origin_y $origin_x $origin_y
+        if {$flip eq "m"} {
+            getcell $cell h child 0 0 parent $origin_x $origin_y
+        } else {
+            getcell $cell child 0 0 parent $origin_x $origin_y
         }
     }
 
-    # Label the pins on their tracks
+    # Draw the tracks in metal5
+    for {set row 0} {$row < $row_count} {incr row} {
+        dict for {net span} $track_span($row) {
+            lassign $span low high width
+            set y [expr {$exit_line($row) + [dict get $track_offset($row) $net]}]
+            rect metal5 $low [expr {$y - $width / 2.0}] $high [expr {$y + $width / 2.0}]
+            set track_y($row,$net) $y
+        }
+    }
+
+    # Lift every stub through via2, via3 and metal4 onto its track
+    set half [expr {$stub_width / 2.0}]
+    foreach stub $stubs {
+        lassign $stub net x row stub_height terminal
+        set base $exit_line($row)
+        set y $track_y($row,$net)
+        if {$net in $supplies} {
+            # Run metal3 up a drain or source stub into the wrapper's strap and
+            # stack vias along every supply stub, because the wrapper joins
+            # strap and stub with a single cut of 9 ohm
+            set low [expr {$base - $power_drop}]
+            set via_half [expr {$power_width / 2.0 - 0.05}]
+            set top [expr {$base + max($pad_length, $stub_height - 0.6)}]
+            set top [expr {max($base + $pad_length, min($top, $y + $via_half))}]
+            if {$terminal in {D S}} {
+                set column_top [expr {$base + max($pad_length, $stub_height + 0.025)}]
+            } else {
+                set column_top [expr {max($top, $base + $pad_length)}]
+            }
+            rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $base
+        } else {
+            set low $base
+            set via_half $half
+            set top [expr {$base + $stub_width}]
+            set column_top [expr {$base + $pad_length}]
+        }
+        rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $column_top
+        rect via2 [expr {$x - $half}] $low [expr {$x + $half}] $top
+        rect via3 [expr {$x - $half}] $low [expr {$x + $half}] $top
+        rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] [expr {max($base + $pad_length, $y + $via_half)}]
+        rect via4 [expr {$x - $half}] [expr {$y - $via_half}] [expr {$x + $half}] [expr {$y + $via_half}]
+    }
+
+    # Draw the risers and drop them onto their tracks
+    foreach riser $risers {
+        lassign $riser net x width row_low row_high
+        set via_half [expr {($net in $supplies ? $power_width : $track_width) / 2.0}]
+        set top $track_y($row_low,$net)
+        set bottom $track_y($row_high,$net)
+        rect metal4 [expr {$x - $width / 2.0}] [expr {$bottom - $via_half}] [expr {$x + $width / 2.0}] [expr {$top + $via_half}]
+        for {set row $row_low} {$row <= $row_high} {incr row} {
+            if {[info exists track_y($row,$net)]} {
+                set y $track_y($row,$net)
+                rect via4 [expr {$x - $width / 2.0}] [expr {$y - $via_half}] [expr {$x + $width / 2.0}] [expr {$y + $via_half}]
+            }
+        }
+    }
+
+    # Label the pins on their tracks, the supplies over the gain stage
+    set core_row [lindex $placement(M4) 1]
     set index 0
     foreach pin $vicsize::tia::pins {
         incr index
-        if {![dict exists $spans $pin]} {
-            error "pin $pin has no track"
+        if {$pin in $supplies} {
+            set row $core_row
+            set x [expr {$rows_right / 2.0}]
+        } else {
+            if {![dict exists $net_rows $pin]} {
+                error "pin $pin has no track"
+            }
+            set row [lindex [lsort -integer [dict get $net_rows $pin]] 0]
+            set x [expr {[lindex [dict get $track_span($row) $pin] 0] + 0.15}]
         }
-        lassign [dict get $spans $pin] low high
-        set y $track_y($pin)
-        set x [expr {$pin in {VDD VSS} ? $core_x : $low}]
-        box values [grid [expr {$x - 0.25}]] [grid [expr {$y - 0.15}]] [grid [expr {$x + 0.25}]] [grid [expr {$y + 0.15}]]
-        label $pin c metal3
+        set y $track_y($row,$pin)
+        box values [grid [expr {$x - 0.15}]] [grid [expr {$y - 0.15}]] [grid [expr {$x + 0.15}]] [grid [expr {$y + 0.15}]]
+        label $pin c metal5
         select area labels
         port make $index
         select clear
