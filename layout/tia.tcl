@@ -27,7 +27,8 @@ snap internal
 # Wiring rules in um
 set stub_width 0.3
 set track_width 0.3
-set power_width 0.8
+set power_width 1.2
+set power_riser_width 0.8
 set track_space 0.3
 set riser_space 0.3
 set cell_gap 1.2
@@ -503,7 +504,7 @@ if {[catch {
         set row_low [lindex $rows 0]
         set row_high [lindex $rows end]
         if {$net in $supplies} {
-            set width $power_width
+            set width $power_riser_width
             set targets [list 0.0 [expr {$rows_right / 2.0}] $rows_right]
         } else {
             set width $track_width
