@@ -34,9 +34,39 @@ Via1 covers only the middle 60 % of each wide stripe, so that the gate via under
 Floorplan
 ---------
 
-The wrappers stand in one row, in the order bias and filters, input and signal path, then the output bias. The signal path is placed as M1, Q1, M3, M4D, M4, M5, M7, M8, R8, C8, so that IN, V1, X and OUT stay short. Under the row, each net runs on a metal3 track and every stub drops onto its track with a via2. The tracks are packed left edge first, and the signal nets V1, X, OUT, IN and G8 get the tracks nearest the row. VDD and VSS run below the signal tracks on 4 um tracks with a via2 every 0.5 um on each stub. Their pins are placed at the middle of the signal path, because a thin supply track over the whole row dropped 66 mV at the sources of M4 in the first extraction and moved the bias of every stage.
+The wrappers stand in nine rows, listed from top to bottom in ``floorplan`` in ``layout/tia.tcl``. Every row has its exits on one line at its bottom edge, and the rows are stacked with 1.2 um between the exit line of one row and the top of the next.
 
-Every pin is labelled on its metal3 track in the top cell.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Wrappers, left to right
+   * - 0
+     - CF3, CF5
+   * - 1
+     - RF3, MP0
+   * - 2
+     - RF5, RB
+   * - 3
+     - M1, Q1, M4D, M4, M3
+   * - 4
+     - M1R, MN7, MC, M5, M7, M8, R8, C8
+   * - 5
+     - RF7, MBB
+   * - 6
+     - RF1, MB
+   * - 7
+     - R7, CB
+   * - 8
+     - CF1, CF7
+
+M1, Q1, M5 and M7 are mirrored left to right, so that IN runs only from the drain of M1 to the emitter of Q1, V1 stays within Q1, M4D, M4 and M3, and X joins the drain of M4 to the adjacent exits of M5 and M7 in the row below. OUT lies in row 4 to the right of M7, away from IN. M1 and Q1 sit at the left end of row 3, on the block edge, which leaves the corner free for the common-centroid array and the guard ring.
+
+The routing runs over the cells, because no wrapper draws metal4 or metal5. Each net gets a metal5 track above the exit line of every row that it reaches, and each stub climbs to it through via2, via3 and a metal4 riser at its own x. In each row the tracks are packed left edge first, and V1, X, OUT, IN and G8 get the tracks nearest the exit line. A net that reaches several rows is joined by a metal4 riser at an x that is clear of every stub in the rows it crosses, with a via4 on each of its tracks. When no such x is free inside the rows, the riser is placed right of them and the log says so. A row grows taller when its tracks need more height than its cells.
+
+VDD and VSS run on 1.2 um metal5 tracks over the full width of every row, joined by 0.8 um risers near the left end, the middle and the right end. Each supply stub is extended 0.4 um below the exit line and carries via2 and via3 along its whole length. Metal3 runs up a drain or source stub of a supply into the wrapper's strap, so that the single via2 with which the wrapper joins strap and stub is bypassed. With this, the worst drop at a supply node of ``build/extracted/tia.spice`` is 8.7 mV on VDD and 6.5 mV on VSS at 1.2 V with 50 uA into IBIAS, where the one-row floorplan had 11.4 mV and 8.7 mV.
+
+Every pin is labelled on its metal5 track in the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +75,41 @@ Every pin is labelled on its metal3 track in the top cell.
      - Layer
      - Place
    * - IN, OUT, IBIAS
-     - metal3
-     - left end of the net's track
+     - metal5
+     - left end of the net's track in its top row
    * - VDD, VSS
-     - metal3
-     - middle of the signal path, on the 4 um track
+     - metal5
+     - middle of the supply track over row 3
+
+The filter capacitors CF1 to CF7 are drawn with nf 5 and wf 10, which makes each of them about 30 um by 12 um, so that two fit beside each other in one row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One row
+     - Stacked rows
+   * - Area (um2, signoff ``tia.area_um2``)
+     - 14134
+     - 4849
+   * - Wiring capacitance of V1 (fF)
+     - 21.4
+     - 18.6
+   * - Wiring capacitance of X (fF)
+     - 28.4
+     - 29.6
+   * - Wiring capacitance of OUT (fF)
+     - 21.5
+     - 19.3
+   * - Wiring capacitance of IN (fF)
+     - 14.1
+     - 13.8
+
+The capacitances are the sums of the C elements on each net in ``build/extracted/tia.spice``. Most of each sum lies inside the wrappers, for example between the interleaved drain and source straps of M7, which alone couple X to OUT by about 10 fF, so the floorplan moves these figures only a little.
 
 Checks
 ------
 
 ``signoff run signoff/rx.toml --only drc,lvs`` runs the PDK's KLayout DRC deck and LVS with Magic and netgen on the built GDS, and ``signoff extract signoff/rx.toml tia`` writes the extracted netlist to ``build/extracted/tia.spice``. Parasitics are extracted with resistance (``parasitics = "rc"``). While you change the script, ``make layout`` takes a few seconds, and the log of the Magic run is ``build/layout/magic.log``.
 
-The common-centroid array of M1 and M1R with dummies and the guard ring around Q1, M1 and the IN wiring are not drawn yet. M1 and M1R are placed apart, so the mirror has no matching layout, and the rows ``vicsize:layout:common_centroid`` and ``vicsize:layout:guard_ring`` stay open. The row is about 670 um long, so the area is well over the 5000 um2 of the specification's stretch row. A two-row floorplan with the filter capacitors beside their gates is the next step for both.
+The common-centroid array of M1 and M1R with dummies and the guard ring around Q1, M1 and the IN wiring are not drawn yet, so the rows ``vicsize:layout:common_centroid`` and ``vicsize:layout:guard_ring`` stay open.
