@@ -18,7 +18,7 @@ set tia(M4)  {nf 5 wf 1 l 0.13}
 set tia(M5)  {nf 20 wf 1.5 l 0.25}
 set tia(M7)  {nf 16 wf 2 l 0.13}
 set tia(M8)  {nf 5 wf 2 l 0.13}
-set tia(R8)  {w 1 l 4}
+set tia(R8)  {w 1 l 3.6}
 set tia(C8)  {nf 1 wf 2 l 1.5}
 
 # Bias legs
