@@ -88,24 +88,30 @@ The filter capacitors CF1 to CF7 are drawn with nf 5 and wf 10, which makes each
 
    * - Figure
      - One row
-     - Stacked rows
+     - Stacked rows, RF7 at 48 um
+     - Stacked rows, RF7 at 100 um
    * - Area (um2, signoff ``tia.area_um2``)
      - 14134
      - 4849
+     - 7813
    * - Wiring capacitance of V1 (fF)
      - 21.4
      - 18.6
+     - 18.7
    * - Wiring capacitance of X (fF)
      - 28.4
      - 29.6
+     - 29.7
    * - Wiring capacitance of OUT (fF)
      - 21.5
+     - 19.3
      - 19.3
    * - Wiring capacitance of IN (fF)
      - 14.1
      - 13.8
+     - 13.4
 
-The capacitances are the sums of the C elements on each net in ``build/extracted/tia.spice``. Most of each sum lies inside the wrappers, for example between the interleaved drain and source straps of M7, which alone couple X to OUT by about 10 fF, so the floorplan moves these figures only a little.
+The area comes from ``signoff run signoff/rx.toml`` and the capacitances are the sums of the C elements on each net in the ``build/extracted/tia.spice`` of ``signoff extract signoff/rx.toml tia``. RF7 was lengthened from 48 um to 100 um to hold the corner of the M7 gate filter at or below 100 kHz at ff_cold, and its row now sets the width of the block, so the area is over the 5000 um2 of the specification's stretch row again. Most of each sum lies inside the wrappers, for example between the interleaved drain and source straps of M7, which alone couple X to OUT by about 10 fF, so the floorplan moves these figures only a little.
 
 Checks
 ------
