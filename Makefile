@@ -10,12 +10,19 @@ define require
 	done
 endef
 
-.PHONY: all size netlist layout signoff test suites pending clean require-netlist require-layout
+JOBS ?= 2
+
+.PHONY: all char size netlist layout signoff test suites pending clean require-netlist require-layout
 
 all: signoff
 
+# Build the lookup tables of every device at every corner and crossing
+char:
+	$(call require,tclsh ngspice)
+	bin/vicsize char -config signoff/rx-crossings.toml -out build/lut -jobs $(JOBS)
+
 # The sizing engine is not built yet, so the committed hand sizing stands
-size: design/tia.sizing.tcl
+size: char design/tia.sizing.tcl
 	@echo "make size: using the hand sizing in design/tia.sizing.tcl"
 
 include xschem/xschem.mk

@@ -1,3 +1,10 @@
 # vicsize package index
 package ifneeded vicsize::tia 0.1 [list source [file join $dir tia.tcl]]
 package ifneeded vicsize::emit 0.1 [list source [file join $dir emit.tcl]]
+package ifneeded vicsize::corners 0.1 [list source [file join $dir corners.tcl]]
+package ifneeded vicsize::table 0.1 [list source [file join $dir table.tcl]]
+package ifneeded vicsize::runner 0.1 [list source [file join $dir runner.tcl]]
+package ifneeded vicsize::char 0.1 [list source [file join $dir char.tcl]]
+package ifneeded vicsize::char::mos 0.1 [list source [file join $dir char_mos.tcl]]
+package ifneeded vicsize::char::npn 0.1 [list source [file join $dir char_npn.tcl]]
+package ifneeded vicsize::char::rppd 0.1 [list source [file join $dir char_rppd.tcl]]

@@ -1,0 +1,152 @@
+Characterisation
+================
+
+``vicsize char`` sweeps the PDK's devices in ngspice and writes one lookup table for each device and corner under ``build/lut/``. The sizing engine reads these tables instead of running trial simulations. You build them with ``make char``, which runs
+
+::
+
+   bin/vicsize char -config signoff/rx-crossings.toml -out build/lut -jobs 2
+
+and ``make test`` builds them before anything else.
+
+Corners
+-------
+
+The corners are read from ``signoff/rx-crossings.toml``, which includes ``signoff/rx.toml`` and through it the locked ``signoff/rx.limits.toml``. The five locked corners come from the locked file and the seven range crossings from the crossings file, so no corner is typed twice. Each device family is characterised at the model corner and temperature of its own kind, and a table is written under the name of every corner that uses it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Model library
+     - Model corner taken from
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - cornerMOSlv.lib
+     - ``process`` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs)
+   * - npn13G2
+     - cornerHBT.lib
+     - ``hbt`` (hbt_typ, hbt_wcs, hbt_bcs)
+   * - rppd
+     - cornerRES.lib
+     - ``res`` (res_typ, res_wcs, res_bcs)
+
+Every deck is written from a template in ``char/`` into its own folder under ``build/lut/runs/``, gets the PDK's ``.spiceinit`` copied beside it and runs with ``PDK=ihp-sg13g2`` as one single-threaded ngspice job. Up to ``-jobs`` runs go at once. A run that exits with an error, or whose log reports one, stops the whole build with the log named. The raw sweeps are deleted once the tables are written, and the decks and logs stay.
+
+Tables
+------
+
+A table is a plain text file. The first line is ``# vicsize lookup table``, followed by header lines of a key and its value, a line ``data``, one row per grid point and a line ``end``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Header key
+     - Contents
+   * - ``kit``
+     - PDK name and a digest of its three corner libraries
+   * - ``device``, ``corner``, ``model``, ``temperature``
+     - the table's device, the corner it is written for, the model corner and temperature it was swept at
+   * - ``axes``
+     - the grid axes, which are the first columns
+   * - ``columns``, ``units``
+     - every column and its unit
+   * - ``rows``
+     - the row count, which must equal the product of the axis lengths
+
+The reader in ``lib/vicsize/table.tcl`` refuses a missing file, a garbled value, a truncated file, a grid with holes and a table made for another kit, each with an error that names the file or the kit. It interpolates linearly along every axis and refuses a point outside the grid instead of extrapolating. ``vicsize::table::mos_width`` answers the sizing question of a MOS table: the total width that carries a drain current at a given gm/ID, length, VDS and VSB, with the VGS that it needs.
+
+MOS tables
+~~~~~~~~~~
+
+Each MOS table holds one device at one finger width, because the current per micron depends on the finger width. The device is swept as four fingers, and every per-width column is divided by the whole width. PMOS voltages are given as magnitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - ``l_um``
+     - 0.13, 0.2, 0.3, 0.5 and 1
+   * - ``vsb_v``
+     - 0, 0.2 and 0.4
+   * - ``vgs_v``
+     - 0 to 1.2 in 20 mV
+   * - ``vds_v``
+     - 0.05 to 1.2 in 50 mV
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Source
+   * - ``id_w``
+     - A/um
+     - ids over the whole width
+   * - ``gm_id``, ``gds_id``
+     - 1/V
+     - gm and gds over ids
+   * - ``gmb_gm``
+     - 1
+     - gmb over gm
+   * - ``vdsat``
+     - V
+     - the model's vdss
+   * - ``ft``
+     - Hz
+     - gm over 2 pi times the whole gate capacitance
+   * - ``cgg_w``
+     - F/um
+     - cgg + cgsol + cgdol
+   * - ``cgs_w``, ``cgd_w``
+     - F/um
+     - cgs + cgsol and cgd + cgdol
+   * - ``cdb_w``, ``csb_w``
+     - F/um
+     - cjd + cbd and cjs + cbs
+
+The operating-point ``cgg`` of the PSP model leaves out the overlap capacitances, so it is never used alone. Four 1 um fingers at L = 0.13 um and VGS = VDS = 0.6 V give 1.45 fF from ``cgg`` alone and 5.23 fF from the sum, which equals the AC run (``tests/char.test``, case mos-1.3).
+
+npn13G2 tables
+~~~~~~~~~~~~~~
+
+One npn13G2 table per corner holds Nx of 1, 2 and 4, VCE from 0.3 V to 1.2 V in 0.1 V and VBE from 0.6 V to 1.0 V in 5 mV. The emitter and the substrate sit at 0 V, so VCS equals VCE. Every figure is taken at the device's pins, so the model's re and rb are already inside gm, the capacitances and the admittances. The VBIC model reports no capacitances and no fT at the operating point, so each bias point runs AC analyses on three copies of the transistor: one driven at the base with the collector shorted, one driven at the collector with the base shorted, and one driven at the emitter with base and collector at AC ground, as Q1 sits in the TIA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Source
+   * - ``ic``, ``beta``
+     - A, 1
+     - DC sweep, with the model's self-heating
+   * - ``gm_ic``, ``go``, ``ft``
+     - 1/V, S, Hz
+     - y21, y22 and h21 at the highest frequency of a ladder from 1 kHz to 1 GHz that lies a decade below fT, because self-heating bends the readings below about 100 MHz
+   * - ``cpi``, ``cmu``, ``ccs``
+     - F
+     - the imaginary parts of the y-parameters and the substrate current at 1 GHz
+   * - ``rb``, ``re``
+     - Ohm
+     - the model card at the junction temperature, rb as rbx plus rbi/qb at the bias point
+   * - ``ye1g_re`` to ``ye7g_im``
+     - S
+     - the emitter input admittance at 1, 3.5 and 7 GHz
+
+At tt, Nx = 2, VCE = 0.7 V and 0.35 mA, the table gives an emitter input resistance (1/Re(ye)) of 94.8 Ohm at 3.5 GHz and an fT of 140 GHz (``tests/char_npn.test``). At -40 C with Nx = 4 and over 17 mA (VCE of 1.1 V and more), go comes out negative at four points, which is the model's own result at 1 GHz.
+
+rppd tables
+~~~~~~~~~~~
+
+The rppd table gives the sheet resistance per drawn square at widths of 0.5 um and 1 um and its temperature slope. Two lengths (10 um and 20 um) are simulated at each width, so the heads drop out of the difference, and the slope comes from runs 5 K either side of the corner's temperature.
+
+Run time
+--------
+
+``time taskset -c 0,1 make char`` from an empty ``build/lut`` wrote 72 tables (six kinds for each of the 12 corners) in 64.5 s on 2 cores of this machine, with 48 ngspice runs. Every run is held to one thread (``set num_threads=1`` is added to its copy of ``.spiceinit``), because ngspice otherwise starts an OpenMP thread per core, and two runs on two cores slowed a MOS sweep from about 1 s to several minutes.
+
+Checks
+------
+
+``tests/char.test`` runs its own small characterisation and holds it to second simulations. ID and gm of a table point agree within 1 % with a direct ngspice op at the same finger width (ten 1 um NMOS fingers and five 2 um PMOS fingers), and the whole gate capacitance agrees within 5 % with an AC run. A copy of the MOS module with the overlap terms dropped, made by the deliberate test patch ``tests/cases/char_drop_overlap.patch``, fails that check. ``tests/char_npn.test`` holds fT and the emitter input resistance of the npn table within 10 % of a second simulation written in the test (h21 extrapolation and the emitter impedance at 3.5 GHz). The rppd sheet resistance at typ agrees within 3 % with the formula of the PDK's xschem symbol (260 Ohm per square of w + 6 nm).

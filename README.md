@@ -1,6 +1,6 @@
 # vicsize
 
-vicsize sizes broadband amplifiers for IHP SG13G2 and proves itself on the front end of a 5 Gb/s optical receiver: a photodiode transimpedance amplifier (TIA), laid out and signed off, and a limiting-amplifier gain cell. In this release the TIA runs from a hand sizing through an emitted xschem schematic, ngspice testbenches and a Magic layout to sign-off. The characterisation tables, the sizing engine and the LA cell come in later releases, and `signoff/pending` lists every part that is not built or not met yet.
+vicsize sizes broadband amplifiers for IHP SG13G2 and proves itself on the front end of a 5 Gb/s optical receiver: a photodiode transimpedance amplifier (TIA), laid out and signed off, and a limiting-amplifier gain cell. In this release the device lookup tables are built for every corner, and the TIA runs from a hand sizing through an emitted xschem schematic, ngspice testbenches and a Magic layout to sign-off. The sizing engine and the LA cell come in later releases, and `signoff/pending` lists every part that is not built or not met yet.
 
 ## Setting up
 
@@ -21,7 +21,7 @@ You need a Linux machine with these tools on `PATH` and the IHP SG13G2 PDK under
 Two commands do all the work on a fresh machine:
 
 ```
-make        # build the netlist and layout of the TIA and sign it off
+make        # build the tables, the netlist and layout of the TIA, and sign it off
 make test   # the same, then the tcltest suites, then print signoff/pending
 ```
 
@@ -31,6 +31,7 @@ make test   # the same, then the tcltest suites, then print signoff/pending
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
+| Characterise | `make char` | the PDK's models, the corners of `signoff/rx-crossings.toml` | one lookup table per device and corner in `build/lut/` |
 | Size | `make size` | | the hand sizing in `design/tia.sizing.tcl` stands until the engine writes it |
 | Emit | `make netlist` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `xschem/tia.sch`, `xschem/tia.sym`, `build/netlist/tia.spice` |
 | Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef` |
@@ -58,7 +59,7 @@ The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizin
 
 The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
 
-`doc/layout.rst` describes the layout and `doc/design_review.rst` keeps the table of review findings with the test that covers each.
+`doc/characterisation.rst` describes the lookup tables, `doc/layout.rst` the layout and `doc/design_review.rst` keeps the table of review findings with the test that covers each.
 
 ## Tests
 
