@@ -42,7 +42,7 @@ foreach file [lsort [glob -nocomplain tests/*.test]] {
     foreach key {total passed skipped failed} {
         dict incr totals $key [set $key]
     }
-    set failed_cases [regexp -all -inline -line {^==== (\S+) .*FAILED} $output]
+    set failed_cases [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
     set failed_names {}
     foreach {line case} $failed_cases {
         lappend failed_names $case
