@@ -69,12 +69,12 @@ Findings
      - ``make test`` ran the tcltest suites before the tables, netlists and extracted views that they read existed, so CI failed on every fresh runner.
      - medium
      - ``make test`` builds in dependency order (tables, sizing, netlists, layout, then signoff and the suites). The model test reads the netlist of ``signoff extract``.
-     - Built. ``make test`` builds the netlists and layout, runs ``signoff run`` and then the tcltest suites. ``.ci/run`` runs it on a clean clone with an empty HOME.
+     - Built. ``make test`` builds the lookup tables, the netlists and the layout, runs ``signoff run`` and then the tcltest suites, and tests/char.test reads back every table that ``make char`` built. ``.ci/run`` runs it on a clean clone with an empty HOME.
    * - DR12
      - Current per micron depends on the finger width. At L = 0.13 um and VGS = VDS = 0.6 V, 10 um of width carries 184 uA as ten 1 um fingers, 211 uA as five 2 um fingers and 304 uA as one 10 um finger.
      - high
      - Tables are taken at the finger widths of the layout, and the engine sizes by finger count.
-     - Not built yet. The characterisation test of one table point against a direct ngspice op at the same finger width, within 1 %, comes with the Characterise step (``vicsize char``). The hand layout draws fingers of 1, 1.5 and 2 um. Note that the sweep in the architecture's Characterisation section covers 1 and 2 um only.
+     - Built. ``vicsize char`` writes one MOS table per finger width (1 and 2 um), and tests/char.test holds ID and gm of a table point within 1 % of a direct ngspice op at the same finger width, for ten 1 um NMOS fingers and five 2 um PMOS fingers. A lookup at this point in build/lut/sg13_lv_nmos_wf1_tt.tbl and sg13_lv_nmos_wf2_tt.tbl gives 18.4 uA/um and 21.1 uA/um. The hand sizing draws M5 with 1.5 um fingers, which no table covers, so the engine must choose 1 or 2 um there.
 
 How a row changes
 -----------------
