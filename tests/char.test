@@ -296,6 +296,14 @@ test rppd-1.2 {a missing resistance file is refused with its name} -body {
     vicsize::char::rppd::collect $work/absent
 } -returnCodes error -result "the resistance file $work/absent/rppd/resistance_-5.txt cannot be read"
 
+test template-1.1 {a template with a placeholder left over is refused} -body {
+    vicsize::char::fill_template rppd.spice {@MODEL@ res_typ}
+} -returnCodes error -match glob -result {*rppd.spice has the unfilled placeholder @*@}
+
+test template-1.2 {a missing template is refused with its name} -body {
+    vicsize::char::fill_template absent.spice {}
+} -returnCodes error -match glob -result {the deck template */char/absent.spice cannot be read}
+
 step "reading every table that make char built"
 test built-1.1 {every device has a table at every corner of the crossings configuration, and each reads back} -body {
     set corners [lmap corner [dict get [vicsize::corners::read signoff/rx-crossings.toml $root] corners] {dict get $corner name}]

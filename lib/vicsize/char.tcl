@@ -15,6 +15,22 @@ namespace eval vicsize::char {
     }
 }
 
+# Fill a deck template of char/ and refuse one with a placeholder left over
+proc vicsize::char::fill_template {name mapping} {
+    variable root
+    set path [file join $root char $name]
+    if {![file readable $path]} {
+        error "the deck template $path cannot be read"
+    }
+    set channel [open $path]
+    set text [string map $mapping [read $channel]]
+    close $channel
+    if {[regexp {@[A-Z_]+@} $text placeholder]} {
+        error "the deck template $path has the unfilled placeholder $placeholder"
+    }
+    return $text
+}
+
 # Name the kit by its name and a digest of its corner libraries
 proc vicsize::char::kit_identity {kit models_dir} {
     variable families

@@ -10,10 +10,6 @@ namespace eval vicsize::char::mos {
 
 # Plan one deck per device and finger width
 proc vicsize::char::mos::plan {model temperature models_dir} {
-    set path [file join $vicsize::char::root char mos.spice]
-    set channel [open $path]
-    set template [read $channel]
-    close $channel
     variable devices
     variable finger_widths
     variable fingers
@@ -23,10 +19,10 @@ proc vicsize::char::mos::plan {model temperature models_dir} {
     foreach device $devices {
         set sign [expr {$device eq "sg13_lv_pmos" ? "-" : ""}]
         foreach width $finger_widths {
-            set text [string map [list @DEVICE@ $device @MODEL@ $model @TEMPERATURE@ $temperature \
-                @FINGERS@ $fingers @FINGER_WIDTH@ $width @MODELS@ $models_dir \
-                @LENGTHS@ $lengths @SOURCE_BODY@ $source_body @SIGN@ $sign \
-                @SIGN_NUMBER@ [expr {$sign eq "-" ? -1 : 1}]] $template]
+            set text [vicsize::char::fill_template mos.spice [list @DEVICE@ $device @MODEL@ $model \
+                @TEMPERATURE@ $temperature @FINGERS@ $fingers @FINGER_WIDTH@ $width \
+                @MODELS@ $models_dir @LENGTHS@ $lengths @SOURCE_BODY@ $source_body @SIGN@ $sign \
+                @SIGN_NUMBER@ [expr {$sign eq "-" ? -1 : 1}]]]
             lappend decks [list ${device}_wf$width $text]
         }
     }

@@ -6,11 +6,8 @@ namespace eval vicsize::char::rppd {
 }
 
 proc vicsize::char::rppd::plan {model temperature models_dir} {
-    set path [file join $vicsize::char::root char rppd.spice]
-    set channel [open $path]
-    set template [read $channel]
-    close $channel
-    set text [string map [list @MODEL@ $model @TEMPERATURE@ $temperature @MODELS@ $models_dir] $template]
+    set text [vicsize::char::fill_template rppd.spice \
+        [list @MODEL@ $model @TEMPERATURE@ $temperature @MODELS@ $models_dir]]
     return [list [list rppd $text]]
 }
 
