@@ -117,12 +117,14 @@ proc mos_cell {name model size nets} {
     set wf [dict get $size wf]
     # Cover only the middle of wide stripes with via1, so that a via on the
     # gate strap below keeps its metal2 spacing to the stripe ends
+    # Leave the stripes without via1, because the straps below join them at
+    # their ends only
     if {$wf < 0.9} {
         set params [list w $wf l [dict get $size l] nf $nf guard 1 \
             topc 1 botc 1 viagate 0 viasrc 100 viadrn 100 glc 0 grc 0 gbc 0]
     } else {
         set params [list w $wf l [dict get $size l] nf $nf guard 1 \
-            topc 1 botc 1 viagate 0 viasrc 60 viadrn 60]
+            topc 1 botc 1 viagate 0 viasrc 0 viadrn 0]
     }
     lassign [make_device $model $params] device shapes labels
     set diffc [expr {$model eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
@@ -162,24 +164,26 @@ proc mos_cell {name model size nets} {
             stub $exit_x [expr {$middle + 0.15}] $exit_y
         }
     } else {
-        # Strap drains in metal3 over the upper half and sources over the lower half
-        set drain_y [expr {$middle + 0.25}]
-        set source_y [expr {$middle - 0.25}]
+        # Strap the drains in metal2 across their top ends and the sources
+        # across their bottom ends, so that no strap runs over the fingers
+        set low [lindex $stripes 0 1]
+        set high [lindex $stripes 0 2]
         set index 0
         foreach stripe $stripes {
             set x [lindex $stripe 0]
-            set y [expr {$index % 2 == 0 ? $drain_y : $source_y}]
-            rect via2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+            if {$index % 2 == 0} {
+                rect via1 [expr {$x - 0.1}] [expr {$high - 0.25}] [expr {$x + 0.1}] [expr {$high - 0.05}]
+            } else {
+                rect via1 [expr {$x - 0.1}] [expr {$low + 0.05}] [expr {$x + 0.1}] [expr {$low + 0.25}]
+            }
             incr index
         }
-        rect metal3 [expr {$drain_x - 0.15}] [expr {$drain_y - 0.125}] \
-            [expr {[lindex $stripes end 0] + 0.15}] [expr {$drain_y + 0.125}]
-        rect metal3 [expr {[lindex $stripes 1 0] - 0.15}] [expr {$source_y - 0.125}] \
-            [expr {$source_x + 0.15}] [expr {$source_y + 0.125}]
-        foreach {x y} [list $drain_x $drain_y $source_x $source_y] {
-            rect via2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-            stub $x [expr {$y + 0.1}] $exit_y
-        }
+        set last_drain [lindex $stripes [expr {$nf % 2 == 0 ? $nf : $nf - 1}] 0]
+        set last_source [lindex $stripes [expr {$nf % 2 == 0 ? $nf - 1 : $nf}] 0]
+        rect metal2 [expr {$drain_x - 0.15}] [expr {$high - 0.3}] [expr {$last_drain + 0.15}] $high
+        rect metal2 [expr {[lindex $stripes 1 0] - 0.15}] $low [expr {$source_x + 0.15}] [expr {$low + 0.3}]
+        stub $drain_x $high $exit_y
+        stub $source_x [expr {$low + 0.3}] $exit_y
     }
     lappend exits [list D $drain_net $drain_x] [list S $source_net $source_x]
 
@@ -203,15 +207,17 @@ proc mos_cell {name model size nets} {
             rect via1 [expr {$gate_x - 0.1}] [expr {$pad_middle - 0.1}] [expr {$gate_x + 0.1}] [expr {$pad_middle + 0.1}]
             stub $gate_x [expr {$pad_middle + 0.1}] $exit_y
         } elseif {$edge eq "bottom"} {
-            set gate_x [lindex $row 0 0]
+            # Drop the gate under the first stripe, clear of the source strap
+            set gate_x [lindex $stripes 0 0]
             set via_y [expr {($pad_bottom + $pad_top) / 2.0}]
+            rect metal1 [expr {$gate_x - 0.15}] [expr {$pad_bottom - 0.025}] $row_right [expr {$pad_top + 0.025}]
             rect via1 [expr {$gate_x - 0.1}] [expr {$via_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$via_y + 0.1}]
             stub $gate_x [expr {$via_y + 0.1}] $exit_y
         }
     }
     lappend exits [list G $gate_net $gate_x]
 
-    # Take the tap ring out from the top of its right side, or its top for a narrow device
+    # Take the tap ring out from its bottom side, or its top for a narrow device
     set side [lindex [lsort -real -index 2 $taps] end]
     if {$wf < 0.9} {
         set side [lindex [lsort -real -index 3 $taps] end]
@@ -219,11 +225,19 @@ proc mos_cell {name model size nets} {
         set tap_x [expr {$source_x + 0.6}]
         rect metal1 [expr {[lindex $side 2] - 0.3}] [expr {$tap_y - 0.08}] $tap_x [expr {$tap_y + 0.08}]
     } else {
-        set tap_x [expr {[lindex $side 2] + 0.07}]
-        set tap_y [expr {[lindex $side 1] + 0.15}]
+        # Hang the via from the ring's inner edge, so that its metal1 grows
+        # outwards and keeps its spacing to the gate strap
+        set side [lindex [lsort -real -index 1 $taps] 0]
+        set tap_x [expr {[lindex $side 2] - 0.2}]
+        set tap_y [expr {[lindex $side 3] - 0.11}]
     }
-    rect via1 [expr {$tap_x - 0.15}] [expr {$tap_y - 0.15}] [expr {$tap_x + 0.15}] [expr {$tap_y + 0.15}]
-    stub $tap_x [expr {$tap_y + 0.15}] $exit_y
+    if {$wf < 0.9} {
+        rect via1 [expr {$tap_x - 0.15}] [expr {$tap_y - 0.15}] [expr {$tap_x + 0.15}] [expr {$tap_y + 0.15}]
+        stub $tap_x [expr {$tap_y + 0.15}] $exit_y
+    } else {
+        rect via1 [expr {$tap_x - 0.15}] [expr {$tap_y - 0.11}] [expr {$tap_x + 0.15}] [expr {$tap_y + 0.11}]
+        stub $tap_x [expr {$tap_y + 0.11}] $exit_y
+    }
     lappend exits [list B $bulk_net $tap_x]
 
     return [list tia_$name $exit_y $exits]
