@@ -180,10 +180,10 @@ proc mos_cell {name model size nets} {
         }
         set last_drain [lindex $stripes [expr {$nf % 2 == 0 ? $nf : $nf - 1}] 0]
         set last_source [lindex $stripes [expr {$nf % 2 == 0 ? $nf - 1 : $nf}] 0]
-        rect metal2 [expr {$drain_x - 0.15}] [expr {$high - 0.3}] [expr {$last_drain + 0.15}] $high
-        rect metal2 [expr {[lindex $stripes 1 0] - 0.15}] $low [expr {$source_x + 0.15}] [expr {$low + 0.3}]
-        stub $drain_x $high $exit_y
-        stub $source_x [expr {$low + 0.3}] $exit_y
+        rect metal2 [expr {$drain_x - 0.15}] [expr {$high - 0.25}] [expr {$last_drain + 0.15}] [expr {$high - 0.05}]
+        rect metal2 [expr {[lindex $stripes 1 0] - 0.15}] [expr {$low + 0.05}] [expr {$source_x + 0.15}] [expr {$low + 0.25}]
+        stub $drain_x [expr {$high - 0.05}] $exit_y
+        stub $source_x [expr {$low + 0.25}] $exit_y
     }
     lappend exits [list D $drain_net $drain_x] [list S $source_net $source_x]
 
