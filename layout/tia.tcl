@@ -406,13 +406,14 @@ proc pack_band {items} {
 if {[catch {
 
     # Stack the rows from top to bottom and the wrappers from left to right;
-    # a trailing /m mirrors a wrapper left to right
+    # a trailing /m mirrors a wrapper left to right, and +N leaves N um free.
+    # The space right of Q1 is kept for the substrate ring around the input.
     set floorplan {
         {CF3 CF5}
         {RF3 MP0}
         {RF5 RB}
-        {M1/m Q1/m M4D M4 M3}
-        {M1R MN7 MC M5/m M7/m M8 R8 C8}
+        {M1R M1/m Q1/m +1.0 M4D M4 M3}
+        {+16 MN7 MC M5/m M7/m M8 R8 C8}
         {RF7 MBB}
         {RF1 MB}
         {R7 CB}
@@ -425,7 +426,9 @@ if {[catch {
     set placement_order {}
     foreach row $floorplan {
         foreach entry $row {
-            lappend placement_order [lindex [split $entry /] 0]
+            if {[string index $entry 0] ne "+"} {
+                lappend placement_order [lindex [split $entry /] 0]
+            }
         }
     }
     if {[lsort $placement_order] ne [lsort [array names device_model]]} {
@@ -462,6 +465,10 @@ if {[catch {
         set x 0.0
         set row_height($row) 0.0
         foreach entry [lindex $floorplan $row] {
+            if {[string index $entry 0] eq "+"} {
+                set x [expr {$x + [string range $entry 1 end]}]
+                continue
+            }
             lassign [split $entry /] name flip
             lassign $wrapper($name) cell exit_y exits
             load $cell
