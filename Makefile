@@ -12,7 +12,7 @@ endef
 
 JOBS ?= 2
 
-.PHONY: all char size netlist layout signoff test suites pending clean require-netlist require-layout
+.PHONY: all char size netlist layout signoff test suites pending clean require-netlist require-layout wiring
 
 all: signoff
 
@@ -36,6 +36,14 @@ require-netlist:
 
 require-layout:
 	$(call require,tclsh klayout magic)
+
+# Sum the wiring capacitance of each signal net of the extracted layout.
+# The old table is removed first, so that a failed run leaves none behind.
+wiring:
+	$(call require,tclsh signoff)
+	rm -f build/wiring/tia.wiring.tcl
+	signoff extract signoff/rx.toml tia
+	bin/vicsize wiring tia -netlist build/extracted/tia.spice -out build/wiring/tia.wiring.tcl
 
 # Sign off the block from fresh netlists and layout
 signoff: size

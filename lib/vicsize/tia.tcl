@@ -33,6 +33,9 @@ namespace eval vicsize::tia {
         RF7  sg13_lv_nmos filter      {G7R VDD G7 VSS}
         CF7  sg13_lv_nmos capacitor   {VSS G7 VSS VSS}
     }
+
+    # Wiring capacitance targets of the fast nets (fF)
+    variable wiring_targets {V1 8 X 12 OUT 10 IN 8}
 }
 
 # Read a sizing file into a dict of device name to size dict
