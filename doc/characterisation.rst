@@ -53,7 +53,7 @@ A table is a plain text file. The first line is ``# vicsize lookup table``, foll
    * - ``rows``
      - the row count, which must equal the product of the axis lengths
 
-The reader in ``lib/vicsize/table.tcl`` refuses a missing file, a garbled value, a truncated file, a grid with holes and a table made for another kit, each with an error that names the file or the kit. It interpolates linearly along every axis and refuses a point outside the grid instead of extrapolating. ``vicsize::table::mos_width`` answers the sizing question of a MOS table: the total width that carries a drain current at a given gm/ID, length, VDS and VSB, with the VGS that it needs.
+The reader in ``lib/vicsize/table.tcl`` refuses a missing file, a garbled value, a truncated file, a grid with holes and a table made for another kit, each with an error that names the file or the kit. It interpolates linearly along every axis and refuses a point outside the grid instead of extrapolating. ``vicsize::table::mos_width`` answers the sizing question of a MOS table: the total width that carries a drain current at a given gm/ID, length, VDS and VSB, with the VGS that it needs. At the cold corners it can still return a point on the off-state side of the gm/ID peak (row DR16 of the Design review findings), so check the VGS of an answer there until that row is closed.
 
 MOS tables
 ~~~~~~~~~~
@@ -105,7 +105,7 @@ Each MOS table holds one device at one finger width, because the current per mic
      - F/um
      - cjd + cbd and cjs + cbs
 
-The operating-point ``cgg`` of the PSP model leaves out the overlap capacitances, so it is never used alone. Four 1 um fingers at L = 0.13 um and VGS = VDS = 0.6 V give 1.45 fF from ``cgg`` alone and 5.23 fF from the sum, which equals the AC run (``tests/char.test``, case mos-1.3).
+The operating-point ``cgg`` of the PSP model leaves out the overlap capacitances, so it is never used alone. For four 1 um fingers at L = 0.13 um and VGS = VDS = 0.6 V, ``tclsh tests/char.test`` at commit 2f0f56a prints 1.45 fF from ``cgg`` alone and 5.23 fF from the sum, the same as its AC run (case mos-1.3).
 
 npn13G2 tables
 ~~~~~~~~~~~~~~
@@ -134,7 +134,13 @@ One npn13G2 table per corner holds Nx of 1, 2 and 4, VCE from 0.3 V to 1.2 V in 
      - S
      - the emitter input admittance at 1, 3.5 and 7 GHz
 
-At tt, Nx = 2, VCE = 0.7 V and 0.35 mA, the table gives an emitter input resistance (1/Re(ye)) of 94.8 Ohm at 3.5 GHz and an fT of 140 GHz (``tests/char_npn.test``). At -40 C with Nx = 4 and over 17 mA (VCE of 1.1 V and more), go comes out negative at four points, which is the model's own result at 1 GHz.
+``tclsh tests/char_npn.test`` builds its own table at hbt_typ and 27 C, the model corner and temperature of tt. At commit 2f0f56a it prints, for Nx = 2, VCE = 0.7 V and 0.35 mA, an emitter input resistance (1/Re(ye)) of 94.8 Ohm at 3.5 GHz and an fT of 140 GHz.
+
+In the table of ff_cold (hbt_bcs at -40 C), and in those of the crossings that share its model corner and temperature, go is negative at four points. All four have Nx = 4, VCE of 1.1 V or more and IC between 16.7 mA and 18.8 mA, far above any current in the TIA, and fT is above 400 GHz there, so go is the model's y22 at 1 GHz. At commit 2f0f56a, after ``make char``, this command lists them:
+
+::
+
+   awk '/^data$/ {d = 1; next} /^end$/ {d = 0} d && $7 < 0' build/lut/npn13G2_ff_cold.tbl
 
 rppd tables
 ~~~~~~~~~~~
@@ -144,7 +150,7 @@ The rppd table gives the sheet resistance per drawn square at widths of 0.5 um a
 Run time
 --------
 
-``time taskset -c 0,1 make char`` from an empty ``build/lut`` wrote 72 tables (six kinds for each of the 12 corners) in 64.5 s on 2 cores of this machine, with 48 ngspice runs. Every run is held to one thread (``set num_threads=1`` is added to its copy of ``.spiceinit``), because ngspice otherwise starts an OpenMP thread per core, and two runs on two cores slowed a MOS sweep from about 1 s to several minutes.
+At commit 2f0f56a, ``time taskset -c 0,1 make char`` from an empty ``build/lut`` made 48 ngspice runs and wrote 72 tables (six kinds for each of the 12 corners) in 75.6 s, on 2 cores of this machine while other jobs shared it. Every run is held to one thread (``set num_threads=1`` is added to its copy of ``.spiceinit``), because ngspice otherwise starts an OpenMP thread per core and parallel runs then compete for the same cores.
 
 Checks
 ------

@@ -3,6 +3,8 @@ Design review findings
 
 The architecture was reviewed before any design work, by working concrete cases through it at the worst corner with the kit's models. Each row below is one case that broke the plan, with its severity, the fix now in the architecture and the test or run that covers it. When you change the sizing, a bench, a fault or the layout, find the rows that touch it and check that their covering test still runs and passes. A cover marked as built runs in this release (the TIA spine, from the repository build to sign-off in CI). A cover that is not built yet names the step that builds it, and its row stays open until then.
 
+Rows DR1 to DR12 come from the review of the architecture, and rows DR13 to DR21 from its later findings on the first build, the TIA spine at commit 2f0f56a, and on the changed architecture. The measured and calculated figures in the failing-case and fix columns are quoted from the review (Design review of the architecture, and its section Findings after the first build), where they came from hand calculations, short single-device ngspice runs and studies of the spine. Limits, targets and sizes are the architecture's. A figure in the last column names the commit and the command that made it.
+
 Findings
 --------
 
@@ -29,7 +31,7 @@ Findings
      - With IN at 0.15 V, M1 is below its PSP Vdsat, which is at least 0.148 V at 125 C in any inversion and 0.19 V for an M1 of 8 pA/sqrt(Hz) at ss_hot. M1 then carries only 0.62 to 0.85 of its ratio to M1R (0.64 at L = 0.13 um). Ic1 is no longer a ratio of IBIAS, and the engine fails its own 10 % gm check on a clean copy.
      - high
      - The IN target is Vdsat plus 30 mV at every corner (0.2 V to 0.27 V). M1R runs at M1's drain voltage, or the engine reads each mirror's current from the tables at its real VDS. Mirror currents are checked in the accuracy test at 10 %.
-     - Not built yet. benches/tia_op.spice prints V(IN) at every corner, but the vdsat of M1 and the M1/M1R ratio (``--schematic``) come with the Size step's benches, and the accuracy row on Ic1 with the Size step. The hand sizing draws M1 at L = 0.7 um. An ngspice op of build/netlist/tia.spice at ff_cold, printing the vdss of M1's PSP instance, gave IN at 0.211 V against a vdsat of 0.188 V, which is 23 mV and short of the 30 mV margin.
+     - Not built yet. benches/tia_op.spice prints V(IN) at every corner, but the vdsat of M1 and the M1/M1R ratio (``--schematic``) come with the Size step's benches, and the accuracy row on Ic1 with the Size step. The hand sizing draws M1 at L = 0.7 um. The margin of IN over the vdsat of M1 at ff_cold is open and listed as ``vicsize:op:in_margin`` in signoff/pending.
    * - DR4
      - At -40 C and 1.08 V, VBE is 0.88 V to 0.89 V. The Q1 base then needs about 1.05 V, which leaves 30 mV for its bias leg. No corner, crossing or Monte Carlo run covered cold at low supply.
      - high
@@ -49,7 +51,7 @@ Findings
      - The noise budget does not close. At ss_hot the hand sum is 463 (pA)^2/Hz (21.5 pA/sqrt(Hz)) against 400. A MOS resistor for a second zero at V1 takes 142 of it and R8 about 62, and mirror filters of 0.25 pF contribute four times their 1 pF share.
      - high
      - V1 has no zero. Mirror filters are at least 1 pF with corners at or below 100 kHz. The engine prints each device's share and holds the schematic total to 18 pA/sqrt(Hz).
-     - Built in part. The noise bench runs at ss_hot on the schematic with ``signoff sim signoff/rx.toml noise --schematic --corner ss_hot`` and prints the total only. The hand sizing has no zero at V1 and filters of about 2.6 pF at or below 100 kHz. The device contributions, and a tcltest that compares them with the engine's table at one point, are not built yet and come with the Size step.
+     - Built in part. The noise bench runs at ss_hot on the schematic with ``signoff sim signoff/rx.toml noise --schematic --corner ss_hot`` and prints the total only. The hand sizing has no zero at V1, and tests/filters.test holds the corner of each of the four mirror filters at or below 100 kHz at the five corners (DR17). The device contributions, and a tcltest that compares them with the engine's table at one point, are not built yet and come with the Size step.
    * - DR8
      - A 40 mV eye from 100 uA needs 400 Ohm with no ISI or noise. ISI of 1.5 % to 2.3 % and 2 x 2.4 to 2.9 sigma of 1.26 uA rms noise raise that to about 440 Ohm (52.9 dBOhm). A candidate at 51 to 52 dBOhm passes the transimpedance row yet opens only 29 mV to 34 mV, and the engine had no eye model.
      - high
@@ -69,12 +71,57 @@ Findings
      - ``make test`` ran the tcltest suites before the tables, netlists and extracted views that they read existed, so CI failed on every fresh runner.
      - medium
      - ``make test`` builds in dependency order (tables, sizing, netlists, layout, then signoff and the suites). The model test reads the netlist of ``signoff extract``.
-     - Built. ``make test`` builds the lookup tables, the netlists and the layout, runs ``signoff run`` and then the tcltest suites, and tests/char.test reads back every table that ``make char`` built. ``.ci/run`` runs it on a clean clone with an empty HOME.
+     - Built. ``make test`` builds the lookup tables, the netlists and the layout, runs ``signoff run`` and then the tcltest suites, and tests/char.test reads back every table that ``make char`` built. ``.ci/run`` removes build/ with ``make clean`` and then runs ``make test``, with HOME set to a new empty folder when it is unset or empty. A run of ``git clean -xdf && make test`` is not part of CI.
    * - DR12
      - Current per micron depends on the finger width. At L = 0.13 um and VGS = VDS = 0.6 V, 10 um of width carries 184 uA as ten 1 um fingers, 211 uA as five 2 um fingers and 304 uA as one 10 um finger.
      - high
      - Tables are taken at the finger widths of the layout, and the engine sizes by finger count.
-     - Built. ``vicsize char`` writes one MOS table per finger width (1 and 2 um), and tests/char.test holds ID and gm of a table point within 1 % of a direct ngspice op at the same finger width, for ten 1 um NMOS fingers and five 2 um PMOS fingers. A lookup at this point in build/lut/sg13_lv_nmos_wf1_tt.tbl and sg13_lv_nmos_wf2_tt.tbl gives 18.4 uA/um and 21.1 uA/um. The hand sizing draws M5 with 1.5 um fingers, which no table covers, so the engine must choose 1 or 2 um there.
+     - Built. ``vicsize char`` writes one MOS table per finger width (1 and 2 um), and tests/char.test holds ID and gm of a table point within 1 % of a direct ngspice op at the same finger width, for ten 1 um NMOS fingers and five 2 um PMOS fingers. At commit 2f0f56a, ``tclsh tests/char.test`` prints 183.7 uA from the table and from the direct op for the ten 1 um NMOS fingers (case mos-1.1). The hand sizing draws M5 with 1.5 um fingers, which no table covers, so the engine must choose 1 or 2 um there.
+   * - DR13
+     - The noise row is met only because the bandwidth falls short. At ss_hot the extracted TIA averages 19.66 pA/sqrt(Hz) from 1 MHz up to its own -3 dB frequency of 2.51 GHz. With the band edge of the noise bench held at 3.5 GHz, the same netlist averages 22.0 pA/sqrt(Hz), which is over the limit.
+     - high
+     - The bandwidth and noise rows are closed as one problem, with the engine keeping the noise within its limit when it is averaged up to the f-3dB that the engine itself predicts, at every corner. While the bandwidth row is open, its pending reason names the noise averaged up to 3.5 GHz.
+     - Built in part. In signoff/pending, the reason given for the open bandwidth row names the noise averaged up to 3.5 GHz. The comparison of the engine's noise at its predicted f-3dB with the noise bench at one point comes with the Size step, and the closing notes then give the noise averaged up to 3.5 GHz as well.
+   * - DR14
+     - At ss_hot the layout wiring takes about 1.1 GHz of bandwidth. The stacked-row floorplan loads V1 with 18.7 fF, X with 29.7 fF and OUT with 19.3 fF, and about 10 fF of the X figure is coupling to OUT inside the straps of M7. Removing only the extracted capacitance of V1 gains 0.43 GHz, and shorting every wiring resistance gains a further 0.28 GHz (0.17 GHz from the supplies and 0.12 GHz from bias lines of up to 27 kOhm).
+     - high
+     - A compact floorplan keeps the wiring capacitance after extraction to 8 fF or less on V1 and on IN, 10 fF or less on OUT and 12 fF or less on X. Source and drain stripes are metal1 strapped at the finger ends, the V1 group (Q1 collector, M3, M4D, M4 gate) and the X group (M4 drain, M5, M7) are abutted, and no X and OUT straps are interleaved over M7. Supplies are wide and bias lines short, so that shorting every wiring resistance gains at most 0.1 GHz at ss_hot. The engine adds the wiring capacitance of each net from the last extraction.
+     - Built. layout/tia.tcl draws the compact floorplan. ``vicsize wiring tia`` reports the wiring capacitance of every net of the extracted netlist (tests/wiring.test), and a ``[[rebuilt]]`` entry in signoff/rx.toml holds the committed design/tia.wiring.tcl equal to the built one. ``layout/short_wiring.tcl`` writes a copy of the extracted netlist in which every wiring resistor is shorted, and the ac bench runs on that copy at ss_hot (tests/netcopy.test covers the script). Figures are in the layout guide.
+   * - DR15
+     - The supply-current limit at ff_cold bounds the noise at ss_hot. With 55 uA of IBIAS against 45 uA, the TIA draws about 1.32 times more at ff_cold than at ss_hot, and a design at 1.6 mA in the fast cold corner has only about 1.2 mA to spend on noise in the slow hot one. The best of about 160 schematic candidates with compact wiring stand-ins reached 3.85 GHz and 19.55 pA/sqrt(Hz) at ss_hot, with 1.58 mA and 3.9 dB of peaking at ff_cold. Its noise shares at ss_hot, in (pA)^2/Hz, are 93 for R8, 76 for M3, 44 each for M1 and M5, 43 for M8 and 27 for Q1.
+     - high
+     - The engine searches I4D = I3 - Ic1 as a variable of its own, k and I5 together under the 100 uA starvation constraint, R8 with a capacitance C8 at G8 (so that a smaller R8 keeps the same inductance) and an optional rppd in the source of M3, which takes about 30 (pA)^2/Hz off the ss_hot noise for about 110 mV of M3 headroom. Each limit is held with the engine's own measured error as margin.
+     - Not built yet. The engine's variables and its printed worst-corner margin come with the Size step. Three attempts are recorded before any row is declared unreachable.
+   * - DR16
+     - ``vicsize::table::mos_width`` can answer on the off-state branch at the cold corners. Asked for 10 uA at a gm/ID of 10 from the ss_cold table of sg13_lv_pmos with 1 um fingers, at L = 0.2 um, VDS = 0.5 V and VSB = 0.2 V, it answers VGS = 0.010 V and W = 3.2e9 um. The solve steps VGS upward and takes the first gm/ID crossing, and below a VGS of 0.12 V the cold tables hold gm/ID values of 0.03 to 10 from the leakage floor of the model. Four of five cold cases tried failed in the same way.
+     - high
+     - ``mos_width`` searches VGS only above the gm/ID peak, in strong inversion, and stops with an error that names the point when no answer lies there.
+     - Not built yet. The repair of the table reader comes with the engine step, together with tests of the ss_cold and ff_cold tables of both MOS devices, this point among them. Until then ``vicsize:char:mos_width_cold`` stays open in signoff/pending.
+   * - DR17
+     - CF7 is biased in depletion. With G7 at 0.196 V the NMOS capacitor has 2.23 pF, about half of the 4.36 pF that it has in inversion. RF7 was lengthened to 100 um to hold the filter corner, and the block grew to 7813 um2.
+     - medium
+     - Each mirror-filter capacitor stays in inversion at all corners. Where its gate sits near ground, a PMOS capacitor tied to VDD is used.
+     - Built. CF7 is a PMOS capacitor to VDD. tests/filters.test takes the corners of the four mirror filters from an AC run of the schematic at the five corners (benches/tia_filters.spice), holds each at or below 100 kHz and has a case just past that limit.
+   * - DR18
+     - Magic extracts no wire resistance up to the terminals of an npn13G2. The wiring resistance on IN (the emitter) and V1 (the collector) is missing from the extracted netlist, so the extracted bandwidth is too good on the two nets that set the input pole and the V1 pole.
+     - medium
+     - The IN and V1 wires are kept short and wide. The resistance that the extraction leaves out is estimated from sheet resistance and square count, resistors of that value are placed at the Q1 terminals for one measurement of its effect, and both the layout guide and signoff/pending record the gap.
+     - Built. ``layout/npn_wires.tcl`` adds the estimated emitter and collector resistance. The layout guide gives the estimate and its measured effect.
+   * - DR19
+     - A generator that writes a committed file, such as a sizing engine writing design/tia.sizing.tcl or an emitter writing xschem/, makes a rebuilt check compare the file with itself. If the sizing changes on a fresh clone, nothing notices and the changed sizing is signed off, and a sizing fault's patch may stop applying to it. If the Makefile ignores the engine's exit status so that an unmet row does not stop the build, a crash on a garbled table is hidden as well and the previous sizing goes to sign-off.
+     - high
+     - Every generator, ``make size`` and the emitter included, writes into build/, while the netlist and layout are built from the committed copies. ``[[rebuilt]]`` entries compare the committed sizing, wiring table and schematics with the fresh output, and the only non-zero engine status that the Makefile lets through is the unmet status 3.
+     - Built in part. ``make wiring`` writes the wiring table into build/wiring/, and a ``[[rebuilt]]`` entry in signoff/rx.toml compares the committed design/tia.wiring.tcl with it. The sizing file moves into build/ with the engine step and the emitted schematics with the emitter step, each with its ``[[rebuilt]]`` entry. Until then ``make netlist`` writes the committed xschem/tia.sch and xschem/tia.sym. The engine step also brings a tcltest that feeds ``make size`` a garbled table and expects it to stop.
+   * - DR20
+     - signoff/rx-crossings.toml includes signoff/rx.toml and so ran under the same run name. ``make crossings`` emptied the run folder that CI and the datasheet read, and a miss at a crossing could only be listed under the ``rx:spec:`` key of its row. That key either hides a CI regression of the row, or fails CI because the row passes in the CI run.
+     - medium
+     - The run name in signoff/rx.toml carries a variable, ``rx-$set``, and ``make crossings`` gives that variable another value. The crossings then get a run folder and pending keys of their own.
+     - Built. In signoff/rx.toml the run is named ``rx-$set`` and ``[vars]`` sets ``set = "ci"``, while ``make crossings`` calls signoff with ``-D set=crossings``. The one run of ``make crossings``, with its misses listed under ``rx-crossings:`` keys, has not been made yet (``vicsize:crossings``).
+   * - DR21
+     - As planned, one CI run could search for a sizing about 21 times: in ``make size``, six times in the accuracy test (two blocks at three points each), twelve times more in the two engine faults that repeat that test, and again in the infeasible and eye tests. At an assumed two minutes a search, that takes 42 of the 60 minutes before the Monte Carlo, eye and fault runs.
+     - medium
+     - CI searches once, in ``make size``. The accuracy test and the engine faults only evaluate sizings that are committed in tests/cases/, and the tests of the search use a small, fixed number of candidates.
+     - Not built yet. This comes with the Size step, and each closing note then gives the time of every CI stage on 2 cores.
 
 How a row changes
 -----------------
