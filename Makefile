@@ -12,7 +12,7 @@ endef
 
 JOBS ?= 2
 
-.PHONY: all char size netlist layout signoff test suites pending clean require-netlist require-layout wiring
+.PHONY: all char size netlist layout wiring signoff crossings test suites pending clean require-netlist require-layout
 
 all: signoff
 
@@ -45,15 +45,28 @@ wiring:
 	signoff extract signoff/rx.toml tia
 	bin/vicsize wiring tia -netlist build/extracted/tia.spice -out build/wiring/tia.wiring.tcl
 
-# Sign off the block from fresh netlists and layout
+# Sign off the block from fresh netlists, layout and wiring table
 signoff: size
 	$(call require,tclsh xschem klayout magic netgen ngspice signoff)
 	$(MAKE) netlist
 	$(MAKE) layout
+	$(MAKE) wiring
 	signoff run signoff/rx.toml
 
-# Build, sign off, then run the tcltest suites and print the open items
-test: signoff suites pending
+# Run every bench at the range crossings as well, in a run folder of its own
+crossings: size
+	$(call require,tclsh xschem klayout magic netgen ngspice signoff)
+	$(MAKE) netlist
+	$(MAKE) layout
+	$(MAKE) wiring
+	signoff run signoff/rx-crossings.toml -D set=crossings
+
+# Build, sign off, then run the tcltest suites and print the open items.
+# The steps run one after another, so that make -j keeps the order.
+test:
+	$(MAKE) signoff
+	$(MAKE) suites
+	$(MAKE) pending
 
 suites:
 	$(call require,tclsh ngspice xschem)

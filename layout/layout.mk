@@ -6,7 +6,7 @@ NPN_NX = $(shell tclsh layout/npn_nx.tcl design/tia.sizing.tcl)
 .PHONY: layout
 
 # Draw the npn from the kit's PCell, the rest in Magic, then add EXTBlock
-layout: design/tia.sizing.tcl layout/tia.tcl layout/npn.py layout/extblock.py lib/vicsize/tia.tcl
+layout: design/tia.sizing.tcl layout/tia.tcl layout/devices.tcl layout/route.tcl layout/npn.py layout/extblock.py lib/vicsize/tia.tcl
 	mkdir -p build/layout build/gds build/lef
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/npn.py -rd nx=$(NPN_NX) \
 		-rd gds=build/layout/npn_nx$(NPN_NX).gds -rd pins=build/layout/npn_nx$(NPN_NX).tcl
