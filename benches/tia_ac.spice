@@ -38,52 +38,14 @@ foreach level 0 100u
   reset
   ac dec $points $fstart $fstop
 
-  * Add 1 pOhm so that a dead output still gives finite logarithms.
-  let f = real(frequency)
-  let zt = mag(v(out)) + 1e-12
-  let n = length(f)
-  let iref = floor($points*log10($fref/$fstart) + 0.5)
-  let zt0 = zt[iref]
+  * find the -3 dB frequency
+  .include bandwidth.control
 
-  * input impedance without the photodiode
+  * read the input impedance there, without the photodiode
   let cdiode = @cdiode[capacitance]
   let ydut = 1/(v(in) + 1e-30) - j(2*pi*f*cdiode)
   let zin = 1/(mag(ydut) + 1e-30)
-
-  * find the first point 3 dB under the 10 MHz value
-  let threshold = zt0/sqrt(2)
-  let i = 0
-  let found = 0
-  while i lt n and found eq 0
-    if zt[i] lt threshold
-      let found = 1
-    else
-      let i = i + 1
-    end
-  end
-
-  * interpolate the crossing in dB over log frequency
-  let bw = f[0]
-  let zin_level = zin[0]
-  if zt0 lt 1
-    echo "note: level $level output is dead, under 1 Ohm at 10 MHz, bw_ghz is the sweep start"
-  else
-    if i eq 0
-      echo "note: level $level falls 3 dB below the sweep start, bw_ghz is the sweep start"
-    end
-    if i eq n
-      echo "note: level $level does not fall 3 dB within the sweep, bw_ghz is the sweep end"
-      let bw = f[n - 1]
-      let zin_level = zin[n - 1]
-    end
-    if i gt 0 and i lt n
-      let above = 20*log10(zt[i - 1]/threshold)
-      let under = 20*log10(threshold/zt[i])
-      let weight = above/(above + under)
-      let bw = f[i - 1]*(f[i]/f[i - 1])^weight
-      let zin_level = zin[i - 1] + weight*(zin[i] - zin[i - 1])
-    end
-  end
+  let zin_level = zin[lower] + weight*(zin[upper] - zin[lower])
 
   * figures of this level
   let zt_level = 20*log10(zt0)

@@ -32,38 +32,8 @@ foreach level 0 100u
   reset
   ac dec $points $fstart $fstop
 
-  * Add 1 pOhm so that a dead output still gives finite logarithms.
-  let f = real(frequency)
-  let zt = mag(v(out)) + 1e-12
-  let n = length(f)
-  let iref = floor($points*log10($fref/$fstart) + 0.5)
-  let zt0 = zt[iref]
-
-  * find the first point 3 dB under the 10 MHz value
-  let threshold = zt0/sqrt(2)
-  let i = 0
-  let found = 0
-  while i lt n and found eq 0
-    if zt[i] lt threshold
-      let found = 1
-    else
-      let i = i + 1
-    end
-  end
-
-  * interpolate the crossing in dB over log frequency
-  let bw = f[0]
-  if zt0 ge 1
-    if i eq n
-      let bw = f[n - 1]
-    end
-    if i gt 0 and i lt n
-      let above = 20*log10(zt[i - 1]/threshold)
-      let under = 20*log10(threshold/zt[i])
-      let weight = above/(above + under)
-      let bw = f[i - 1]*(f[i]/f[i - 1])^weight
-    end
-  end
+  * find the -3 dB frequency
+  .include bandwidth.control
 
   * Raise a band edge under 10 MHz to 10 MHz, so that a dead or starved
   * output still has a band to average over.
@@ -73,9 +43,23 @@ foreach level 0 100u
   end
   set edge = "$&bw"
 
+  * Hold the dead state in a variable, because the noise analysis opens a
+  * new plot without zt0.
+  set dead = 0
+  if zt0 lt 1
+    set dead = 1
+  end
+
   * average the input-referred density over the band
   noise v(out) iphoto lin $noise_points $fstart $edge
   let irn_level = 1e12*inoise_total/sqrt($edge - $fstart)
+
+  * Report a dead output as 1 uA/sqrt(Hz), since ngspice refers the noise
+  * of a dead and noiseless output to zero at the input.
+  if $dead eq 1
+    echo "note: level $level output is dead, its irn is set to 1e6 pA/sqrt(Hz)"
+    let irn_level = 1e6
+  end
   echo "level $level: irn $&irn_level pA/sqrt(Hz) from 1 MHz to $edge Hz"
 
   * keep the worse of the two levels

@@ -2,9 +2,17 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [pwd]
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require vicsize::corners
 set cases [file join $root tests cases]
 set work [file join $root build tests benches]
+set limits_file [file join $root signoff rx.limits.toml]
+
+proc step {text} {
+    puts "benches.test: $text"
+    flush stdout
+}
 
 # thermal noise at 27 C
 set four_kt [expr {4*1.380649e-23*300.15}]
@@ -22,7 +30,20 @@ proc write_deck {bench case folder {garble {}}} {
         }
         set text [string map [list $good $bad] $text]
     }
-    set lines [split $text \n]
+    # Point relative includes into benches/, where ngspice would look for
+    # them next to the deck.
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\s*\.include\s+)(\S+)\s*$} $line -> head name] && [file pathtype $name] eq "relative"} {
+            set line $head[file join $root benches $name]
+        }
+        lappend lines $line
+    }
+
+    # run one thread
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
 
     # keep the title line first
     set deck [file join $folder deck.spice]
@@ -87,7 +108,7 @@ proc simulate {folder} {
 # Run one bench on one case in a fresh folder
 proc run_bench {bench case {garble {}}} {
     global work
-    puts "running the $bench bench on bench_$case"
+    step "running the $bench bench on bench_$case"
     set folder [file join $work ${case}_$bench]
     file delete -force $folder
     file mkdir $folder
@@ -130,6 +151,93 @@ proc names {result} {
 }
 
 set ac_names {bw_ghz gain_bw_met peaking_db zin_ohm zt_dbohm}
+
+# Read the [[spec]] rows of a limits file as name -> keys
+proc read_limits {path} {
+    if {![file readable $path]} {
+        error "limits file $path cannot be read"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # close the last row with one more header
+    lappend lines {[[end]]}
+    set rows [dict create]
+    set row {}
+    set section ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $text -> name] || [regexp {^\[([A-Za-z_.]+)\]$} $text -> name]} {
+            if {$section eq "spec"} {
+                if {![dict exists $row name]} {
+                    error "$path: a \[\[spec\]\] row before line $number has no name"
+                }
+                if {[dict exists $rows [dict get $row name]]} {
+                    error "$path: the spec row [dict get $row name] is listed twice"
+                }
+                dict set rows [dict get $row name] $row
+            }
+            set section $name
+            set row {}
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+?)\s*(#.*)?$} $text -> key value]} {
+            error "$path:$number: cannot read the line '$text'"
+        }
+        dict set row $key [vicsize::corners::parse_value $path $number $value]
+    }
+    return $rows
+}
+
+# Give the number under one key of one spec row
+proc limit {path rows name key} {
+    if {![dict exists $rows $name]} {
+        error "$path has no spec row $name"
+    }
+    if {![dict exists $rows $name $key] || ![string is double -strict [dict get $rows $name $key]]} {
+        error "the spec row $name of $path has no number $key"
+    }
+    return [dict get $rows $name $key]
+}
+
+# Read the value of one "set NAME = VALUE" line of a bench
+proc bench_setting {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline -line "^\\s*set $name = (\\S+)\\s*\$" $text]
+    if {[llength $found] != 2} {
+        error "$path sets $name [expr {[llength $found]/2}] times, not once"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        error "$path sets $name to $value, which is no number"
+    }
+    return $value
+}
+
+# List where the limits of gain_bw_met differ from the transimpedance and bandwidth rows
+proc gain_bw_limits {limits_path bench_path} {
+    set rows [read_limits $limits_path]
+    set misses {}
+    foreach {setting row figure} {zt_limit transimpedance ac.zt_dbohm bw_limit bandwidth ac.bw_ghz} {
+        set wanted [limit $limits_path $rows $row min]
+        if {![dict exists $rows $row figure] || [dict get $rows $row figure] ne $figure} {
+            lappend misses "the spec row $row of $limits_path does not judge $figure"
+        }
+        set typed [bench_setting $bench_path $setting]
+        if {$typed != $wanted} {
+            lappend misses "$setting is $typed in $bench_path, $row asks $wanted"
+        }
+    }
+    return $misses
+}
 
 # one-pole transimpedance
 test ac-1.1 {one pole of 500 Ohm at 4 GHz matches the hand values} -body {
@@ -195,6 +303,36 @@ test ac-3.1 {input impedance leaves out the photodiode and reads the 1 kOhm inpu
     relative zin_ohm [dict get $result figures zin_ohm] 1000 0.01
 } -result {}
 
+# Input impedance of 200 Ohm and 10 nH in series, and 1 kOhm from the current
+# in that branch to the output. With the 160 fF photodiode the transimpedance
+# is 1 kOhm/(1 - w^2 L Cd + j w R Cd), a second-order response with
+# f0 = 1/(2 pi sqrt(10 nH 160 fF)) = 3.979 GHz and Q = sqrt(L/Cd)/R = 250/200 = 1.25.
+# With b = 2 - 1/Q^2 = 1.36 the -3 dB frequency is f0 sqrt((b + sqrt(b^2 + 4))/2)
+# = 5.469 GHz. There w L = 343.6 Ohm and |Zin| = sqrt(200^2 + 343.6^2) = 397.6 Ohm,
+# while at 10 MHz |Zin| = 200.0 Ohm.
+test ac-3.2 {input impedance is read at the -3 dB frequency, twice its 10 MHz value} -body {
+    set result [run_bench ac rising_zin]
+    set figures [dict get $result figures]
+    set f0 [expr {1/(2*$pi*sqrt(10e-9*160e-15))}]
+    set q [expr {sqrt(10e-9/160e-15)/200}]
+    set b [expr {2 - 1/($q*$q)}]
+    set edge [expr {$f0*sqrt(($b + sqrt($b*$b + 4))/2)}]
+    set expected_zin [expr {hypot(200, 2*$pi*$edge*10e-9)}]
+    set misses [relative bw_ghz [dict get $figures bw_ghz] [expr {$edge/1e9}] 0.01]
+    lappend misses {*}[relative zin_ohm [dict get $figures zin_ohm] $expected_zin 0.01]
+    set printed_edge [expr {[dict get $figures bw_ghz]*1e9}]
+    lappend misses {*}[relative "zin_ohm at the printed bw_ghz" [dict get $figures zin_ohm] \
+        [expr {hypot(200, 2*$pi*$printed_edge*10e-9)}] 0.005]
+    set misses
+} -result {}
+
+# Deliberate test bug: the copy of the bench reads zin at 10 MHz.
+test ac-3.3 {a bench that reads zin at 10 MHz prints half the hand value at the -3 dB frequency} -body {
+    set result [run_bench ac rising_zin \
+        {{zin[lower] + weight*(zin[upper] - zin[lower])} {zin[iref]}}]
+    relative zin_ohm [dict get $result figures zin_ohm] [expr {hypot(200, 2*$pi*10e6*10e-9)}] 0.001
+} -result {}
+
 # worse of the two levels
 test ac-4.1 {every ac figure is taken from the dark level} -body {
     set result [run_bench ac dark_worse]
@@ -248,6 +386,81 @@ test ac-5.4 {3.55 GHz at 100 uA meets the gain and bandwidth check} -body {
         [absolute gain_bw_met [dict get $figures gain_bw_met] 1 0]
 } -result {}
 
+# limits of gain_bw_met against the specification
+set tia_ac [file join $root benches tia_ac.spice]
+
+# Copy a file with one line replaced
+proc edited_copy {path name pattern replacement} {
+    global work
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set count [regsub -line $pattern $text $replacement text]
+    if {$count != 1} {
+        error "pattern $pattern matched $count lines of $path"
+    }
+    file mkdir [file join $work limits]
+    set copy [file join $work limits $name]
+    set channel [open $copy w]
+    puts -nonewline $channel $text
+    close $channel
+    return $copy
+}
+
+test limits-1.1 {the bench holds the transimpedance and bandwidth limits of the specification} -body {
+    step "comparing the limits of gain_bw_met with $limits_file"
+    gain_bw_limits $limits_file $tia_ac
+} -result {}
+
+test limits-1.2 {a specification of 50.1 dBOhm and 3.4 GHz differs from the bench} -body {
+    step "comparing the limits of gain_bw_met with a specification of 50.1 dBOhm and 3.4 GHz"
+    set copy [edited_copy $limits_file over_under.limits.toml {^min = 50$} {min = 50.1}]
+    set copy [edited_copy $copy over_under.limits.toml {^min = 3.5$} {min = 3.4}]
+    gain_bw_limits $copy $tia_ac
+} -match glob -result {{zt_limit is 50 in * transimpedance asks 50.1} {bw_limit is 3.5 in * bandwidth asks 3.4}}
+
+test limits-1.3 {a specification of 49.9 dBOhm and 3.6 GHz differs from the bench} -body {
+    step "comparing the limits of gain_bw_met with a specification of 49.9 dBOhm and 3.6 GHz"
+    set copy [edited_copy $limits_file under_over.limits.toml {^min = 50$} {min = 49.9}]
+    set copy [edited_copy $copy under_over.limits.toml {^min = 3.5$} {min = 3.6}]
+    gain_bw_limits $copy $tia_ac
+} -match glob -result {{zt_limit is 50 in * transimpedance asks 49.9} {bw_limit is 3.5 in * bandwidth asks 3.6}}
+
+test limits-1.4 {a limits file with an unreadable line fails and names the file} -body {
+    step "reading a limits file whose bandwidth limit lacks its equals sign"
+    set copy [edited_copy $limits_file garbled_line.limits.toml {^min = 3.5$} {min 3.5}]
+    gain_bw_limits $copy $tia_ac
+} -returnCodes error -match glob -result {*garbled_line.limits.toml:*: cannot read the line 'min 3.5'}
+
+test limits-1.5 {a limits file with a unit in a number fails and names the file} -body {
+    step "reading a limits file whose transimpedance limit reads 50dB"
+    set copy [edited_copy $limits_file garbled_value.limits.toml {^min = 50$} {min = 50dB}]
+    gain_bw_limits $copy $tia_ac
+} -returnCodes error -match glob -result {*garbled_value.limits.toml:*: cannot read the value '50dB'}
+
+test limits-1.6 {a missing limits file fails and names the file} -body {
+    step "reading a missing limits file"
+    gain_bw_limits [file join $work limits absent.limits.toml] $tia_ac
+} -returnCodes error -match glob -result {limits file */absent.limits.toml cannot be read}
+
+test limits-1.7 {a limits file without the bandwidth row fails and names the file} -body {
+    step "reading a limits file whose bandwidth row has another name"
+    set copy [edited_copy $limits_file no_bandwidth.limits.toml {^name = "bandwidth"$} {name = "bandwidth_3db"}]
+    gain_bw_limits $copy $tia_ac
+} -returnCodes error -match glob -result {*no_bandwidth.limits.toml has no spec row bandwidth}
+
+test limits-1.8 {a bench without its bandwidth limit fails and names the bench} -body {
+    step "reading a bench that does not set bw_limit"
+    set copy [edited_copy $tia_ac no_limit.spice {^set bw_limit = .*$} {}]
+    gain_bw_limits $limits_file $copy
+} -returnCodes error -match glob -result {*no_limit.spice sets bw_limit 0 times, not once}
+
+test limits-1.9 {a transimpedance row that judges another figure is reported} -body {
+    step "comparing the limits of gain_bw_met with a transimpedance row on ac.zt_db"
+    set copy [edited_copy $limits_file other_figure.limits.toml {^figure = "ac.zt_dbohm"$} {figure = "ac.zt_db"}]
+    gain_bw_limits $copy $tia_ac
+} -match glob -result {{the spec row transimpedance of * does not judge ac.zt_dbohm}}
+
 # dead and out-of-range responses
 test ac-6.1 {a dead output prints the sweep start with a note} -body {
     set result [run_bench ac dead]
@@ -267,16 +480,33 @@ test ac-6.1 {a dead output prints the sweep start with a note} -body {
     set misses
 } -result {}
 
-test noise-6.1 {a dead output averages the noise up to 10 MHz with a note} -body {
-    set result [run_bench noise dead]
+# Check that a dead output fails the noise row of the specification
+proc dead_noise {case} {
+    global limits_file
+    set noise_limit [limit $limits_file [read_limits $limits_file] noise max]
+    set result [run_bench noise $case]
     set misses [relative "band edge" [dict get $result levels 0 edge] 1e7 1e-6]
     if {[names $result] ne {irn_pa}} {
         lappend misses "figures are [names $result]"
     }
-    if {[llength [lsearch -all [dict get $result notes] "*10 MHz*"]] != 2} {
-        lappend misses "notes are [dict get $result notes]"
+    set irn [dict get $result figures irn_pa]
+    if {!($irn > $noise_limit)} {
+        lappend misses "irn_pa of a dead output is $irn, not above the noise limit of $noise_limit"
     }
-    set misses
+    foreach pattern {"*noise band ends at 10 MHz" "*dead*irn is set*"} {
+        if {[llength [lsearch -all [dict get $result notes] $pattern]] != 2} {
+            lappend misses "notes are [dict get $result notes]"
+        }
+    }
+    return $misses
+}
+
+test noise-6.1 {a dead output averages the noise up to 10 MHz and fails the noise limit} -body {
+    dead_noise dead
+} -result {}
+
+test noise-6.2 {a dead and noiseless output fails the noise limit} -body {
+    dead_noise dead_quiet
 } -result {}
 
 test ac-6.2 {a response already 3 dB down at 1 MHz prints the sweep start} -body {
@@ -336,5 +566,9 @@ test fail-1.3 {a resistor with a missing node makes the run fail} -body {
 test fail-1.4 {a deck whose cell instance lacks two ports makes the run fail} -body {
     run_bench op resistor_load {{xdut in out ibias vdd vss tia} {xdut in out ibias tia}}
 } -returnCodes error -match glob -result {ngspice failed*}
+
+test fail-1.5 {a bench whose include is missing makes the run fail} -body {
+    run_bench noise rising_noise {{.include bandwidth.control} {.include absent.control}}
+} -returnCodes error -match glob -result {ngspice failed*absent.control*}
 
 cleanupTests
