@@ -322,9 +322,19 @@ proc vicsize::emit::compare_netlist {netlist_path sizing_path} {
             if {[catch {spice_number $value} number]} {
                 error "netlist $netlist_path: X$name $key is $number"
             }
-            dict set parameters [string tolower $key] $number
+            set key [string tolower $key]
+            if {[dict exists $parameters $key]} {
+                error "netlist $netlist_path: X$name gives $key twice"
+            }
+            dict set parameters $key $number
         }
-        dict for {key wanted} [expected_parameters $model [dict get $sizing $name]] {
+        set expected [expected_parameters $model [dict get $sizing $name]]
+        foreach key [dict keys $parameters] {
+            if {![dict exists $expected $key]} {
+                error "netlist $netlist_path: X$name has $key, which the sizing does not set"
+            }
+        }
+        dict for {key wanted} $expected {
             if {![dict exists $parameters $key]} {
                 error "netlist $netlist_path: X$name has no $key"
             }
