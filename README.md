@@ -14,6 +14,7 @@ You need a Linux machine with these tools on `PATH` and the IHP SG13G2 PDK under
 | magic | drawing the layout from the PDK's device generators |
 | klayout | the npn13G2 PCell and the EXTBlock step |
 | netgen | LVS, run by signoff |
+| patch | applying the deliberate test bugs of the characterisation tests |
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification table |
 
 `signoff` is the machine's sign-off command, and the project needs it. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
