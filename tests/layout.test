@@ -107,7 +107,7 @@ step "adding EXTBlock"
 test extblock-1.1 {the drawn TIA gets EXTBlock over its three resistors} -body {
     lassign [draw_tia design/tia.sizing.tcl] status output
     lassign [run klayout -zz -r layout/extblock.py -rd gds=$work/tia.gds] status output
-    list $status [regexp {over [1-9][0-9]* rppd bodies} $output]
+    list $status [regexp {over 3 rppd bodies} $output]
 } -result {0 1}
 
 test extblock-1.2 {a GDS without resistors is refused} -body {
