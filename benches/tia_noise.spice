@@ -23,9 +23,16 @@ set fref = 10e6
 set fmin = 10e6
 set noise_points = 400
 
+* Keep this equal to the bandwidth row of signoff/rx.limits.toml, since
+* irn_band_pa averages the noise over the band that the row asks for.
+set bw_limit = 3.5
+
 * start the worse figure
 setplot const
 let irn_worse = -1e99
+let irn_band_worse = -1e99
+let band_hz = $bw_limit*1e9
+set band_edge = "$&band_hz"
 
 foreach level 0 100u
   alterparam iph = $level
@@ -66,11 +73,24 @@ foreach level 0 100u
   if irn_level gt irn_worse
     let irn_worse = irn_level
   end
+
+  * average it again over the band of the bandwidth row
+  noise v(out) iphoto lin $noise_points $fstart $band_edge
+  let irn_band_level = 1e12*inoise_total/sqrt($band_edge - $fstart)
+  if $dead eq 1
+    let irn_band_level = 1e6
+  end
+  echo "band $level: irn $&irn_band_level pA/sqrt(Hz) from 1 MHz to $band_edge Hz"
+  if irn_band_level gt irn_band_worse
+    let irn_band_worse = irn_band_level
+  end
 end
 
 * print the figure
 let irn_pa = irn_worse
+let irn_band_pa = irn_band_worse
 print irn_pa
+print irn_band_pa
 .endc
 
 .end

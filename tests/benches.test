@@ -260,7 +260,7 @@ test noise-1.1 {one pole: noise of the 50 Ohm input and 20 kOhm output resistors
     set gain [expr {500*2*$pi*4e9*10e-15}]
     set expected [expr {1e12*sqrt($four_kt/50 + $four_kt/20e3/($gain*$gain))}]
     set misses {}
-    if {[names $result] ne {irn_pa}} {
+    if {[names $result] ne {irn_band_pa irn_pa}} {
         lappend misses "figures are [names $result]"
     }
     lappend misses {*}[relative irn_pa [dict get $result figures irn_pa] $expected 0.01]
@@ -281,6 +281,9 @@ test noise-1.2 {rising noise is averaged up to each level's own bandwidth} -body
     set misses [relative irn_pa [dict get $result figures irn_pa] [branch_noise 100 200e-15 5e9] 0.01]
     lappend misses {*}[relative "dark level" [dict get $result levels 0 irn] [branch_noise 100 200e-15 3e9] 0.01]
     lappend misses {*}[relative "band edge" [dict get $result levels 100u edge] 5e9 0.01]
+
+    # The fixed band ends at the 3.5 GHz of the bandwidth row for both levels.
+    lappend misses {*}[relative irn_band_pa [dict get $result figures irn_band_pa] [branch_noise 100 200e-15 3.5e9] 0.01]
     set misses
 } -result {}
 
@@ -412,6 +415,12 @@ test limits-1.1 {the bench holds the transimpedance and bandwidth limits of the 
     gain_bw_limits $limits_file $tia_ac
 } -result {}
 
+test limits-2.1 {the noise bench averages its fixed band up to the bandwidth row} -body {
+    set tia_noise [file join $root benches tia_noise.spice]
+    set rows [read_limits $limits_file]
+    list [bench_setting $tia_noise bw_limit] [limit $limits_file $rows bandwidth min]
+} -result {3.5 3.5}
+
 test limits-1.2 {a specification of 50.1 dBOhm and 3.4 GHz differs from the bench} -body {
     step "comparing the limits of gain_bw_met with a specification of 50.1 dBOhm and 3.4 GHz"
     set copy [edited_copy $limits_file over_under.limits.toml {^min = 50$} {min = 50.1}]
@@ -486,7 +495,7 @@ proc dead_noise {case} {
     set noise_limit [limit $limits_file [read_limits $limits_file] noise max]
     set result [run_bench noise $case]
     set misses [relative "band edge" [dict get $result levels 0 edge] 1e7 1e-6]
-    if {[names $result] ne {irn_pa}} {
+    if {[names $result] ne {irn_band_pa irn_pa}} {
         lappend misses "figures are [names $result]"
     }
     set irn [dict get $result figures irn_pa]
