@@ -55,7 +55,7 @@ The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizin
 | Bench | Prints |
 |---|---|
 | `tia_ac.spice` | `zt_dbohm`, `bw_ghz`, `peaking_db`, `zin_ohm`, `gain_bw_met` |
-| `tia_noise.spice` | `irn_pa`, which reads 1e6 for a dead output |
+| `tia_noise.spice` | `irn_pa`, which reads 1e6 for a dead output, and `irn_band_pa`, the same average taken up to the 3.5 GHz of the bandwidth row |
 | `tia_op.spice` | `idd_ma`, the pin levels `in_v`, `out_v`, `ibias_v` and the inner levels `v1_v`, `x_v`, `b_v`, `nb_v`, `pb3_v`, `pb5_v`, `g7_v`, `g8_v` |
 | `bandwidth.control` | None. It holds the -3 dB search that the ac and noise benches include. |
 
