@@ -26,7 +26,7 @@ make        # build the tables, the netlist and layout of the TIA, and sign it o
 make test   # the same, then the tcltest suites, then print signoff/pending
 ```
 
-`.ci/run` installs the Debian packages that the build uses (make and tcl), checks the other tools, and runs `make test` from a clean tree. It passes with an empty `HOME`.
+`.ci/run` installs the Debian packages that the build uses (make, tcl and patch), checks the other tools, and runs `make test` from a clean tree. It passes with an empty `HOME`.
 
 ## Flow
 
@@ -36,7 +36,9 @@ make test   # the same, then the tcltest suites, then print signoff/pending
 | Size | `make size` | | the hand sizing in `design/tia.sizing.tcl` stands until the engine writes it |
 | Emit | `make netlist` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `xschem/tia.sch`, `xschem/tia.sym`, `build/netlist/tia.spice` |
 | Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef` |
-| Sign off | `make signoff` | the netlist, layout and `signoff/rx.toml` | `build/signoff/rx/` |
+| Wiring | `make wiring` | `build/extracted/tia.spice` from `signoff extract` | `build/wiring/tia.wiring.tcl`, held equal to the committed `design/tia.wiring.tcl` |
+| Sign off | `make signoff` | the netlist, layout, wiring table and `signoff/rx.toml` | `build/signoff/rx-ci/` |
+| Crossings | `make crossings` | the same and `signoff/rx-crossings.toml` | `build/signoff/rx-crossings/` |
 
 One edit of `design/tia.sizing.tcl` re-sizes both the schematic and the layout. The schematic is written by the first emitter, `bin/vicsize emit tia`, which places the PDK's xschem symbols with their sizes as plain attributes. The committed `xschem/tia.sch` and `xschem/tia.sym` carry a comment naming that generator, so do not edit them by hand. `make netlist` emits them again on every run and then checks xschem's netlist against the sizing file with `bin/vicsize compare tia`, because xschem drops a device silently when a symbol is missing.
 
