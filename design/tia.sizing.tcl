@@ -38,5 +38,5 @@ set tia(RF3) {nf 1 wf 0.3 l 48}
 set tia(CF3) {nf 5 wf 10 l 5}
 set tia(RF5) {nf 1 wf 0.3 l 48}
 set tia(CF5) {nf 5 wf 10 l 5}
-set tia(RF7) {nf 1 wf 0.3 l 100}
+set tia(RF7) {nf 1 wf 0.3 l 55}
 set tia(CF7) {nf 5 wf 10 l 7}

@@ -31,7 +31,7 @@ namespace eval vicsize::tia {
         RF5  sg13_lv_nmos filter      {PREF VDD PB5 VSS}
         CF5  sg13_lv_pmos capacitor   {VDD PB5 VDD VDD}
         RF7  sg13_lv_nmos filter      {G7R VDD G7 VSS}
-        CF7  sg13_lv_nmos capacitor   {VSS G7 VSS VSS}
+        CF7  sg13_lv_pmos capacitor   {VDD G7 VDD VDD}
     }
 }
 
