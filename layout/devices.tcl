@@ -73,7 +73,7 @@ proc stub {x y_from y_exit} {
 
 # Wrap a MOS device with its terminal straps and exits
 proc mos_cell {name model size nets} {
-    global stub_width exit_margin
+    global stub_width exit_margin contact_length
     lassign $nets drain_net gate_net source_net bulk_net
     set nf [dict get $size nf]
     set wf [dict get $size wf]
@@ -83,7 +83,11 @@ proc mos_cell {name model size nets} {
         set params [list w $wf l [dict get $size l] nf $nf guard 1 \
             topc 1 botc 1 viagate 0 viasrc 100 viadrn 100 glc 0 grc 0 gbc 0]
     } else {
-        set params [list w $wf l [dict get $size l] nf $nf guard 1 \
+        # Contact only the middle 0.8 um of a wide finger, because the
+        # silicided diffusion carries the current to it and shorter stripes
+        # couple drain and source less
+        set coverage [expr {min(100, int(ceil(100.0 * $contact_length / ($wf - 0.14))))}]
+        set params [list w $wf l [dict get $size l] nf $nf guard 1 diffcov $coverage \
             topc 1 botc 1 viagate 0 viasrc 0 viadrn 0]
     }
     lassign [make_device $model $params] device shapes labels
