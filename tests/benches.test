@@ -85,8 +85,8 @@ proc simulate {folder} {
     foreach line [split $output \n] {
         set line [string trim $line]
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "figure $name is not a number: $value"
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "figure $name is not a finite number: $value"
             }
             dict set figures $name $value
         } elseif {[regexp {^level (\S+): (.*)$} $line -> level rest]} {

@@ -47,7 +47,7 @@ One edit of `design/tia.sizing.tcl` re-sizes both the schematic and the layout. 
 | Pin | Direction | Description |
 |---|---|---|
 | IN | input | photodiode anode, low impedance |
-| OUT | output | single-ended output, about 0.65 V DC |
+| OUT | output | single-ended output, about 0.6 V to 0.7 V DC |
 | IBIAS | input | 50 uA reference current into a diode-connected NMOS |
 | VDD | supply | 1.2 V |
 | VSS | supply | ground, also the substrate |
@@ -59,6 +59,7 @@ The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizin
 | `tia_ac.spice` | `zt_dbohm`, `bw_ghz`, `peaking_db`, `zin_ohm`, `gain_bw_met` |
 | `tia_noise.spice` | `irn_pa`, which reads 1e6 for a dead output, and `irn_band_pa`, the same average taken up to the 3.5 GHz of the bandwidth row |
 | `tia_op.spice` | `idd_ma`, the pin levels `in_v`, `out_v`, `ibias_v` and the inner levels `v1_v`, `x_v`, `b_v`, `nb_v`, `pb3_v`, `pb5_v`, `g7_v`, `g8_v` |
+| `tia_filters.spice` | `nb_khz`, `pb3_khz`, `pb5_khz`, `g7_khz`, the -3 dB corners of the four mirror-gate filters, which `tests/filters.test` holds at or below 100 kHz on the schematic |
 | `bandwidth.control` | None. It holds the -3 dB search that the ac and noise benches include. |
 
 The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
