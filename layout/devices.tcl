@@ -86,7 +86,7 @@ proc mos_cell {name model size nets} {
         # Contact only the middle 0.8 um of a wide finger, because the
         # silicided diffusion carries the current to it and shorter stripes
         # couple drain and source less
-        set coverage [expr {min(100, int(ceil(100.0 * $contact_length / ($wf - 0.14))))}]
+        set coverage [expr {$wf < 1.4 ? 100 : min(100, int(ceil(100.0 * $contact_length / ($wf - 0.14))))}]
         set params [list w $wf l [dict get $size l] nf $nf guard 1 diffcov $coverage \
             topc 1 botc 1 viagate 0 viasrc 0 viadrn 0]
     }

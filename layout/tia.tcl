@@ -37,7 +37,7 @@ set exit_margin 0.5
 set pad_length 0.5
 set power_drop 0.4
 set band_clearance 0.9
-set contact_length 0.8
+set contact_length 1.0
 
 # Read the device wrappers and the router
 source layout/devices.tcl
