@@ -92,7 +92,7 @@ proc pack_band {items} {
 # Plan the risers and the metal5 tracks of every row
 proc plan_routing {} {
     global stubs net_rows supplies signal_nets risers right_edge rows_right row_count
-    global power_riser_width power_width track_width band_clearance row_gap
+    global power_riser_width power_width track_width band_clearance row_gap stub_width riser_space
     global track_offset track_span band_height row_height
 
     # Find the rows of every net
@@ -128,7 +128,7 @@ proc plan_routing {} {
             set width $power_riser_width
             set targets [list 0.0 [expr {$rows_right / 2.0}] $rows_right]
         } else {
-            set width $track_width
+            set width $stub_width
             set xs [lmap stub $stubs { if {[lindex $stub 0] eq $net} { lindex $stub 1 } else { continue } }]
             set targets [list [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
         }
@@ -235,9 +235,10 @@ proc draw_routing {} {
             rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $base
         } else {
             set low $base
-            set via_half $half
-            set top [expr {$base + $stub_width}]
-            set column_top [expr {$base + $pad_length}]
+            # Give every via of a signal or bias stub two cuts, as tall as its track
+            set via_half [expr {$track_width / 2.0}]
+            set top [expr {$base + $track_width}]
+            set column_top [expr {max($top, $base + $pad_length)}]
         }
         rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $column_top
         rect via2 [expr {$x - $half}] $low [expr {$x + $half}] $top

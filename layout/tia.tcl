@@ -26,7 +26,7 @@ snap internal
 
 # Wiring rules in um
 set stub_width 0.3
-set track_width 0.3
+set track_width 0.62
 set power_width 1.2
 set power_riser_width 0.8
 set track_space 0.3
