@@ -75,6 +75,7 @@ proc stub {x y_from y_exit} {
 proc mos_cell {name model size nets} {
     global stub_width exit_margin contact_length
     lassign $nets drain_net gate_net source_net bulk_net
+    set extra_exits {}
     set nf [dict get $size nf]
     set wf [dict get $size wf]
     # Leave the stripes without via1, because the straps below join them at
@@ -148,8 +149,23 @@ proc mos_cell {name model size nets} {
         rect metal2 [expr {[lindex $stripes 1 0] - 0.15}] [expr {$low + 0.05}] [expr {$source_x + 0.15}] [expr {$low + 0.25}]
         stub $drain_x [expr {$high - 0.05}] $exit_y
         stub $source_x [expr {$low + 0.25}] $exit_y
+
+        # Drop a supply source strap at every fourth source stripe too, clear of
+        # the gate stub and the tap via, so that the strap feeds its fingers in
+        # parallel and not along its length
+        if {$source_net in {VDD VSS}} {
+            set ring_bottom [lindex [lsort -real -index 1 $taps] 0]
+            set tap_x [expr {[lindex $ring_bottom 2] - 0.2}]
+            for {set index 3} {$index <= $nf} {incr index 4} {
+                set x [lindex $stripes $index 0]
+                if {abs($x - $tap_x) > 0.6} {
+                    stub $x [expr {$low + 0.25}] $exit_y
+                    lappend extra_exits [list S $source_net $x]
+                }
+            }
+        }
     }
-    lappend exits [list D $drain_net $drain_x] [list S $source_net $source_x]
+    lappend exits [list D $drain_net $drain_x] [list S $source_net $source_x] {*}$extra_exits
 
     # Join the gate contacts in metal1 and take the bottom row down in metal2
     foreach edge {bottom top} {
