@@ -35,7 +35,7 @@ make test   # the same, then the tcltest suites, then print signoff/pending
 | Characterise | `make char` | the PDK's models, the corners of `signoff/rx-crossings.toml` | one lookup table per device and corner in `build/lut/` |
 | Size | `make size` | | the hand sizing in `design/tia.sizing.tcl` stands until the engine writes it |
 | Emit | `make netlist` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `xschem/tia.sch`, `xschem/tia.sym`, `build/netlist/tia.spice` |
-| Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef` |
+| Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef`, held equal to the committed `lef/tia.lef` |
 | Wiring | `make wiring` | `build/extracted/tia.spice` from `signoff extract` | `build/wiring/tia.wiring.tcl`, held equal to the committed `design/tia.wiring.tcl` |
 | Sign off | `make signoff` | the netlist, layout, wiring table and `signoff/rx.toml` | `build/signoff/rx-ci/` |
 | Crossings | `make crossings` | the same and `signoff/rx-crossings.toml` | `build/signoff/rx-crossings/` |
