@@ -268,5 +268,53 @@ test rerun-1.11 {a folder that the script made is run again} -body {
     set status
 } -result 0
 
+# Hold the bandwidth gain of the shorted copy to 0.1 GHz
+proc wiring_gain_ok {real shorted} {
+    foreach value [list $real $shorted] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "bandwidth $value is not a finite number"
+        }
+    }
+    expr {$shorted - $real <= 0.1 + 1e-9}
+}
+
+test wiring-r-0.1 {a gain of 0.1 GHz passes and one just past it fails} -body {
+    list [wiring_gain_ok 3.0 3.1] [wiring_gain_ok 3.0 3.1002] [wiring_gain_ok 3.1002 3.0]
+} -result {1 0 1}
+
+test wiring-r-0.2 {a bandwidth that is no number fails} -body {
+    wiring_gain_ok 3.0 nan
+} -returnCodes error -result {bandwidth nan is not a finite number}
+
+# The extracted TIA of this build, after make signoff and make wiring
+set ac_ss_hot [file join $root build signoff rx-ci spec ac ss_hot]
+set extracted [file join $root build extracted tia.spice]
+
+test wiring-r-1.1 {shorting every wiring resistor gains at most 0.1 GHz at ss_hot} -body {
+    foreach path [list [file join $ac_ss_hot run.sp] $extracted] {
+        if {![file readable $path]} {
+            error "$path is missing: run make signoff first"
+        }
+    }
+    step "rerunning the ac bench at ss_hot on the extracted TIA"
+    lassign [run rerun_bench.tcl $ac_ss_hot $extracted [file join $work real_ss_hot]] status output
+    if {$status} {
+        error "the rerun of the extracted TIA failed: $output"
+    }
+    set real [figure $output bw_ghz]
+    step "rerunning it with every wiring resistor shorted"
+    lassign [run short_wiring.tcl $extracted [file join $work tia_shorted.spice]] status output
+    if {$status} {
+        error "the shorted copy was not written: $output"
+    }
+    lassign [run rerun_bench.tcl $ac_ss_hot [file join $work tia_shorted.spice] [file join $work shorted_ss_hot]] status output
+    if {$status} {
+        error "the rerun of the shorted copy failed: $output"
+    }
+    set shorted [figure $output bw_ghz]
+    step [format "bw_ghz %.4f extracted, %.4f shorted, gain %.4f GHz" $real $shorted [expr {$shorted - $real}]]
+    wiring_gain_ok $real $shorted
+} -result 1
+
 file delete -force $work
 cleanupTests
