@@ -48,7 +48,8 @@ if {[catch {
 
     # Stack the rows from top to bottom and the wrappers from left to right;
     # a trailing /m mirrors a wrapper left to right, and +N leaves N um free.
-    # The space right of Q1 is kept for the substrate ring around the input.
+    # The space right of Q1 is kept for the substrate ring around the input,
+    # and row 4 is shifted so that the M5 and M7 exits of X sit under M4.
     set floorplan {
         {CF3 CF5}
         {RF3 MP0}
