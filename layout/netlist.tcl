@@ -182,14 +182,26 @@ proc netlist::ports {records} {
     return {}
 }
 
-# Tell whether an element is a wiring resistor of the extraction
-proc netlist::is_wiring {record} {
-    return [expr {[lindex $record 1] eq "element" && [string match -nocase rw* [lindex $record 2]]}]
+# Tell whether an element is a wiring resistor of the extraction, and
+# when a net is named, one between two pieces of that net
+proc netlist::is_wiring {record {net ""}} {
+    if {[lindex $record 1] ne "element" || ![string match -nocase rw* [lindex $record 2]]} {
+        return 0
+    }
+    if {$net eq ""} {
+        return 1
+    }
+    foreach node [lindex $record 3] {
+        if {![string equal -nocase [lindex [split [string map {__ \x01} $node] \x01] 0] $net]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Group the nodes joined by wiring resistors; returns a dict from the
 # lower-case node name to the lower-case name of its group's root
-proc netlist::wiring_groups {records} {
+proc netlist::wiring_groups {records {net ""}} {
     set parent [dict create]
     foreach record $records {
         if {[lindex $record 1] ni {subckt element}} {
@@ -200,7 +212,7 @@ proc netlist::wiring_groups {records} {
         }
     }
     foreach record $records {
-        if {![is_wiring $record]} {
+        if {![is_wiring $record $net]} {
             continue
         }
         lassign [lmap node [lindex $record 3] {string tolower $node}] a b

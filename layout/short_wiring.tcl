@@ -6,8 +6,11 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh layout/short_wiring.tcl IN OUT"
+set net ""
+if {[llength $argv] == 4 && [lindex $argv 2] eq "-net" && [lindex $argv 3] ne ""} {
+    set net [lindex $argv 3]
+} elseif {[llength $argv] != 2} {
+    puts stderr "usage: tclsh layout/short_wiring.tcl IN OUT \[-net NET\]"
     exit 2
 }
 lassign $argv input output
@@ -22,13 +25,16 @@ if {[catch {netlist::read $input} records]} {
 puts "short_wiring.tcl: read [llength $records] lines of $input"
 
 # Group the nodes that wiring resistors join
-set groups [netlist::wiring_groups $records]
+set groups [netlist::wiring_groups $records $net]
 set wiring [llength [lmap record $records {
-    if {![netlist::is_wiring $record]} { continue }
+    if {![netlist::is_wiring $record $net]} { continue }
     set record
 }]]
-if {$wiring == 0} {
+if {$wiring == 0 && $net eq ""} {
     fail "$input has no wiring resistors (Rw lines)"
+}
+if {$wiring == 0} {
+    fail "$input has no wiring resistors (Rw lines) within the net $net"
 }
 
 # Collect the members of each group in their written spelling
@@ -60,6 +66,9 @@ dict for {root group} $members {
     }
     if {[llength $kept] == 1} {
         set name [dict get $spelling [lindex $kept 0]]
+    } elseif {$net ne "" && [llength $group] == 1} {
+        # Keep a piece of another net as it is, since its wiring stays
+        set name [dict get $spelling [lindex $group 0]]
     } else {
         set prefixes [lsort -unique [lmap key $group {lindex [split [string map {__ \x01} $key] \x01] 0}]]
         set prefix [lindex $prefixes 0]
@@ -82,7 +91,7 @@ set dropped 0
 set remaining [dict create]
 foreach record $records {
     lassign $record number kind name nodes rest
-    if {[netlist::is_wiring $record]} {
+    if {[netlist::is_wiring $record $net]} {
         incr shorted
         continue
     }
@@ -107,8 +116,9 @@ set before [llength [lmap key [dict keys $spelling] { if {$key eq "0"} { continu
 # Write the copy
 if {[catch {
     file mkdir [file dirname $output]
+    set shorted_text [expr {$net eq "" ? "every wiring resistor (Rw)" : "every wiring resistor (Rw) of $net"}]
     netlist::write $output [list "Written by layout/short_wiring.tcl from $input" \
-        "every wiring resistor (Rw) shorted, device and Rfloat lines kept"] $result
+        "$shorted_text shorted, device and Rfloat lines kept"] $result
 } message]} {
     fail "cannot write $output: $message"
 }

@@ -124,6 +124,21 @@ test short-1.11 {a netlist with two .subckt blocks is refused} -body {
     list $status [regexp {holds 2 .subckt blocks} $output]
 } -result {1 1}
 
+test short-2.1 {with -net only the wiring of that net is shorted} -body {
+    lassign [run short_wiring.tcl $cases/netcopy_wiring.spice $work/mid_short.spice -net mid] status output
+    list $status [regexp {shorted 1 wiring resistors, 9 nodes became 8} $output] [body_lines $work/mid_short.spice]
+} -result {0 1 {{.subckt rc IN OUT VSS} {Rw0 IN IN__p1 300} {Rw1 IN__p1 IN__p2 200} {X0 IN__p2 mid devres r=500} {X1 mid OUT__p1 devres r=500} {Rw3 OUT__p1 OUT 1000} {Cw0 OUT OUT__p1 2f} {Cw1 OUT__p1 VSS 1p} {Cw2 net_float VSS 1f} {Rfloat0 net_float 0 1e15} {.ends rc}}}
+
+test short-2.2 {the net is matched in either case and its pieces meet its port} -body {
+    lassign [run short_wiring.tcl $cases/netcopy_wiring.spice $work/in_short.spice -net in] status output
+    list $status [regexp {shorted 2 wiring resistors, 9 nodes became 7} $output] [lrange [body_lines $work/in_short.spice] 1 2]
+} -result {0 1 {{X0 IN mid__a1 devres r=500} {Rw2 mid__a1 mid__a2 500}}}
+
+test short-2.3 {a net without wiring resistors is refused} -body {
+    lassign [run short_wiring.tcl $cases/netcopy_wiring.spice $work/vss_short.spice -net VSS] status output
+    list $status [regexp {no wiring resistors \(Rw lines\) within the net VSS} $output] [file exists $work/vss_short.spice]
+} -result {1 1 0}
+
 step "adding wire resistors at the npn"
 test npn-1.1 {collector and emitter move onto inner nodes behind resistors} -body {
     lassign [run npn_wires.tcl $cases/netcopy_npn.spice $work/npn.spice -collector 1000 -emitter 2000] status output
