@@ -86,7 +86,7 @@ Findings
      - At ss_hot the layout wiring takes about 1.1 GHz of bandwidth. The stacked-row floorplan loads V1 with 18.7 fF, X with 29.7 fF and OUT with 19.3 fF, and about 10 fF of the X figure is coupling to OUT inside the straps of M7. Removing only the extracted capacitance of V1 gains 0.43 GHz, and shorting every wiring resistance gains a further 0.28 GHz (0.17 GHz from the supplies and 0.12 GHz from bias lines of up to 27 kOhm).
      - high
      - A compact floorplan keeps the wiring capacitance after extraction to 8 fF or less on V1 and on IN, 10 fF or less on OUT and 12 fF or less on X. Source and drain stripes are metal1 strapped at the finger ends, the V1 group (Q1 collector, M3, M4D, M4 gate) and the X group (M4 drain, M5, M7) are abutted, and no X and OUT straps are interleaved over M7. Supplies are wide and bias lines short, so that shorting every wiring resistance gains at most 0.1 GHz at ss_hot. The engine adds the wiring capacitance of each net from the last extraction.
-     - Built. layout/tia.tcl draws the compact floorplan. ``vicsize wiring tia`` reports the wiring capacitance of every net of the extracted netlist (tests/wiring.test), and a ``[[rebuilt]]`` entry in signoff/rx.toml holds the committed design/tia.wiring.tcl equal to the built one. ``layout/short_wiring.tcl`` writes a copy of the extracted netlist in which every wiring resistor is shorted, and the ac bench runs on that copy at ss_hot (tests/netcopy.test covers the script). Figures are in the layout guide.
+     - Built in part. layout/tia.tcl draws the compact floorplan. ``vicsize wiring tia`` reports the wiring capacitance of every net of the extracted netlist (tests/wiring.test), and a ``[[rebuilt]]`` entry in signoff/rx.toml holds the committed design/tia.wiring.tcl equal to the built one. ``layout/short_wiring.tcl`` writes a copy of the extracted netlist in which every wiring resistor is shorted, and tests/netcopy.test case wiring-r-1.1 reruns the ac bench on that copy at ss_hot and holds the gain to 0.1 GHz. At commit 306e6d5, ``make netlist layout wiring`` gives V1 15.78 fF, X 16.06 fF, OUT 9.36 fF and IN 8.42 fF, and wiring-r-1.1 gives 2.801 GHz extracted against 3.044 GHz shorted. V1, X and IN miss their targets and the gain of 0.24 GHz misses its bound, so wiring-r-1.1 is a listed miss and ``vicsize:layout:wiring`` stays open. The layout guide gives the breakdown by device and by net.
    * - DR15
      - The supply-current limit at ff_cold bounds the noise at ss_hot. With 55 uA of IBIAS against 45 uA, the TIA draws about 1.32 times more at ff_cold than at ss_hot, and a design at 1.6 mA in the fast cold corner has only about 1.2 mA to spend on noise in the slow hot one. The best of about 160 schematic candidates with compact wiring stand-ins reached 3.85 GHz and 19.55 pA/sqrt(Hz) at ss_hot, with 1.58 mA and 3.9 dB of peaking at ff_cold. Its noise shares at ss_hot, in (pA)^2/Hz, are 93 for R8, 76 for M3, 44 each for M1 and M5, 43 for M8 and 27 for Q1.
      - high

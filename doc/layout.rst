@@ -1,14 +1,14 @@
 TIA layout
 ==========
 
-The TIA is drawn by ``layout/tia.tcl``, a Magic script that reads the topology in ``lib/vicsize/tia.tcl`` and the sizes in ``design/tia.sizing.tcl``. You build it with ``make layout``, which writes ``build/gds/tia.gds`` and ``build/lef/tia.lef``. Neither file is committed.
+The TIA is drawn by a Magic script in three parts, which read the topology in ``lib/vicsize/tia.tcl`` and the sizes in ``design/tia.sizing.tcl``. ``layout/devices.tcl`` draws each device in a wrapper cell, ``layout/route.tcl`` joins the wrappers, and ``layout/tia.tcl`` holds the floorplan, places the rows and writes the views. You build it with ``make layout``, which writes ``build/gds/tia.gds`` and ``build/lef/tia.lef`` in a few seconds. The GDS is never committed. The LEF is committed as ``lef/tia.lef``, and signoff's ``rebuilt`` check holds it equal to the built one, so a layout change must be followed by a copy of the new LEF.
 
 Devices
 -------
 
-Every MOS device and every rppd resistor comes from the PDK's Magic device generators. MOS devices are drawn with the finger count, finger width and length of the sizing file and a closed tap ring (psub ring for NMOS, nwell ring for PMOS), so each device ties its own body. The npn13G2 comes from KLayout's ``SG13_dev`` PCell, drawn by ``layout/npn.py`` and read into Magic after ``gds readonly true``, because Magic's own npn generator gives GDS that the PDK's DRC deck refuses. Magic leaves the EXTBlock layer (111/0) out of the rppd cells it writes, so ``layout/extblock.py`` adds it over each resistor body and its heads, 0.2 um wide of the poly, in the resistor's own cell. Magic's GDS reader joins layers cell by cell, so EXTBlock drawn in the top cell would not make the resistor a device.
+Every MOS device and every rppd resistor comes from the PDK's Magic device generators. MOS devices are drawn with the finger count, finger width and length of the sizing file and a closed tap ring (psub ring for NMOS, nwell ring for PMOS), so each device ties its own body. The npn13G2 comes from KLayout's ``SG13_dev`` PCell, drawn by ``layout/npn.py`` and read into Magic after ``gds readonly true``, because Magic's own npn generator gives GDS that the PDK's DRC deck refuses. Magic leaves the EXTBlock layer (111/0) out of the rppd cells it writes, so ``layout/extblock.py`` adds it over each resistor body and its heads in the resistor's own cell.
 
-Each device sits in a wrapper cell that straps its terminals and brings each one down to an exit line under the device as a metal2 stub:
+Each wrapper straps the device's terminals and brings each one down to an exit line under the device as a metal2 stub. No strap runs over the fingers, because a strap there couples drain and source along the whole device.
 
 .. list-table::
    :header-rows: 1
@@ -17,24 +17,24 @@ Each device sits in a wrapper cell that straps its terminals and brings each one
      - Strap
      - Exit
    * - Drain
-     - metal3 over the upper half of the stripes, via2 on every drain stripe
+     - metal2 across the top ends of the drain stripes, one via1 on each
      - left of the device
    * - Source
-     - metal3 over the lower half of the stripes, via2 on every source stripe
-     - right of the device
+     - metal2 across the bottom ends of the source stripes, one via1 on each
+     - right of the device, and under every fourth source stripe when the source is VDD or VSS
    * - Gate
      - metal1 across the poly contacts at both ends of the fingers
-     - under the first bottom contact, in metal2 across the tap ring
+     - under the first stripe, from the bottom gate strap
    * - Body
      - the tap ring
-     - lower right corner of the ring
+     - via1 hung from the inner edge of the bottom side of the ring
 
-Via1 covers only the middle 60 % of each wide stripe, so that the gate via under the stripe ends keeps its metal2 spacing. The filter resistors RF1 to RF7 are 0.3 um wide and take both contacts out sideways in metal2. A MOS finger narrower than 0.3 um leaves its contact metal1 too close to the gate strap for the metal1 spacing rule, which is why the filters are not drawn narrower.
+On fingers of 1.5 um and wider, the diffusion is contacted over its middle 1.0 um only (the generator's ``diffcov``). The silicided diffusion carries the current to the contacts, and the shorter metal1 stripes couple drain and source less. Fingers of 1 um keep full contacts, because their two end straps need the whole stripe to stay 0.21 um apart. The filter resistors RF1 to RF7 are 0.3 um wide and take both contacts out sideways in metal2. A MOS finger narrower than 0.3 um leaves its contact metal1 too close to the gate strap for the metal1 spacing rule, which is why the filters are not drawn narrower. Contacting the gate at one end only is not used, because the generator then pulls the tap ring in so far that the implant rules pSD.i and pSD.j fail.
 
 Floorplan
 ---------
 
-The wrappers stand in nine rows, listed from top to bottom in ``floorplan`` in ``layout/tia.tcl``. Every row has its exits on one line at its bottom edge, and the rows are stacked with 1.2 um between the exit line of one row and the top of the next.
+The wrappers stand in nine rows, listed from top to bottom in ``floorplan`` in ``layout/tia.tcl``. Every row has its exits on one line at its bottom edge. An entry ``+N`` leaves N um free in a row.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +48,9 @@ The wrappers stand in nine rows, listed from top to bottom in ``floorplan`` in `
    * - 2
      - RF5, RB
    * - 3
-     - M1, Q1, M4D, M4, M3
+     - M1R, M1, Q1, 1 um free, M4D, M4, M3
    * - 4
-     - M1R, MN7, MC, M5, M7, M8, R8, C8
+     - 16 um free, MN7, MC, M5, M7, M8, R8, C8
    * - 5
      - RF7, MBB
    * - 6
@@ -60,13 +60,14 @@ The wrappers stand in nine rows, listed from top to bottom in ``floorplan`` in `
    * - 8
      - CF1, CF7
 
-M1, Q1, M5 and M7 are mirrored left to right, so that IN runs only from the drain of M1 to the emitter of Q1, V1 stays within Q1, M4D, M4 and M3, and X joins the drain of M4 to the adjacent exits of M5 and M7 in the row below. OUT lies in row 4 to the right of M7, away from IN. M1 and Q1 sit at the left end of row 3, on the block edge, which leaves the corner free for the common-centroid array and the guard ring.
+M1, Q1, M5 and M7 are mirrored left to right. IN runs only from the drain of M1 to the emitter of Q1, and V1 stays within Q1, M4D, M4 and M3 in row 3. Row 4 is shifted so that the exits of M5 and M7 on X lie under the drain of M4. OUT lies in row 4 right of M7, away from IN. M1R sits beside M1 at the left edge of the block, and the space right of Q1 and the free left edge are kept for the substrate ring around Q1, M1 and IN and for the common-centroid array of M1 and M1R.
 
-The routing runs over the cells, because no wrapper draws metal4 or metal5. Each net gets a metal5 track above the exit line of every row that it reaches, and each stub climbs to it through via2, via3 and a metal4 riser at its own x. In each row the tracks are packed left edge first, and V1, X, OUT, IN and G8 get the tracks nearest the exit line. A net that reaches several rows is joined by a metal4 riser at an x that is clear of every stub in the rows it crosses, with a via4 on each of its tracks. When no such x is free inside the rows, the riser is placed right of them and the log says so. A row grows taller when its tracks need more height than its cells.
+Routing
+-------
 
-VDD and VSS run on 1.2 um metal5 tracks over the full width of every row, joined by 0.8 um risers near the left end, the middle and the right end. Each supply stub is extended 0.4 um below the exit line and carries via2 and via3 along its whole length. Metal3 runs up a drain or source stub of a supply into the wrapper's strap, so that the single via2 with which the wrapper joins strap and stub is bypassed. With this, the worst drop at a supply node of ``build/extracted/tia.spice`` is 8.7 mV on VDD and 6.5 mV on VSS at 1.2 V with 50 uA into IBIAS, where the one-row floorplan had 11.4 mV and 8.7 mV.
+The routing runs over the cells, because no wrapper draws metal3 or above. Each net gets a metal5 track above the exit line of every row that it reaches, and each stub climbs to it through via2, via3 and a metal4 column at its own x. Signal and bias tracks are 0.62 um wide, and every via box of their stubs is as tall as the track, so that it holds two cuts. A net that reaches several rows is joined by a metal4 riser at an x that is clear of every stub in the rows it crosses, with a via4 on each of its tracks. V1, X, OUT, IN and G8 get the tracks nearest the exit line.
 
-Every pin is labelled on its metal5 track in the top cell.
+VDD and VSS run on 1.2 um metal5 tracks over the full width of every row, joined by 0.8 um risers near the left end, the middle and the right end. Each supply stub is extended 0.4 um below the exit line and carries via2 and via3 along its whole length.
 
 .. list-table::
    :header-rows: 1
@@ -81,41 +82,137 @@ Every pin is labelled on its metal5 track in the top cell.
      - metal5
      - middle of the supply track over row 3
 
-The filter capacitors CF1 to CF7 are drawn with nf 5 and wf 10, which makes each of them about 30 um by 12 um, so that two fit beside each other in one row.
+Wiring capacitance
+------------------
+
+``make wiring`` runs ``signoff extract signoff/rx.toml tia`` and then ``vicsize wiring tia``, which sums the capacitance of every signal net of ``build/extracted/tia.spice`` (to ground and to other nets, each coupling counted on both of its nets) and writes ``build/wiring/tia.wiring.tcl``. The committed ``design/tia.wiring.tcl`` is held equal to it by a ``rebuilt`` entry. The table below gives the nets with a target.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - One row
-     - Stacked rows, RF7 at 48 um
-     - Stacked rows, RF7 at 100 um
-   * - Area (um2, signoff ``tia.area_um2``)
-     - 14134
-     - 4849
-     - 7813
-   * - Wiring capacitance of V1 (fF)
-     - 21.4
-     - 18.6
-     - 18.7
-   * - Wiring capacitance of X (fF)
-     - 28.4
-     - 29.6
-     - 29.7
-   * - Wiring capacitance of OUT (fF)
-     - 21.5
-     - 19.3
-     - 19.3
-   * - Wiring capacitance of IN (fF)
-     - 14.1
-     - 13.8
-     - 13.4
+   * - Net
+     - Target (fF)
+     - Stacked rows, commit 2f0f56a (fF)
+     - Compact floorplan, commit 306e6d5 (fF)
+   * - V1
+     - 8
+     - 18.73
+     - 15.78
+   * - X
+     - 12
+     - 29.66
+     - 16.06
+   * - OUT
+     - 10
+     - 19.26
+     - 9.36
+   * - IN
+     - 8
+     - 13.44
+     - 8.42
+   * - G8
+     -
+     - 9.05
+     - 9.12
 
-The area comes from ``signoff run signoff/rx.toml`` and the capacitances are the sums of the C elements on each net in the ``build/extracted/tia.spice`` of ``signoff extract signoff/rx.toml tia``. RF7 was lengthened from 48 um to 100 um to hold the corner of the M7 gate filter at or below 100 kHz at ff_cold, and its row now sets the width of the block, so the area is over the 5000 um2 of the specification's stretch row again. Most of each sum lies inside the wrappers, for example between the interleaved drain and source straps of M7, which alone couple X to OUT by about 10 fF, so the floorplan moves these figures only a little.
+Both columns were printed by ``vicsize wiring tia`` after ``make netlist layout wiring`` at the commit named. OUT meets its target and V1, X and IN do not, so ``vicsize:layout:wiring`` stays open. A hierarchical extraction of the compact floorplan (Magic ``extract all`` and ``ext2spice hierarchy on`` on the built GDS, outside the project) puts most of what is left inside the devices and wrappers, not in the routing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Generator cells (fF)
+     - Wrappers (fF)
+     - Routing (fF)
+   * - V1
+     - 5.0 (M3 2.3, M4 1.1, M4D 1.0, Q1 0.6)
+     - 7.2 (M3 4.2, M4 1.3, M4D 1.0, Q1 0.7)
+     - 1.8
+   * - X
+     - 5.4 (M5 2.2, M7 2.3, M4 0.8)
+     - 6.3 (M5 3.3, M7 2.1, M4 0.9)
+     - 2.9
+
+The generator cells couple neighbouring drain and source stripes in metal1, which scales with the total width of the device. In the wrappers of the 1 um finger devices (M3, M4, M4D), the two end straps are only 0.36 um apart and run beside the gate straps, and M3 alone, 22 fingers wide, gives V1 4.2 fF. V1 can only reach its target with fewer and wider fingers on M3 and its mirror, which is a sizing change for the sizing engine.
+
+Wiring resistance
+-----------------
+
+``layout/short_wiring.tcl`` writes a copy of the extracted netlist in which every wiring resistor is shorted, and ``layout/rerun_bench.tcl`` reruns a signoff bench folder on such a copy. The case wiring-r-1.1 of ``tests/netcopy.test`` runs the ac bench at ss_hot on both and holds the gain of the shorted copy to 0.1 GHz. On commit 306e6d5 it gives 2.801 GHz on the extracted netlist and 3.044 GHz shorted, a gain of 0.24 GHz, so the case is a listed miss. Shorting the wiring of one net at a time (``tclsh layout/short_wiring.tcl build/extracted/tia.spice COPY -net NET``, then ``tclsh layout/rerun_bench.tcl build/signoff/rx-ci/spec/ac/ss_hot COPY FOLDER``, on commit 306e6d5) gives these gains at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Gain (GHz)
+   * - VSS
+     - 0.120
+   * - PB3
+     - 0.065
+   * - VDD
+     - 0.050
+   * - X
+     - 0.032
+   * - PB5, NB
+     - 0.028, 0.027
+   * - G8, B, OUT
+     - -0.043, -0.028, -0.025
+
+A scratch copy of the extracted netlist in which only the source and body terminals of M8 were tied straight to the VSS pin (an edit outside the project) gained 0.118 GHz, and the body terminals alone gained nothing, nearly the whole VSS figure, so that figure comes from the contacts and straps of M8's three source stripes and not from the supply tracks. Trial builds of the layout script that were not kept moved the ss_hot bandwidth by less than 0.02 GHz each with supply tracks twice as wide, with the VSS pin over M8 and with full contacts and two-cut straps on M8. The two-cut vias on the signal and bias stubs gave 0.035 GHz and the extra source drops under the supply straps 0.06 GHz, and both are kept. Shorting the wiring of G8, B and OUT lowers the bandwidth, because their resistance adds to the peaking of the active inductor and of the base bias.
+
+Missing resistance at the npn
+-----------------------------
+
+Magic extracts no wire resistance up to the terminals of the npn13G2, so the resistance of the IN wire at Q1's emitter and of the V1 wire at its collector is missing from the extracted netlist. ``layout/npn_wires.tcl`` adds series resistors at Q1's terminals in a copy of the extracted netlist, and ``layout/rerun_bench.tcl`` measures the copy.
+
+NPN_WIRES_PARAGRAPH
+
+Resistor model warning
+----------------------
+
+At most corners ngspice prints ``WARNING: V(i1,c) voltage is greater than specified by vmax`` for R8, R7 and RB. The rppd resistor uses the R3 CMC model, which compares the voltage between the body terminal and the inner end of each head with its parameter vmax. The kit's rppd card leaves vmax at the model default of 9.9e9 V, and the model uses it for nothing but this message, so resistance, capacitance and noise do not depend on it. The warning is printed during the first Newton iterations of an operating point, before ngspice falls back to gmin stepping. At the converged point of the schematic (``signoff sim signoff/rx.toml op --schematic``), no end of the three resistors is more than 1.2 V from the body, and the same deck with ``.nodeset`` at that point prints no warning. You can ignore it. The bodies stay on VSS, the substrate under the poly, because moving one to VDD changes the resistance by less than 5 ppm.
+
+Sizing on the compact floorplan
+-------------------------------
+
+Two hand sizings were signed off on this floorplan with ``make signoff``: the sizing in ``design/tia.sizing.tcl`` (commit 306e6d5) and a schematic study's point that changes M3, M4D, M4, M5, M7, M8 and R8 (the same commit with those seven lines changed, not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot, or worst corner
+     - Committed sizing
+     - Study point
+   * - Bandwidth, ss_hot (GHz)
+     - 2.801
+     - 3.273
+   * - Noise, ss_hot (pA/sqrt(Hz))
+     - 19.52
+     - 20.47
+   * - Noise averaged up to 3.5 GHz, ss_hot (pA/sqrt(Hz))
+     - 20.95
+     - 20.98
+   * - Transimpedance, least (dBOhm)
+     - 53.70 (sf)
+     - 53.59 (ff_cold)
+   * - Supply current, ff_cold (mA)
+     - 1.458
+     - 1.535
+   * - Monte Carlo yield at 1.08 V
+     - 0.025
+     - 1.0
+   * - Peaking, ff_cold (dB)
+     - 0.51
+     - 2.84
+   * - Area (um2)
+     - 5576
+     - 5729
+
+The study point has the larger bandwidth but misses the noise row by 0.47 pA/sqrt(Hz) at ss_hot, so the committed sizing is kept. The noise averaged up to 3.5 GHz is over the limit for both, which means that no hand change along this line closes the bandwidth and noise rows together. That is left to the sizing engine.
 
 Checks
 ------
 
-``signoff run signoff/rx.toml --only drc,lvs`` runs the PDK's KLayout DRC deck and LVS with Magic and netgen on the built GDS, and ``signoff extract signoff/rx.toml tia`` writes the extracted netlist to ``build/extracted/tia.spice``. Parasitics are extracted with resistance (``parasitics = "rc"``). While you change the script, ``make layout`` takes a few seconds, and the log of the Magic run is ``build/layout/magic.log``.
+``signoff run signoff/rx.toml`` runs the PDK's KLayout DRC deck and LVS with Magic and netgen on the built GDS, and ``signoff extract signoff/rx.toml tia`` writes the extracted netlist to ``build/extracted/tia.spice``. Parasitics are extracted with resistance (``parasitics = "rc"``). The fault ``tests/faults/gain_stage_short.patch`` draws metal2 from the drain of M4 to its gate, and signoff plants it in a copy of the project and holds that LVS fails there. The log of the Magic run is ``build/layout/magic.log``.
 
 The common-centroid array of M1 and M1R with dummies and the guard ring around Q1, M1 and the IN wiring are not drawn yet, so the rows ``vicsize:layout:common_centroid`` and ``vicsize:layout:guard_ring`` stay open.
