@@ -106,7 +106,7 @@ Findings
      - Magic extracts no wire resistance up to the terminals of an npn13G2. The wiring resistance on IN (the emitter) and V1 (the collector) is missing from the extracted netlist, so the extracted bandwidth is too good on the two nets that set the input pole and the V1 pole.
      - medium
      - The IN and V1 wires are kept short and wide. The resistance that the extraction leaves out is estimated from sheet resistance and square count, resistors of that value are placed at the Q1 terminals for one measurement of its effect, and both the layout guide and signoff/pending record the gap.
-     - Built. ``layout/npn_wires.tcl`` adds the estimated emitter and collector resistance. The layout guide gives the estimate and its measured effect.
+     - Built. ``layout/npn_wires.tcl`` adds the estimated emitter and collector resistance to a copy of the extracted netlist. On commit 306e6d5 the wires come to 15.3 Ohm on the emitter and 25.3 Ohm on the collector with typical values, and they lower the ss_hot bandwidth from 2.801 to 2.735 GHz (``layout/rerun_bench.tcl`` on the ss_hot folder of ``signoff sim signoff/rx.toml ac --corner ss_hot``). The layout guide gives the estimate and the commands, and the reason of ``rx:spec:bandwidth`` in signoff/pending names the gap.
    * - DR19
      - A generator that writes a committed file, such as a sizing engine writing design/tia.sizing.tcl or an emitter writing xschem/, makes a rebuilt check compare the file with itself. If the sizing changes on a fresh clone, nothing notices and the changed sizing is signed off, and a sizing fault's patch may stop applying to it. If the Makefile ignores the engine's exit status so that an unmet row does not stop the build, a crash on a garbled table is hidden as well and the previous sizing goes to sign-off.
      - high

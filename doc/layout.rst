@@ -165,7 +165,60 @@ Missing resistance at the npn
 
 Magic extracts no wire resistance up to the terminals of the npn13G2, so the resistance of the IN wire at Q1's emitter and of the V1 wire at its collector is missing from the extracted netlist. ``layout/npn_wires.tcl`` adds series resistors at Q1's terminals in a copy of the extracted netlist, and ``layout/rerun_bench.tcl`` measures the copy.
 
-NPN_WIRES_PARAGRAPH
+In the drawn layout (commit 306e6d5) the emitter runs 2.7 um down its metal2 stub, climbs through via2, via3 and via4 with two cuts each, and runs 6.3 um along the IN track to the via stack of M1's drain, where the extraction ties the emitter to IN. The collector runs 3.1 um in metal1 to a single via1 cut, 4.8 um down its metal2 stub, through the same two-cut stack and 2.5 um along the V1 track to the stack of M4D's drain, where the extraction ties it to V1. The squares and cuts were read from ``build/gds/tia.gds`` with KLayout. With the typical values of the PDK's Magic extraction rules (110 mOhm/sq on metal1, 88 mOhm/sq on metal2 to metal5, 9 Ohm per via cut) they give the figures below, and the vias make up most of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Typical (Ohm)
+     - High-end, 135 and 103 mOhm/sq and 20 Ohm per cut (Ohm)
+   * - Q1 emitter to IN
+     - 15.3
+     - 32.1
+   * - Q1 collector to V1
+     - 25.3
+     - 53.4
+
+To measure the effect, run ``signoff sim signoff/rx.toml ac --corner ss_hot`` and then:
+
+.. code-block:: none
+
+   tclsh layout/npn_wires.tcl build/extracted/tia.spice build/npn/tia.spice -collector 25.3 -emitter 15.3 \
+       -collector-node v1__a_6761_9370n13 -emitter-node IN
+   tclsh layout/rerun_bench.tcl build/signoff/rx-ci.sim.ac/spec/ac/ss_hot build/npn/tia.spice build/npn/ac_ss_hot
+
+The collector node is the node of the V1 track where the extraction joins the stubs of M4D. Its name changes with the layout, so look it up again in ``build/signoff/rx-ci.extract.tia/cells/tia/rc/flat.res.ext`` after a floorplan change. ``npn_wires.tcl`` stops with an error when the name is gone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist at ss_hot, commit 306e6d5
+     - Bandwidth (GHz)
+     - Transimpedance (dBOhm)
+     - Input impedance (Ohm)
+   * - Extracted
+     - 2.801
+     - 54.65
+     - 154.2
+   * - With typical wires
+     - 2.735
+     - 54.62
+     - 168.3
+   * - With high-end wires
+     - 2.664
+     - 54.60
+     - 183.9
+   * - Emitter wire alone, typical
+     - 2.739
+     - 54.62
+     - 168.1
+   * - Collector wire alone, typical
+     - 2.798
+     - 54.64
+     - 154.3
+
+Nearly all of the effect comes from the emitter wire, which adds almost its whole value to the input impedance. The extracted figures of the bandwidth row are therefore about 0.07 GHz too good at ss_hot.
 
 Resistor model warning
 ----------------------
