@@ -78,15 +78,15 @@ proc mos_cell {name model size nets} {
     set extra_exits {}
     set nf [dict get $size nf]
     set wf [dict get $size wf]
-    # Leave the stripes without via1, because the straps below join them at
-    # their ends only
+    # Draw wide fingers without via1 on their stripes, since their straps
+    # join the stripes at the ends only
     if {$wf < 0.9} {
         set params [list w $wf l [dict get $size l] nf $nf guard 1 \
             topc 1 botc 1 viagate 0 viasrc 100 viadrn 100 glc 0 grc 0 gbc 0]
     } else {
-        # Contact only the middle 0.8 um of a wide finger, because the
-        # silicided diffusion carries the current to it and shorter stripes
-        # couple drain and source less
+        # Contact fingers of 1.5 um and wider over their middle contact_length
+        # only, because the silicided diffusion carries the current there and
+        # shorter stripes couple drain and source less
         set coverage [expr {$wf < 1.4 ? 100 : min(100, int(ceil(100.0 * $contact_length / ($wf - 0.14))))}]
         set params [list w $wf l [dict get $size l] nf $nf guard 1 diffcov $coverage \
             topc 1 botc 1 viagate 0 viasrc 0 viadrn 0]
@@ -144,7 +144,6 @@ proc mos_cell {name model size nets} {
             incr index
         }
         set last_drain [lindex $stripes [expr {$nf % 2 == 0 ? $nf : $nf - 1}] 0]
-        set last_source [lindex $stripes [expr {$nf % 2 == 0 ? $nf - 1 : $nf}] 0]
         rect metal2 [expr {$drain_x - 0.15}] [expr {$high - 0.25}] [expr {$last_drain + 0.15}] [expr {$high - 0.05}]
         rect metal2 [expr {[lindex $stripes 1 0] - 0.15}] [expr {$low + 0.05}] [expr {$source_x + 0.15}] [expr {$low + 0.25}]
         stub $drain_x [expr {$high - 0.05}] $exit_y
