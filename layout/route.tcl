@@ -220,9 +220,9 @@ proc draw_routing {} {
         set base $exit_line($row)
         set y $track_y($row,$net)
         if {$net in $supplies} {
-            # Run metal3 up a drain or source stub into the wrapper's strap and
-            # stack vias along every supply stub, because the wrapper joins
-            # strap and stub with a single cut of 9 ohm
+            # Run metal3 beside the metal2 of a drain or source stub up to the
+            # strap and stack vias along every supply stub, because the stage
+            # currents flow through them
             set low [expr {$base - $power_drop}]
             set via_half [expr {$power_width / 2.0 - 0.05}]
             set top [expr {$base + max($pad_length, $stub_height - 0.6)}]
