@@ -12,6 +12,11 @@ endef
 
 JOBS ?= 2
 
+# Time one make step and print its seconds
+define timed
+	@start=$$(date +%s); $(MAKE) $(1) || exit 1; echo "make $@: step $(1) took $$(( $$(date +%s) - start )) s"
+endef
+
 .PHONY: all char size netlist layout wiring signoff crossings test suites pending clean require-netlist require-layout
 
 all: signoff
@@ -22,7 +27,8 @@ char:
 	bin/vicsize char -config signoff/rx-crossings.toml -out build/lut -jobs $(JOBS)
 
 # The sizing engine is not built yet, so the committed hand sizing stands
-size: char design/tia.sizing.tcl
+size: design/tia.sizing.tcl
+	$(call timed,char)
 	@echo "make size: using the hand sizing in design/tia.sizing.tcl"
 
 include xschem/xschem.mk
@@ -48,10 +54,10 @@ wiring:
 # Sign off the block from fresh netlists, layout and wiring table
 signoff: size
 	$(call require,tclsh xschem klayout magic netgen ngspice signoff)
-	$(MAKE) netlist
-	$(MAKE) layout
-	$(MAKE) wiring
-	signoff run signoff/rx.toml
+	$(call timed,netlist)
+	$(call timed,layout)
+	$(call timed,wiring)
+	@start=$$(date +%s); signoff run signoff/rx.toml || exit 1; echo "make $@: step signoff run took $$(( $$(date +%s) - start )) s"
 
 # Run every bench at the range crossings as well, in a run folder of its own
 crossings: size
@@ -64,8 +70,8 @@ crossings: size
 # Build, sign off, then run the tcltest suites and print the open items.
 # The steps run one after another, so that make -j keeps the order.
 test:
-	$(MAKE) signoff
-	$(MAKE) suites
+	$(call timed,signoff)
+	$(call timed,suites)
 	$(MAKE) pending
 
 suites:

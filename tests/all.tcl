@@ -29,8 +29,10 @@ set totals {total 0 passed 0 failed 0 skipped 0}
 set seen_misses {}
 foreach file [lsort [glob -nocomplain tests/*.test]] {
     puts "all.tcl: running $file"
+    set start [clock seconds]
     set code [catch {exec tclsh $file 2>@1} output]
     puts $output
+    puts "all.tcl: $file took [expr {[clock seconds] - $start}] s"
     set name [file tail $file]
 
     # Read the tcltest summary line
