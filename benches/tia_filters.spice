@@ -28,37 +28,19 @@ let ratio_pb3 = mag(v(xdut.pb3))/(mag(v(xdut.pref)) + 1e-30)
 let ratio_pb5 = mag(v(xdut.pb5))/(mag(v(xdut.pref)) + 1e-30)
 let ratio_g7 = mag(v(xdut.g7))/(mag(v(xdut.g7r)) + 1e-30)
 
-* Clear the ratio first, so that a probe that failed above leaves a flat
-* ratio and the sweep end, never the previous filter's corner.
+* Clear the curve first, so that a probe that failed above leaves a flat
+* curve and the sweep end, never the previous filter's corner. The
+* reference is the sweep start, because gate leakage holds the ratio a
+* little under 1 there.
+set dead_below = 0
+let iref = 0
 foreach filter nb pb3 pb5 g7
-  let ratio = 0*f
-  let ratio = ratio_$filter
-
-  * find the first point 3 dB under the sweep start
-  let threshold = ratio[0]/sqrt(2)
-  let i = 0
-  let found = 0
-  while i lt n and found eq 0
-    if ratio[i] lt threshold
-      let found = 1
-    else
-      let i = i + 1
-    end
-  end
-
-  * interpolate the crossing in dB over log frequency
-  let corner = f[n - 1]
-  if i eq n
-    echo "note: filter $filter does not fall 3 dB within the sweep, its corner is the sweep end"
-  else
-    let above = 20*log10(ratio[i - 1]/threshold)
-    let under = 20*log10(threshold/ratio[i])
-    let weight = above/(above + under)
-    let corner = f[i - 1]*(f[i]/f[i - 1])^weight
-  end
-  let start_level = ratio[0]
-  echo "filter $filter: ratio $&start_level at the sweep start, corner $&corner Hz"
-  let {$filter}_khz = corner/1e3
+  let curve = 0*f
+  let curve = ratio_$filter
+  set subject = "filter $filter"
+  .include crossing.control
+  echo "filter $filter: ratio $&reference at the sweep start, corner $&crossing Hz"
+  let {$filter}_khz = crossing/1e3
 end
 
 * print the figures

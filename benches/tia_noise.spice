@@ -20,6 +20,7 @@ set points = 40
 set fstart = 1e6
 set fstop = 100e9
 set fref = 10e6
+set dead_below = 1
 set fmin = 10e6
 set noise_points = 400
 
@@ -39,8 +40,15 @@ foreach level 0 100u
   reset
   ac dec $points $fstart $fstop
 
-  * find the -3 dB frequency
-  .include bandwidth.control
+  * find the -3 dB frequency from the 10 MHz transimpedance, with 1 pOhm
+  * added so that a dead output still gives finite logarithms
+  let zt = mag(v(out)) + 1e-12
+  let iref = floor($points*log10($fref/$fstart) + 0.5)
+  let zt0 = zt[iref]
+  let curve = zt
+  set subject = "level $level"
+  .include crossing.control
+  let bw = crossing
 
   * Raise a band edge under 10 MHz to 10 MHz, so that a dead or starved
   * output still has a band to average over.

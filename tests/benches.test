@@ -577,7 +577,7 @@ test fail-1.4 {a deck whose cell instance lacks two ports makes the run fail} -b
 } -returnCodes error -match glob -result {ngspice failed*}
 
 test fail-1.5 {a bench whose include is missing makes the run fail} -body {
-    run_bench noise rising_noise {{.include bandwidth.control} {.include absent.control}}
+    run_bench noise rising_noise {{.include crossing.control} {.include absent.control}}
 } -returnCodes error -match glob -result {ngspice failed*absent.control*}
 
 cleanupTests

@@ -115,8 +115,13 @@ proc run_case {case} {
     file mkdir $folder
     write_text [file join $folder .spiceinit] "set num_threads=1\n"
 
-    # keep the title line first
-    set lines [split [read_text $bench] \n]
+    # keep the title line first, and point relative includes into benches/
+    set lines [lmap line [split [read_text $bench] \n] {
+        if {[regexp {^(\s*\.include\s+)(\S+)\s*$} $line -> head name] && [file pathtype $name] eq "relative"} {
+            set line $head[file join $root benches $name]
+        }
+        set line
+    }]
     write_text [file join $folder deck.spice] [join [list [lindex $lines 0] \
         ".param vdd=1.2 ibias=50u" ".include $netlist" {*}[lrange $lines 1 end]] \n]
 
