@@ -9,3 +9,5 @@ package ifneeded vicsize::char::mos 0.1 [list source [file join $dir char_mos.tc
 package ifneeded vicsize::char::npn 0.1 [list source [file join $dir char_npn.tcl]]
 package ifneeded vicsize::char::rppd 0.1 [list source [file join $dir char_rppd.tcl]]
 package ifneeded vicsize::wiring 0.1 [list source [file join $dir wiring.tcl]]
+package ifneeded vicsize::devices 0.1 [list source [file join $dir devices.tcl]]
+package ifneeded vicsize::engine 0.1 [list source [file join $dir engine.tcl]]
