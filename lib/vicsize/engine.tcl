@@ -668,10 +668,30 @@ proc vicsize::engine::evaluate {setup conditions iph} {
     }
 
     # Input-referred noise averaged from the start to the -3 dB frequency
-    set noise_grid [grid $noise_start [expr {max($bandwidth, 2.0 * $noise_start)}] $sweep_points]
+    set shares [noise_shares $network $matrices $noise_start [expr {max($bandwidth, 2.0 * $noise_start)}]]
+    set total 0.0
+    dict for {name density} $shares {
+        set total [expr {$total + $density}]
+    }
+
+    return [dict create op $op network $network iph $iph \
+        zt_dbohm [expr {20.0 * log10($zt0)}] bw_ghz [expr {$bandwidth / 1e9}] \
+        peaking_db [expr {20.0 * log10($peak / $zt0)}] zin_ohm $zin \
+        input_pole_ghz [expr {$input_pole / 1e9}] \
+        q1_re_10meg [lindex $emitter_resistance 0] q1_re_3g5 [lindex $emitter_resistance 1] \
+        irn_pa [expr {sqrt($total)}] shares $shares idd_ma [expr {[dict get $op idd] * 1e3}] \
+        in_margin_v [dict get $op in_margin]]
+}
+
+# Average each device's input-referred noise density over a band, in
+# (pA)^2/Hz: every source is carried to OUT by the adjoint solution and
+# referred back through the transimpedance, then integrated by trapezoids
+# on a log-spaced grid
+proc vicsize::engine::noise_shares {network matrices start stop} {
+    variable sweep_points
     set shares [dict create]
     set previous_frequency ""
-    foreach frequency $noise_grid {
+    foreach frequency [grid $start $stop $sweep_points] {
         set solution [adjoint $network $matrices $frequency]
         set gain [abs2 [net_value $network $solution IN]]
         set densities [dict create]
@@ -691,21 +711,7 @@ proc vicsize::engine::evaluate {setup conditions iph} {
         set previous $densities
         set previous_frequency $frequency
     }
-    set band [expr {[lindex $noise_grid end] - $noise_start}]
-    set total 0.0
-    dict for {name integral} $shares {
-        set density [expr {$integral / $band * 1e24}]
-        dict set shares $name $density
-        set total [expr {$total + $density}]
-    }
-
-    return [dict create op $op network $network iph $iph \
-        zt_dbohm [expr {20.0 * log10($zt0)}] bw_ghz [expr {$bandwidth / 1e9}] \
-        peaking_db [expr {20.0 * log10($peak / $zt0)}] zin_ohm $zin \
-        input_pole_ghz [expr {$input_pole / 1e9}] \
-        q1_re_10meg [lindex $emitter_resistance 0] q1_re_3g5 [lindex $emitter_resistance 1] \
-        irn_pa [expr {sqrt($total)}] shares $shares idd_ma [expr {[dict get $op idd] * 1e3}] \
-        in_margin_v [dict get $op in_margin]]
+    return [dict map {name integral} $shares {expr {$integral / ($stop - $start) * 1e24}}]
 }
 
 # Closed-form stage figures after the reference paper's equations, with
