@@ -109,6 +109,62 @@ print cgate
 "]
 }
 
+# Direct op run of four fingers of one MOS at a bias given as magnitudes, at
+# the model corner and temperature of a table
+proc direct_bias {name table vgs vds vsb length} {
+    global models_dir
+    set device [vicsize::table::field $table device]
+    set width [vicsize::table::field $table finger_width_um]
+    set sign [expr {$device eq "sg13_lv_pmos" ? -1 : 1}]
+    return [simulate $name "* direct MOS bias point
+.lib $models_dir/cornerMOSlv.lib [vicsize::table::field $table model]
+.temp [vicsize::table::field $table temperature]
+Vgate gate 0 [expr {$sign * $vgs}]
+Vdrain drain 0 [expr {$sign * $vds}]
+Vbody body 0 [expr {-$sign * $vsb}]
+X1 drain gate 0 body $device w=[expr {4 * $width}]u l=${length}u ng=4
+.control
+op
+let id = abs(@n.x1.n$device\[ids\])
+let gm = abs(@n.x1.n$device\[gm\])
+print id gm
+.endc
+.end
+"]
+}
+
+# Find the gm/ID peak along VGS by stepping the grid of a table
+proc gm_id_peak {table length vds vsb} {
+    set best {}
+    foreach vgs [dict get $table axis_values vgs_v] {
+        set value [vicsize::table::lookup $table gm_id [dict create l_um $length vsb_v $vsb vgs_v $vgs vds_v $vds]]
+        if {$best eq {} || $value > [lindex $best 1]} {
+            set best [list $vgs $value]
+        }
+    }
+    return $best
+}
+
+# Size one point of a built table and hold it to the table and to a direct op,
+# with a sane width between 0.1 um and 1 mm
+proc check_width {name table current gm_id length vds vsb} {
+    set answer [vicsize::table::mos_width $table $current $gm_id $length $vds $vsb]
+    set vgs [dict get $answer vgs_v]
+    set width [dict get $answer width_um]
+    set point [dict create l_um $length vsb_v $vsb vgs_v $vgs vds_v $vds]
+    set table_gm_id [vicsize::table::lookup $table gm_id $point]
+    set table_id [expr {$width * [vicsize::table::lookup $table id_w $point]}]
+    lassign [gm_id_peak $table $length $vds $vsb] peak_vgs peak
+    set direct [direct_bias $name $table $vgs $vds $vsb $length]
+    set scale [expr {$width / (4.0 * [vicsize::table::field $table finger_width_um])}]
+    set direct_id [expr {$scale * [dict get $direct id]}]
+    set direct_gm_id [expr {[dict get $direct gm] / [dict get $direct id]}]
+    step [format "%s: VGS %.4f V above the peak of %.2f at %.2f V, W %.4g um, table %.4g A at gm/ID %.3f, direct op %.4g A at gm/ID %.3f" \
+        $name $vgs $peak $peak_vgs $width $table_id $table_gm_id $direct_id $direct_gm_id]
+    list [expr {$vgs > $peak_vgs}] [expr {$width > 0.1 && $width < 1000}] [within $table_gm_id $gm_id 0.01] [within $table_id $current 0.01] \
+        [within $direct_gm_id $gm_id 0.01] [within $direct_id $current 0.01]
+}
+
 cd $root
 
 step "reading the corners"
@@ -240,6 +296,85 @@ test grid-3.1 {the width for a current at a gm/ID reproduces that current} -body
 test grid-3.2 {a gm/ID that the device never reaches is refused} -body {
     vicsize::table::mos_width $nmos_table 100e-6 45 0.2 0.6 0
 } -returnCodes error -match glob -result {gm_id = 45 is not reached*}
+
+step "sizing on the strong-inversion side of the cold tables"
+set cold_pmos [vicsize::table::read [file join $lut sg13_lv_pmos_wf1_ss_cold.tbl] ihp-sg13g2]
+
+test grid-3.3 {10 uA at gm/ID 10 from the ss_cold PMOS table lies above the peak and reproduces} -body {
+    check_width sg13_lv_pmos_wf1_ss_cold $cold_pmos 10e-6 10 0.2 0.5 0.2
+} -result {1 1 1 1 1 1}
+
+foreach {case file current gm_id length vds vsb} {
+    ss_cold.nmos sg13_lv_nmos_wf1_ss_cold 50e-6 12 0.13 0.6 0.2
+    ff_cold.nmos sg13_lv_nmos_wf2_ff_cold 100e-6 15 0.5 0.3 0
+    ss_cold.pmos sg13_lv_pmos_wf2_ss_cold 20e-6 10 0.2 0.4 0.2
+    ff_cold.pmos sg13_lv_pmos_wf1_ff_cold 20e-6 10 1 0.5 0.2
+} {
+    test grid-3.4.$case "$file: [expr {$current * 1e6}] uA at gm/ID $gm_id, L $length um, VDS $vds V, VSB $vsb V lies above the peak and reproduces" -body {
+        set table [vicsize::table::read [file join $lut $file.tbl] ihp-sg13g2]
+        check_width $file $table $current $gm_id $length $vds $vsb
+    } -result {1 1 1 1 1 1}
+}
+
+test grid-3.5 {a gm/ID just above the peak is refused with the table and the point, and one just below is answered} -body {
+    lassign [gm_id_peak $cold_pmos 0.2 0.5 0.2] peak_vgs peak
+    set refused [catch {vicsize::table::mos_width $cold_pmos 10e-6 [expr {$peak * 1.001}] 0.2 0.5 0.2} message]
+    set answer [vicsize::table::mos_width $cold_pmos 10e-6 [expr {$peak * 0.999}] 0.2 0.5 0.2]
+    list $refused [string match "gm_id = * is not reached in *sg13_lv_pmos_wf1_ss_cold.tbl at l_um = 0.2, vds_v = 0.5, vsb_v = 0.2, because it lies above the peak of *" $message] \
+        [expr {[dict get $answer vgs_v] >= $peak_vgs}]
+} -result {1 1 1}
+
+test grid-3.6 {a gm/ID just below the strong-inversion end of the grid is refused with the table and the point, and one just above is answered} -body {
+    set floor [vicsize::table::lookup $cold_pmos gm_id {l_um 0.2 vsb_v 0.2 vgs_v 1.2 vds_v 0.5}]
+    set refused [catch {vicsize::table::mos_width $cold_pmos 10e-6 [expr {$floor * 0.999}] 0.2 0.5 0.2} message]
+    set answer [vicsize::table::mos_width $cold_pmos 10e-6 [expr {$floor * 1.001}] 0.2 0.5 0.2]
+    list $refused [string match "gm_id = * is not reached in *sg13_lv_pmos_wf1_ss_cold.tbl at l_um = 0.2, vds_v = 0.5, vsb_v = 0.2 on the strong-inversion side, where gm_id falls from its peak of * at vgs_v = 0.38 to 2.28* at vgs_v = 1.2" $message] \
+        [expr {[dict get $answer vgs_v] > 1.18}]
+} -result {1 1 1}
+
+step "sizing on a small table of four gm/ID shapes"
+set shapes [vicsize::table::read [file join $root tests cases char_gm_id_peaks.tbl]]
+
+test grid-3.7 {with the peak at the first grid point the answer lies on the falling side} -body {
+    set answer [vicsize::table::mos_width $shapes 10e-6 12 0.1 0.5 0]
+    format "%.4f %.4f" [dict get $answer vgs_v] [dict get $answer width_um]
+} -result {0.7200 2.1739}
+
+test grid-3.8 {with the peak at the last grid point a lower gm/ID is refused and the peak value is answered there} -body {
+    set refused [catch {vicsize::table::mos_width $shapes 10e-6 12 0.2 0.5 0} message]
+    set answer [vicsize::table::mos_width $shapes 10e-6 30 0.2 0.5 0]
+    list $refused $message [format "%.4f %.4f" [dict get $answer vgs_v] [dict get $answer width_um]]
+} -result [list 1 "gm_id = 12 is not reached in [file join $root tests cases char_gm_id_peaks.tbl] at l_um = 0.2, vds_v = 0.5, vsb_v = 0 on the strong-inversion side, because the peak of 30 lies at the end of the grid (vgs_v = 1)" {1.0000 1.6667}]
+
+test grid-3.9 {of two humps with the first higher, the answer lies above the first} -body {
+    set answer [vicsize::table::mos_width $shapes 10e-6 22 0.3 0.5 0]
+    format "%.4f %.4f" [dict get $answer vgs_v] [dict get $answer width_um]
+} -result {0.3600 3.5714}
+
+test grid-3.10 {of two humps with the second higher, the answer lies above the second} -body {
+    set answer [vicsize::table::mos_width $shapes 10e-6 22 0.4 0.5 0]
+    format "%.4f %.4f" [dict get $answer vgs_v] [dict get $answer width_um]
+} -result {0.7067 2.2059}
+
+test grid-3.11 {a table without a gm_id column is refused with its name} -body {
+    write_text $work/no_gm_id.tbl [string map {"id_w gm_id" "id_w gm_x"} [read_text [file join $root tests cases char_gm_id_peaks.tbl]]]
+    vicsize::table::mos_width [vicsize::table::read $work/no_gm_id.tbl] 10e-6 12 0.1 0.5 0
+} -returnCodes error -result "table $work/no_gm_id.tbl has no column gm_id"
+
+test grid-3.12 {a copy that solves from the bottom of the grid lands below the peak} -body {
+    set copy [file join $work patched_solve]
+    file mkdir $copy
+    file copy -force [file join $root lib] $copy
+    exec patch -s -d $copy -p1 < [file join $root tests cases char_solve_from_bottom.patch]
+    set probe [interp create]
+    $probe eval [list set auto_path [concat [list [file join $copy lib]] $auto_path]]
+    $probe eval {package require vicsize::table}
+    set answer [$probe eval [list vicsize::table::mos_width [vicsize::table::read [file join $lut sg13_lv_pmos_wf1_ss_cold.tbl]] 10e-6 10 0.2 0.5 0.2]]
+    interp delete $probe
+    set peak_vgs [lindex [gm_id_peak $cold_pmos 0.2 0.5 0.2] 0]
+    step [format "patched copy: VGS %.4f V and W %.3g um against the peak at %.2f V" [dict get $answer vgs_v] [dict get $answer width_um] $peak_vgs]
+    expr {[dict get $answer vgs_v] > $peak_vgs}
+} -result 0
 
 step "reading broken tables"
 set good [file join $work sg13_lv_nmos_wf1.tbl]

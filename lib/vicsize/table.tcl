@@ -210,14 +210,26 @@ proc vicsize::table::lookup {table column point} {
 }
 
 # Find the value of one axis at which a column reaches a target, the other
-# axes held at the point; the column must cross the target once on the grid
-proc vicsize::table::solve {table column target axis point} {
+# axes held at the point; the column must cross the target on the grid at or
+# above start, and the lowest such crossing is taken
+proc vicsize::table::solve {table column target axis point {start ""}} {
     set values [dict get $table axis_values $axis]
+    if {$start ne ""} {
+        set values [lmap value $values {
+            if {$value < $start} {
+                continue
+            }
+            set value
+        }]
+    }
     set previous ""
     set low ""
     foreach value $values {
         set result [lookup $table $column [dict replace $point $axis $value]]
-        if {$previous ne "" && ($previous - $target) * ($result - $target) <= 0} {
+        if {$result == $target} {
+            return $value
+        }
+        if {$previous ne "" && ($previous - $target) * ($result - $target) < 0} {
             set low $previous_value
             set high $value
             break
@@ -226,7 +238,8 @@ proc vicsize::table::solve {table column target axis point} {
         set previous_value $value
     }
     if {$low eq ""} {
-        error "$column = $target is not reached along $axis in [dict get $table path]"
+        set range [expr {$start eq "" ? "" : " at or above $start"}]
+        error "$column = $target is not reached along $axis$range in [dict get $table path]"
     }
     set low_result [lookup $table $column [dict replace $point $axis $low]]
 
@@ -248,7 +261,31 @@ proc vicsize::table::solve {table column target axis point} {
 # length, drain voltage and source-body voltage
 proc vicsize::table::mos_width {table current gm_id length vds vsb} {
     set point [dict create l_um $length vsb_v $vsb vgs_v 0 vds_v $vds]
-    set vgs [solve $table gm_id $gm_id vgs_v $point]
+    set where "[dict get $table path] at l_um = $length, vds_v = $vds, vsb_v = $vsb"
+
+    # Find the gm/ID peak along VGS
+    set peak ""
+    foreach value [dict get $table axis_values vgs_v] {
+        set result [lookup $table gm_id [dict replace $point vgs_v $value]]
+        if {$peak eq "" || $result > $peak} {
+            set peak $result
+            set peak_vgs $value
+        }
+    }
+
+    # Solve above the peak only, because the cold tables hold low gm/ID
+    # values from the leakage floor below it
+    if {$gm_id > $peak} {
+        error "gm_id = $gm_id is not reached in $where, because it lies above the peak of [format %.4g $peak] at vgs_v = $peak_vgs"
+    }
+    if {[catch {solve $table gm_id $gm_id vgs_v $point $peak_vgs} vgs]} {
+        set last [lindex [dict get $table axis_values vgs_v] end]
+        if {$peak_vgs == $last} {
+            error "gm_id = $gm_id is not reached in $where on the strong-inversion side, because the peak of [format %.4g $peak] lies at the end of the grid (vgs_v = $last)"
+        }
+        set floor [lookup $table gm_id [dict replace $point vgs_v $last]]
+        error "gm_id = $gm_id is not reached in $where on the strong-inversion side, where gm_id falls from its peak of [format %.4g $peak] at vgs_v = $peak_vgs to [format %.4g $floor] at vgs_v = $last"
+    }
     set density [lookup $table id_w [dict replace $point vgs_v $vgs]]
     return [dict create width_um [expr {$current / $density}] vgs_v $vgs id_w $density]
 }
