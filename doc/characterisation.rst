@@ -53,7 +53,9 @@ A table is a plain text file. The first line is ``# vicsize lookup table``, foll
    * - ``rows``
      - the row count, which must equal the product of the axis lengths
 
-The reader in ``lib/vicsize/table.tcl`` refuses a missing file, a garbled value, a truncated file, a grid with holes and a table made for another kit, each with an error that names the file or the kit. It interpolates linearly along every axis and refuses a point outside the grid instead of extrapolating. ``vicsize::table::mos_width`` answers the sizing question of a MOS table: the total width that carries a drain current at a given gm/ID, length, VDS and VSB, with the VGS that it needs. At the cold corners it can still return a point on the off-state side of the gm/ID peak (row DR16 of the Design review findings), so check the VGS of an answer there until that row is closed.
+The reader in ``lib/vicsize/table.tcl`` refuses a missing file, a garbled value, a truncated file, a grid with holes and a table made for another kit, each with an error that names the file or the kit. It interpolates linearly along every axis and refuses a point outside the grid instead of extrapolating. ``vicsize::table::mos_width`` answers the sizing question of a MOS table: the total width that carries a drain current at a given gm/ID, length, VDS and VSB, with the VGS that it needs.
+
+To find the VGS, ``mos_width`` first steps along the VGS grid at your L, VDS and VSB and takes the grid point of highest gm/ID as the peak. It then searches for your gm/ID only above that peak, where gm/ID falls as VGS rises, and the answer always lies on the strong-inversion side of the peak. This matters at the cold corners, where the leakage floor of the model gives low gm/ID values near VGS = 0 that a search from the bottom of the grid would take. A gm/ID above the peak is refused, and so is one that gm/ID does not fall to before the end of the grid at 1.2 V. Both errors name the table, L, VDS, VSB and the peak. Cases grid-3.3 to grid-3.12 of ``tests/char.test`` cover the ss_cold and ff_cold tables of both MOS devices and a small table in which the peak lies at the first grid point, at the last, or on the first or the second of two humps.
 
 MOS tables
 ~~~~~~~~~~
