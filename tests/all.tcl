@@ -1,7 +1,8 @@
 # tcltest suite runner
 #
-# Runs every tests/*.test in its own tclsh and fails on any failed or
-# skipped case that tests/misses does not list.
+# Runs every tests/*.test, or the files named on the command line, each in
+# its own tclsh, and fails on any failed or skipped case that tests/misses
+# does not list.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -27,7 +28,19 @@ close $channel
 set status 0
 set totals {total 0 passed 0 failed 0 skipped 0}
 set seen_misses {}
-foreach file [lsort [glob -nocomplain tests/*.test]] {
+set files [lsort [glob -nocomplain tests/*.test]]
+if {[llength $argv] > 0} {
+    set files {}
+    foreach file $argv {
+        if {![file readable $file] || [file extension $file] ne ".test"} {
+            puts stderr "all.tcl: $file is no readable test file"
+            exit 1
+        }
+        lappend files $file
+    }
+}
+set run_names [lmap file $files {file tail $file}]
+foreach file $files {
     puts "all.tcl: running $file"
     set start [clock seconds]
     set code [catch {exec tclsh $file 2>@1} output]
@@ -74,7 +87,7 @@ foreach file [lsort [glob -nocomplain tests/*.test]] {
 
 # Flag listed misses that now pass, so that the list stays true
 dict for {key reason} $misses {
-    if {$key ni $seen_misses} {
+    if {[lindex $key 0] in $run_names && $key ni $seen_misses} {
         puts stderr "all.tcl: listed miss $key did not fail; remove it from tests/misses"
         set status 1
     }

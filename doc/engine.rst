@@ -1,0 +1,136 @@
+Sizing engine
+=============
+
+The engine predicts what a TIA sizing does at every corner without running ngspice. It reads the lookup tables under ``build/lut/``, solves the DC levels of the circuit, assembles its small-signal network from the stage models below, and finds the transimpedance, bandwidth, peaking, input impedance and input-referred noise from that network numerically. You run it with
+
+::
+
+   bin/vicsize predict tia [-sizing design/tia.sizing.tcl] [-wiring design/tia.wiring.tcl|none] [-corner NAME]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-sizing``
+     - ``design/tia.sizing.tcl``
+     - sizing file to evaluate
+   * - ``-wiring``
+     - ``design/tia.wiring.tcl``
+     - wiring table of the last extraction, or ``none`` for the schematic
+   * - ``-corner``
+     - every corner
+     - one corner of the configuration
+   * - ``-config``
+     - ``signoff/rx.toml``
+     - configuration whose corners are evaluated
+   * - ``-tables``
+     - ``build/lut``
+     - folder of the lookup tables
+
+Every corner is evaluated at 0 and 100 uA of DC photocurrent. A missing or garbled table, sizing file or wiring table stops the command with an error that names the file, and nothing is printed before the error.
+
+Report
+------
+
+The report has three parts. The figures table gives, for each corner and level, the figures of the ac, noise and op benches, and a ``*`` marks the worse level of each figure as the benches pick it: the lower transimpedance, bandwidth and IN margin, and the higher peaking, input impedance, noise and supply current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Figure
+   * - ``zt_dbohm``
+     - ``|v(OUT)/Iph|`` at 10 MHz
+   * - ``bw_ghz``
+     - first frequency 3 dB under the 10 MHz value, scanned from 1 MHz at 20 points a decade and bisected in log frequency
+   * - ``peaking_db``
+     - the highest transimpedance of the sweep over the 10 MHz value
+   * - ``zin_ohm``
+     - magnitude of the cell's input impedance at ``bw_ghz``, photodiode removed
+   * - ``pole_in_ghz``
+     - first frequency 3 dB under the 10 MHz value of ``|v(IN)/Iph|``
+   * - ``irn_pa``
+     - input-referred noise current averaged from 1 MHz to the level's own ``bw_ghz``
+   * - ``idd_ma``
+     - current from VDD, the IBIAS reference included
+   * - ``margin_mv``
+     - DC level of IN over the vdsat of M1
+
+The stage table prints the closed-form figures of the equations below, and the device tables give every device's current, gm, gmb, gds, capacitances and averaged noise share, with the DC levels and branch currents of each level.
+
+Device models
+-------------
+
+MOS currents and small-signal values are interpolated in the tables at each device's own VGS, VDS and VSB. The drain current is interpolated in its logarithm, because it is exponential in VGS below strong inversion, and the other columns linearly. A finger width between the tabulated 1 and 2 um blends the two tables. The gate capacitors CB, C8 and CF1 to CF7 are longer than the tables reach, so their capacitance is the 1 um value plus the area slope between 0.5 and 1 um times the extra length. The filter resistors RF1 to RF7 take the channel conductance of the 1 um table at VDS = 50 mV, scaled by their length. An rppd is the sheet resistance of its table times its squares, plus 70 Ohm um over its width for the two heads of the PDK model.
+
+The npn is taken from its table at its VBE and VCE. The table's gm is the terminal gm of the device with its series resistances, so the engine's hybrid-pi puts rb and re in series with an intrinsic transconductance
+
+.. math::
+
+   g_{m,i} = \left( \frac{1}{g_m} - r_e - \frac{r_b}{\beta + 1} \right)^{-1}
+
+with Cpi, Cmu, Ccs and go from the same table row.
+
+MOS drain noise is :math:`4kT\gamma g_m (1 + f_c/f)`, with gamma and the flicker corner from the noise tables of the same device, corner and bias. The npn has collector and base shot noise, and rb and re their thermal noise. Resistors and the MOS filter resistors have :math:`4kT/R`.
+
+Operating point
+---------------
+
+Each mirror's current is taken at its own drain voltage. The engine solves the levels in this order, each by a bracketed root search of a fixed step count:
+
+1. NB from the M1R diode at IBIAS.
+2. PREF, PB3 and PB5 from MB into the MP0 diode.
+3. G7R and G7 from MN7 into MC with R7 in its source.
+4. B, IN and V1 together: IN balances M1 against the emitter current and the photocurrent, B balances RB against MBB and the base current, and V1 balances M3 against Q1's collector and the M4D diode. V1 is repeated until it moves less than 1 uV.
+5. X and OUT together: OUT balances M7 against the M8 diode, and X balances M5 against M4 and M7.
+
+Stage equations
+---------------
+
+The equations are those of the reference paper, *A Low-Power CMOS Optical Communication Front-End Using a Three-Stage TIA for 5Gb/s Applications*, section 2 for the stages and section 4 for the noise. The paper's input device is a common-gate NMOS (its M2). Here it is the common-base npn Q1, the collector node is loaded by the M4D diode instead of a current source, and M4 mirrors that diode, so several equations change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paper
+     - Engine
+     - Why it changed
+   * - (1) :math:`R_{in} = 1/(g_{m2} + g_{mb2})`
+     - :math:`R_{in} = r_e + 1/g_{m,i} + (r_b + Z_B)/(\beta + 1)`
+     - the npn's re and rb are a third of Rin at these currents, and the base node B is decoupled by CB and RB, not grounded
+   * - (2), (3) :math:`C_{in} = C_{pd} + C_{gd1} + C_{gs2} + C_{sb2}`
+     - :math:`C_{in} = C_{pd} + C_{gd1} + C_{db1} + C_{\pi} + C_{w,IN}`
+     - Cpi takes the place of the input device's Cgs and Csb, and the wiring of IN is added
+   * - (4) common gate, common source, common gate
+     - :math:`Z_t = \alpha \frac{g_{m4}}{g_{V1}} \frac{g_{m7} + g_{mb7} + g_{ds7}}{g_{m7} + g_{mb7} + g_{ds7} + g_{ds4} + g_{ds5}} R_{out}`
+     - the collector current goes into the M4D diode (:math:`g_{V1} = g_{m4D} + g_{ds4D} + g_{ds3} + g_o`), so the common source stage is a current mirror of gain about k, and M7's source sees the fold node
+   * - (5) :math:`Z_{D2} = (R C_{gs8} s + 1)/(g_{m8} + C_{gs8} s)`
+     - the same, with :math:`C_{gs8} + C_8 + C_{w,G8}` for :math:`C_{gs8}`
+     - C8 lets a shorter R8 give the same inductance
+   * - (6), (7) output resistance
+     - :math:`R_{out} = (g_{m8} + g_{ds8} + 1/r_{up})^{-1}`, :math:`r_{up} = r_{o7} (1 + (g_{m7} + g_{mb7}) / (g_{ds4} + g_{ds5}))`
+     - the paper's :math:`r_{o6}` is the fold node's resistance, set by M4 and M5
+   * - (8) output pole
+     - :math:`1/(2\pi R_{out} C_{out})` with the load and the OUT wiring in :math:`C_{out}`
+     - the 50 fF load is part of the bench
+   * - (9) :math:`f_{-3dB} = (g_{m2} + g_{mb2})/(2\pi C_{in})`
+     - not used
+     - the input pole is not dominant here (at tt the V1 pole is near 4.6 GHz and the input pole near 9.5 GHz), so the bandwidth is found from the assembled response
+   * - (10), (11) first stage :math:`I_{n,M1}^2 + I_{n,M3}^2`
+     - :math:`I_{n,M1}^2 + I_{n,M3}^2 + I_{n,M4D}^2`
+     - M4D's noise enters V1 like the signal current
+   * - (12), (13) second stage
+     - :math:`(I_{n,M4}^2 + I_{n,M5}^2) / (\alpha g_{m4}/g_{V1})^2`
+     - both devices drive the fold node X
+   * - (14), (15) third stage
+     - :math:`(I_{n,M8}^2 + 4kT R_8 g_{m8}^2) / (Z_t/R_{out})^2`
+     - R8's voltage noise reaches the gate of M8 at low frequency
+
+The stage figures are printed as a check on the assembled response, and no predicted figure comes from them.
+
+Assembled response
+------------------
+
+Every device is stamped into one nodal admittance matrix :math:`G + j\omega C` over the nets that are not at AC ground (VDD and VSS are): the MOS with gm, gmb, gds and its four capacitances, the npn as the hybrid-pi above with its internal base and emitter nets, the resistors, the gate capacitors, the 160 fF photodiode, the 50 fF load and the wiring capacitance of each net from the wiring table. The matrix is solved by complex Gaussian elimination with partial pivoting. The photocurrent enters IN, so the forward solution gives the transimpedance and ``v(IN)/Iph``. The adjoint solution (the transposed matrix with a unit current at OUT) gives the transimpedance from every net to OUT at once, so each noise source is carried to the output and referred back to the input by the transimpedance at that frequency. The Miller coupling of M4's Cgd, the feedback of M7's gds and the active inductor's zero are therefore all in the response.

@@ -33,7 +33,8 @@ make test   # the same, then the tcltest suites, then print signoff/pending
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Characterise | `make char` | the PDK's models, the corners of `signoff/rx-crossings.toml` | one lookup table per device and corner in `build/lut/` |
-| Size | `make size` | | the hand sizing in `design/tia.sizing.tcl` stands until the engine writes it |
+| Size | `make size` | | the hand sizing in `design/tia.sizing.tcl` stands until the engine's solve writes it |
+| Predict | `bin/vicsize predict tia` | `design/tia.sizing.tcl`, `design/tia.wiring.tcl`, the tables | the engine's figures, DC levels and device values at every corner and both photocurrent levels, on standard output |
 | Emit | `make netlist` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `xschem/tia.sch`, `xschem/tia.sym`, `build/netlist/tia.spice` |
 | Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef`, held equal to the committed `lef/tia.lef` |
 | Wiring | `make wiring` | `build/extracted/tia.spice` from `signoff extract` | `build/wiring/tia.wiring.tcl`, held equal to the committed `design/tia.wiring.tcl` |
@@ -64,7 +65,7 @@ The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizin
 
 The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
 
-`doc/characterisation.rst` describes the lookup tables, `doc/layout.rst` the layout and `doc/design_review.rst` keeps the table of review findings with the test that covers each.
+`doc/characterisation.rst` describes the lookup tables, `doc/engine.rst` the sizing engine and its equations, `doc/layout.rst` the layout and `doc/design_review.rst` keeps the table of review findings with the test that covers each.
 
 ## Tests
 
