@@ -10,6 +10,7 @@ namespace eval vicsize::char {
     # Each family is characterised by one module, at the model corner of its own kind
     variable families {
         mos {module mos kind mos library cornerMOSlv.lib}
+        mos_noise {module mos_noise kind mos library cornerMOSlv.lib}
         npn {module npn kind hbt library cornerHBT.lib}
         rppd {module rppd kind res library cornerRES.lib}
     }
@@ -35,10 +36,18 @@ proc vicsize::char::fill_template {name mapping} {
 proc vicsize::char::kit_identity {kit models_dir} {
     variable families
     set digest ""
+    set libraries {}
     foreach {family description} $families {
-        set path [file join $models_dir [dict get $description library]]
+        # Digest a library that several families share only once, so that
+        # adding a family of a known library keeps the identity of every table
+        set library [dict get $description library]
+        if {$library in $libraries} {
+            continue
+        }
+        lappend libraries $library
+        set path [file join $models_dir $library]
         if {![file readable $path]} {
-            error "the kit $kit has no [dict get $description library] in $models_dir"
+            error "the kit $kit has no $library in $models_dir"
         }
         append digest [md5::md5 -hex -file $path]
     }
