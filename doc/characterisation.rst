@@ -107,6 +107,94 @@ Each MOS table holds one device at one finger width, because the current per mic
 
 The operating-point ``cgg`` of the PSP model leaves out the overlap capacitances, so it is never used alone. For four 1 um fingers at L = 0.13 um and VGS = VDS = 0.6 V, ``tclsh tests/char.test`` at commit 2f0f56a prints 1.45 fF from ``cgg`` alone and 5.23 fF from the sum, the same as its AC run (case mos-1.3).
 
+MOS noise tables
+~~~~~~~~~~~~~~~~
+
+The noise tables give the drain-current noise of sg13_lv_nmos and sg13_lv_pmos, one table per device, finger width and corner, named ``<device>_wf<width>_noise_<corner>.tbl``. The device is the same four-finger device as in the MOS tables. Gate, drain and body are held by voltage sources, so the drain noise is the short-circuit noise current. It is read through a 0 V source in the drain and a noiseless 1 Ohm current-controlled voltage source, so the output density of ``.noise`` in V/sqrt(Hz) is the drain density in A/sqrt(Hz). You rebuild only these tables with
+
+::
+
+   bin/vicsize char -only mos_noise -jobs 2
+
+Each table gives the density as
+
+::
+
+   Sid(f) = 4 k T gamma gm (1 + flicker_hz / f)
+
+in A^2/Hz, where T is the header's ``temperature`` plus 273.15 K and gm is the device's own, which you take from the MOS table of the same device and width (``gm_id`` times ``id_w`` times the width). Both columns hold for any number of fingers of the table's finger width. The header carries the two analysis frequencies as ``noise_frequencies_hz`` and the formula as ``drain_noise``. As in the MOS tables, PMOS voltages are given as magnitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - ``l_um``
+     - 0.13, 0.2, 0.3, 0.5 and 1
+   * - ``vsb_v``
+     - 0, 0.2 and 0.4
+   * - ``vgs_v``
+     - 0.25 to 1.2 in 50 mV
+   * - ``vds_v``
+     - 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9 and 1.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Source
+   * - ``id_w``, ``gm_id``
+     - A/um, 1/V
+     - the operating point of the noise analysis, equal to the MOS table at every shared point
+   * - ``gamma``
+     - 1
+     - the white density over 4kT gm
+   * - ``flicker_hz``
+     - Hz
+     - the flicker coefficient over the white density, which is the frequency at which the two terms are equal
+
+The white density and the flicker coefficient are solved from the densities at 1 kHz and 10 MHz. The flicker term of both model cards falls exactly as 1/f (``efo`` = 1), so two frequencies are enough at every point, however high the corner. Both frequencies stay far below the fT of every grid point. Above about 100 MHz the density of long devices at low current rises roughly as the square of the frequency as it nears the device's own fT, so a higher second frequency would count that rise as white noise and, in weak inversion, drive the flicker term negative. The table therefore does not hold this rise. Check the ``ft`` column of the MOS table before you trust the noise of a long device near the band edge.
+
+The gate axis starts at 0.25 V because at VGS = 0.2 V the drain current at ss_cold is a few pA, and the two densities no longer resolve the flicker term there. A white density or a flicker coefficient that is not positive stops the build with the noise file and the point named.
+
+At commit 47327c7, after ``make char``, the tables hold these ranges for VDS = 0.6 V, VGS from 0.5 V to 0.8 V and every VSB, the same for both finger widths within 0.03 in gamma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, L
+     - gamma at tt
+     - gamma at ss_hot
+     - flicker_hz at tt
+     - flicker_hz at ss_hot
+   * - NMOS, 0.13 um
+     - 0.78 to 0.89
+     - 0.76 to 0.94
+     - 2.0 to 34 MHz
+     - 2.1 to 30 MHz
+   * - NMOS, 0.3 um
+     - 0.82 to 0.92
+     - 0.85 to 0.94
+     - 4.8 to 21 MHz
+     - 3.9 to 15 MHz
+   * - PMOS, 0.13 um
+     - 1.20 to 1.60
+     - 1.21 to 1.61
+     - 6.8 to 86 MHz
+     - 6.6 to 70 MHz
+   * - PMOS, 0.3 um
+     - 1.28 to 1.57
+     - 1.30 to 1.58
+     - 1.4 to 17 MHz
+     - 1.5 to 14 MHz
+
+This command prints the rows of the least and the greatest gamma of one range:
+
+::
+
+   awk '/^data$/ {d = 1; next} /^end$/ {d = 0} d && $1 == 0.13 && $3 >= 0.499 && $3 <= 0.801 && $4 == 0.6' build/lut/sg13_lv_nmos_wf1_noise_tt.tbl | sort -g -k7 | sed -n '1p;$p'
+
 npn13G2 tables
 ~~~~~~~~~~~~~~
 
@@ -152,7 +240,11 @@ Run time
 
 At commit 2f0f56a, ``time taskset -c 0,1 make char`` from an empty ``build/lut`` made 48 ngspice runs and wrote 72 tables (six kinds for each of the 12 corners) in 75.6 s, on 2 cores of this machine while other jobs shared it. Every run is held to one thread (``set num_threads=1`` is added to its copy of ``.spiceinit``), because ngspice otherwise starts an OpenMP thread per core and parallel runs then compete for the same cores.
 
+At commit 47327c7, with the noise tables added, the same command made 76 ngspice runs and wrote 120 tables in 88.3 s. The noise tables alone, ``time taskset -c 0,1 bin/vicsize char -only mos_noise -jobs 2``, made 28 runs and 48 tables in 19.3 s, and two runs without ``taskset`` took 23.1 s and 24.1 s.
+
 Checks
 ------
 
 ``tests/char.test`` runs its own small characterisation and holds it to second simulations. ID and gm of a table point agree within 1 % with a direct ngspice op at the same finger width (ten 1 um NMOS fingers and five 2 um PMOS fingers), and the whole gate capacitance agrees within 5 % with an AC run. A copy of the MOS module with the overlap terms dropped, made by the deliberate test patch ``tests/cases/char_drop_overlap.patch``, fails that check. ``tests/char_npn.test`` holds fT and the emitter input resistance of the npn table within 10 % of a second simulation written in the test (h21 extrapolation and the emitter impedance at 3.5 GHz). The rppd sheet resistance at typ agrees within 3 % with the formula of the PDK's xschem symbol (260 Ohm per square of w + 6 nm).
+
+``tests/noise_table.test`` builds its own noise tables of four 1 um NMOS fingers and four 2 um PMOS fingers at tt. gamma and the flicker corner agree within 3 % with a direct ``.noise`` run of ten 1 um NMOS fingers and of five 2 um PMOS fingers, which reads the drain across a noiseless resistor at 10 kHz and 100 MHz. A copy of the noise module that takes 2kT for 4kT, made by the deliberate test patch ``tests/cases/noise_half_thermal.patch``, fails that check. At ss_hot the white density of a direct run agrees within 5 % with 4kT gamma gm, with gamma from the noise table and gm from the MOS table, and ``id_w`` and ``gm_id`` of every noise table at tt and ss_hot equal those of the MOS table at every shared point within 0.1 %.
