@@ -154,7 +154,7 @@ in A^2/Hz, where T is the header's ``temperature`` plus 273.15 K and gm is the d
      - Hz
      - the flicker coefficient over the white density, which is the frequency at which the two terms are equal
 
-The white density and the flicker coefficient are solved from the densities at 1 kHz and 10 MHz. The flicker term of both model cards falls exactly as 1/f (``efo`` = 1), so two frequencies are enough at every point, however high the corner. Both frequencies stay far below the fT of every grid point. Above about 100 MHz the density of long devices at low current rises roughly as the square of the frequency as it nears the device's own fT, so a higher second frequency would count that rise as white noise and, in weak inversion, drive the flicker term negative. The table therefore does not hold this rise. Check the ``ft`` column of the MOS table before you trust the noise of a long device near the band edge.
+The white density and the flicker coefficient are solved from the densities at 1 kHz and 10 MHz. The flicker term of both model cards falls exactly as 1/f (``efo`` = 1), so two frequencies are enough at every point, however high the corner. The density of a device rises roughly as the square of the frequency as the frequency nears the device's own fT, which for long devices at low current lies near 100 MHz or below. A higher second frequency would count that rise as white noise and, in weak inversion, drive the flicker term negative. The table therefore does not hold this rise. Check the ``ft`` column of the MOS table before you trust the noise of a long device near the band edge.
 
 The gate axis starts at 0.25 V because at VGS = 0.2 V the drain current at ss_cold is a few pA, and the two densities no longer resolve the flicker term there. A white density or a flicker coefficient that is not positive stops the build with the noise file and the point named.
 

@@ -9,10 +9,10 @@ namespace eval vicsize::char::mos_noise {
     variable drain {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2}
 
     # The flicker term of both model cards falls exactly as 1/f (efo = 1), so
-    # any two frequencies separate it from the white term. Both lie in the
-    # quasi-static range of every grid point. Above about 100 MHz the density
-    # of long devices at low current rises towards their own fT, and a high
-    # frequency up there turns the flicker term negative in weak inversion.
+    # any two frequencies separate it from the white term. The density rises
+    # as the frequency nears the device's own fT, near 100 MHz or below for
+    # long devices at low current, and a high frequency up there would turn
+    # the flicker term negative in weak inversion.
     variable frequencies {1e3 1e7}
 
     variable boltzmann 1.380649e-23
