@@ -1,0 +1,45 @@
+# TIA sizing for the accuracy test, high-current point
+# The hand sizing with its signal branches at about 1.3 times the current.
+# The mirrors M1, M3 and M5 have about 1.3 times the fingers, and M4D and
+# M4 1.3 times the finger width. M7 and M8 are wider than 1.3 times the
+# hand sizing, because the hand sizing leaves M5 and M7 under their
+# saturation voltage at 0 uA, and R8 is shorter to hold the peaking under
+# 1 dB with the wider M8.
+# The bias legs and the mirror-gate filters are those of the hand sizing.
+
+# Input stage
+set tia(Q1)  {nx 2}
+set tia(M1)  {nf 23 wf 2 l 0.7}
+set tia(M1R) {nf 2 wf 2 l 0.7}
+
+# Collector node and gain stage
+set tia(M3)  {nf 29 wf 1 l 0.3}
+set tia(M4D) {nf 2 wf 1.3 l 0.13}
+set tia(M4)  {nf 5 wf 1.3 l 0.13}
+
+# Fold node and output stage
+set tia(M5)  {nf 26 wf 1.5 l 0.25}
+set tia(M7)  {nf 36 wf 2 l 0.13}
+set tia(M8)  {nf 12 wf 2 l 0.13}
+set tia(R8)  {w 1 l 2.4}
+set tia(C8)  {nf 1 wf 2 l 1.5}
+
+# Bias legs
+set tia(MB)  {nf 1 wf 2 l 0.7}
+set tia(MP0) {nf 1 wf 1 l 0.3}
+set tia(MN7) {nf 1 wf 2 l 0.7}
+set tia(MC)  {nf 1 wf 2 l 0.13}
+set tia(R7)  {w 0.5 l 34}
+set tia(MBB) {nf 1 wf 2 l 0.7}
+set tia(RB)  {w 0.5 l 8}
+set tia(CB)  {nf 4 wf 5 l 5}
+
+# Mirror-gate filters
+set tia(RF1) {nf 1 wf 0.3 l 48}
+set tia(CF1) {nf 5 wf 10 l 5}
+set tia(RF3) {nf 1 wf 0.3 l 48}
+set tia(CF3) {nf 5 wf 10 l 5}
+set tia(RF5) {nf 1 wf 0.3 l 48}
+set tia(CF5) {nf 5 wf 10 l 5}
+set tia(RF7) {nf 1 wf 0.3 l 55}
+set tia(CF7) {nf 5 wf 10 l 7}
