@@ -60,7 +60,8 @@ The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizin
 | `tia_noise.spice` | `irn_pa`, which reads 1e6 for a dead output, and `irn_band_pa`, the same average taken up to the 3.5 GHz of the bandwidth row |
 | `tia_op.spice` | `idd_ma`, the pin levels `in_v`, `out_v`, `ibias_v` and the inner levels `v1_v`, `x_v`, `b_v`, `nb_v`, `pb3_v`, `pb5_v`, `g7_v`, `g8_v` |
 | `tia_filters.spice` | `nb_khz`, `pb3_khz`, `pb5_khz`, `g7_khz`, the -3 dB corners of the four mirror-gate filters, which `tests/filters.test` holds at or below 100 kHz on the schematic |
-| `crossing.control` | None. It holds the -3 dB search that the ac, noise and filters benches include. |
+| `tia_reference.spice` | per level, the figures that the sizing engine predicts: every probed device's operating point, the inner node levels, `zt_dbohm`, `bw_ghz`, `peaking_db`, `input_pole_ghz`, the real part of Q1's emitter impedance at 10 MHz and 3.5 GHz, `irn_pa` and `idd_ma`, and the noise spectra of every device. Only `tests/reference.tcl` runs it, because it writes the device probes and the emitter source of Q1. |
+| `crossing.control` | None. It holds the -3 dB search that the ac, noise, filters and reference benches include. |
 
 The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
 
