@@ -65,6 +65,13 @@ foreach level 0 100u
   echo "figure $level bw_ghz $&bw_ghz"
   echo "figure $level peaking_db $&peaking_db"
 
+  * input impedance of the cell at the -3 dB frequency, photodiode removed
+  let cdiode = @cdiode[capacitance]
+  let ydut = 1/(v(in) + 1e-30) - j(2*pi*f*cdiode)
+  let zin = 1/(mag(ydut) + 1e-30)
+  let zin_ohm = zin[lower] + weight*(zin[upper] - zin[lower])
+  echo "figure $level zin_ohm $&zin_ohm"
+
   * input pole from the input voltage, photodiode included
   let curve = mag(v(in)) + 1e-12
   set subject = "input of level $level"

@@ -4,7 +4,7 @@ namespace eval reference {
     variable limits [file join $root signoff rx.limits.toml]
     variable deck [file join $root benches tia_reference.spice]
     variable levels {0 100u}
-    variable figures {zt_dbohm bw_ghz peaking_db input_pole_ghz q1_re_10meg q1_re_3g5 irn_pa idd_ma}
+    variable figures {zt_dbohm bw_ghz peaking_db zin_ohm input_pole_ghz q1_re_10meg q1_re_3g5 irn_pa idd_ma}
     variable nodes {IN B V1 X OUT G8 G7 NB PB3 PB5 PREF G7R A7 IBIAS}
     variable keys {mos {id gm gmb gds vdsat vds} npn {ic ib gm vbe vbc}}
 
@@ -607,6 +607,60 @@ proc reference::extracted {values corner_name} {
     foreach name {zt_dbohm bw_ghz} {
         if {![dict exists $result $name]} {
             error "$values has no [dict get {zt_dbohm transimpedance bw_ghz bandwidth} $name] of the layout at $corner_name"
+        }
+    }
+    return $result
+}
+
+# Run the ac bench of benches/ on any TIA netlist (the extracted one too)
+# at one corner, and read the worse zt_dbohm and bw_ghz that it prints
+proc reference::ac_bench {netlist corner_name folder} {
+    global env
+    variable root
+    if {![file readable $netlist]} {
+        error "$netlist cannot be read"
+    }
+    set corner [corner $corner_name]
+    set folder [file normalize $folder]
+    file delete -force $folder
+    file mkdir $folder
+    spiceinit $corner $folder
+    set bench [file join $root benches tia_ac.spice]
+    set lines [split [read_text $bench] \n]
+    set body [lmap line [lrange $lines 1 end] {
+        if {[regexp {^(\s*\.include\s+)(\S+)\s*$} $line -> head name] && [file pathtype $name] eq "relative"} {
+            set line $head[file join $root benches $name]
+        }
+        set line
+    }]
+    write_text [file join $folder deck.spice] [join [list [lindex $lines 0] [header $corner] \
+        ".include [file normalize $netlist]" {*}$body] \n]
+
+    # Run one thread in the folder
+    set env(OMP_NUM_THREADS) 1
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.spice > $log 2> [file join $folder run.err]}]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        error "ngspice failed on the ac bench in $folder, see [file join $folder run.err]"
+    }
+    set result [dict create]
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^(zt_dbohm|bw_ghz) = (\S+)$} [string trim $line] -> name value]} {
+            if {[dict exists $result $name]} {
+                error "$log prints $name twice"
+            }
+            dict set result $name [number $log $line $value]
+        }
+    }
+    foreach name {zt_dbohm bw_ghz} {
+        if {![dict exists $result $name]} {
+            error "$log prints no $name"
         }
     }
     return $result

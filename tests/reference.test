@@ -183,6 +183,19 @@ test linear-1.4 {bandwidth of the input and output poles, zt and peaking} -body 
     set misses
 } -result {}
 
+# The cell without the photodiode is 800 Ohm beside the 100 fF of the
+# stand-in Q1, so at the -3 dB frequency |Zin| = 800/sqrt(1 + (w 800 100f)^2)
+test linear-1.7 {zin at the -3 dB frequency is 800 Ohm beside 100 fF} -body {
+    set misses {}
+    foreach level {0 100u} {
+        set figures [dict get $linear levels $level]
+        set omega [expr {2*acos(-1)*[dict get $figures bw_ghz]*1e9}]
+        set zin [expr {$input_resistance/sqrt(1 + ($omega*$input_resistance*100e-15)**2)}]
+        lappend misses {*}[relative "zin_ohm at $level" [dict get $figures zin_ohm] $zin 0.01]
+    }
+    set misses
+} -result {}
+
 test linear-1.5 {the emitter impedance is the real part of 1 kOhm with 100 fF} -body {
     set misses {}
     foreach level {0 100u} {

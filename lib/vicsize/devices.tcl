@@ -66,7 +66,8 @@ proc vicsize::devices::index {table} {
 
 # Interpolate several columns at once. Columns named in logs are
 # interpolated in their logarithm, because currents are exponential in
-# VGS and VBE below strong inversion.
+# VGS and VBE below strong inversion. Length is interpolated in 1/L,
+# in which the current and gm are nearly linear.
 proc vicsize::devices::interpolate {table point columns {logs {}}} {
     set weights {{0 1.0}}
     foreach axis [dict get $table axes] stride [dict get $table strides] {
@@ -87,7 +88,11 @@ proc vicsize::devices::interpolate {table point columns {logs {}}} {
         } else {
             set left [lindex $values $index]
             set right [lindex $values $index+1]
-            set fraction [expr {($value - $left) / ($right - $left)}]
+            if {$axis eq "l_um"} {
+                set fraction [expr {(1.0 / $value - 1.0 / $left) / (1.0 / $right - 1.0 / $left)}]
+            } else {
+                set fraction [expr {($value - $left) / ($right - $left)}]
+            }
             set pairs [list [list $index [expr {1.0 - $fraction}]] [list [expr {$index + 1}] $fraction]]
         }
         set next {}

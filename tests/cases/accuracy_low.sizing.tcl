@@ -1,7 +1,8 @@
 # TIA sizing for the accuracy test, low-current point
 # The hand sizing with its signal branches at about 0.7 times the current.
 # The mirrors M1, M3 and M5 have about 0.7 times the fingers, and M4D and
-# M4 0.7 times the finger width. M7 and M8 are wider than in the hand
+# M4 about 0.7 times the width, in fingers of 1.4 and 1.2 um, since the
+# tables span finger widths of 1 to 2 um. M7 and M8 are wider than in the hand
 # sizing, because the hand sizing leaves M5 and M7 under their saturation
 # voltage at 0 uA.
 # The bias legs and the mirror-gate filters are those of the hand sizing.
@@ -13,8 +14,8 @@ set tia(M1R) {nf 2 wf 2 l 0.7}
 
 # Collector node and gain stage
 set tia(M3)  {nf 15 wf 1 l 0.3}
-set tia(M4D) {nf 2 wf 0.7 l 0.13}
-set tia(M4)  {nf 5 wf 0.7 l 0.13}
+set tia(M4D) {nf 1 wf 1.4 l 0.13}
+set tia(M4)  {nf 3 wf 1.2 l 0.13}
 
 # Fold node and output stage
 set tia(M5)  {nf 14 wf 1.5 l 0.25}
