@@ -521,4 +521,18 @@ test sizing-5.1 {the low and high sizings run at about 0.7 and 1.3 times the cur
     set misses
 } -result {}
 
+# The ac bench of benches/ on the nominal schematic netlist is a second
+# simulation of the reference deck's zt and bw at the worse level
+test bench-1.1 {the ac bench on the nominal netlist gives the reference deck's worse zt and bw within 0.1 %} -body {
+    set bench [reference::ac_bench [file join $work nominal schematic tia.spice] tt [file join $work nominal_ac]]
+    set levels [dict get [measured nominal] levels]
+    set zt [expr {min([dict get $levels 0 zt_dbohm], [dict get $levels 100u zt_dbohm])}]
+    set bw [expr {min([dict get $levels 0 bw_ghz], [dict get $levels 100u bw_ghz])}]
+    concat [relative zt_dbohm [dict get $bench zt_dbohm] $zt 0.001] [relative bw_ghz [dict get $bench bw_ghz] $bw 0.001]
+} -result {}
+
+test bench-1.2 {a missing netlist stops the ac bench with its name} -body {
+    reference::ac_bench [file join $work absent.spice] tt [file join $work absent_ac]
+} -returnCodes error -result "[file join $work absent.spice] cannot be read"
+
 cleanupTests
