@@ -31,7 +31,7 @@ Findings
      - With IN at 0.15 V, M1 is below its PSP Vdsat, which is at least 0.148 V at 125 C in any inversion and 0.19 V for an M1 of 8 pA/sqrt(Hz) at ss_hot. M1 then carries only 0.62 to 0.85 of its ratio to M1R (0.64 at L = 0.13 um). Ic1 is no longer a ratio of IBIAS, and the engine fails its own 10 % gm check on a clean copy.
      - high
      - The IN target is Vdsat plus 30 mV at every corner (0.2 V to 0.27 V). M1R runs at M1's drain voltage, or the engine reads each mirror's current from the tables at its real VDS. Mirror currents are checked in the accuracy test at 10 %.
-     - Not built yet. benches/tia_op.spice prints V(IN) at every corner, but the vdsat of M1 and the M1/M1R ratio (``--schematic``) come with the Size step's benches, and the accuracy row on Ic1 with the Size step. The hand sizing draws M1 at L = 0.7 um. The margin of IN over the vdsat of M1 at ff_cold is open and listed as ``vicsize:op:in_margin`` in signoff/pending.
+     - Built in part. The engine takes every mirror's current from the tables at its own drain voltage, and ``vicsize predict tia`` prints the margin of IN over the vdsat of M1 at every corner and level. tests/accuracy.test holds Ic1, I4 and I7 within 10 % of ngspice at three sizings (rows accuracy-3.x). At commit 4b54b18 the largest error is +8.3 % on I4 at the low point and 0 uA, because the engine's I3 is about 1.7 % high and I4D = I3 - Ic1 carries that error several times over. The engine predicts the committed sizing's margin at 24 mV at ff_cold, against the 30 mV that the solve must hold, so ``vicsize:op:in_margin`` stays open until the solve lands.
    * - DR4
      - At -40 C and 1.08 V, VBE is 0.88 V to 0.89 V. The Q1 base then needs about 1.05 V, which leaves 30 mV for its bias leg. No corner, crossing or Monte Carlo run covered cold at low supply.
      - high
@@ -41,17 +41,17 @@ Findings
      - engine_double_cap passed the accuracy test. When the input pole is not dominant, a doubled C_IN moves f-3dB by only 15 % to 22 % and leaves gm and Zt alone, which is within the 30 % bound. engine_no_body_effect moves gm + gmb of M7 by only 12 % to 14 % (gmb/gm of 0.14 to 0.16 at VSB = 0.3 V), so an honest 2 % error can hide it under a 10 % bound.
      - high
      - The accuracy test adds the pole of v(IN)/Iph within 30 %, which the patch moves by 50 %, and the gmb of M7 alone within 30 %, which the patch moves by 100 %. The test comments carry the hand calculation.
-     - Not built yet. tests/accuracy.test with the input pole and M7 gmb rows, and the engine_double_cap and engine_no_body_effect patches applied to a copy, come with the Size step.
+     - Built. tests/accuracy.test compares the pole of v(IN)/Iph (accuracy-5.x) and the gmb of M7 on its own (accuracy-4.x) at three sizings, and its comments give the hand calculation of each patch. Both faults are ``[[fault]]`` entries of signoff/rx.toml whose command runs the accuracy test, and ``signoff run signoff/rx.toml --only faults`` at commit 4b54b18 shows both caught: the patched pole is 47 % to 48 % low and the patched gmb 100 % low. The pole moves by 1.6 times its bound, not twice, and f-3dB moves by about 19 %.
    * - DR6
      - The VBIC card's re of 7.13 Ohm x 4/Nx raises Q1's emitter input resistance at 3.5 GHz to 114 Ohm (Nx = 1) and 95 Ohm (Nx = 2) at 0.35 mA and tt, and to 130 Ohm (Nx = 1, 0.315 mA) at ss_hot, against Vt/Ic = 74 Ohm. With about 190 fF at IN the input pole at ss_hot is 5.7 to 6.5 GHz rather than 2.5 x f-3dB, and Ic1 = 0.2 mA leaves 2.1 to 3 GHz on '1' bits.
      - high
      - The 2.5 x rule is dropped. The npn table carries re, rb and the emitter admittance, and the engine solves Q1 at both photocurrent levels. The budget starts at Nx = 2 and about 0.45 mA.
-     - Built in part. The ac bench runs at ss_hot with 100 uA DC, and the hand sizing uses Nx = 2 at about 0.45 mA. The accuracy row on Q1's input resistance within 10 % is not built yet and comes with the Size step.
+     - Built. The ac bench runs at ss_hot with 100 uA DC, and the hand sizing uses Nx = 2 at about 0.45 mA. The engine puts the table's re and rb in series with an intrinsic gm, which matches ngspice's intrinsic gm of Q1 within 0.5 %. tests/accuracy.test holds the real part of Q1's emitter impedance at 10 MHz and 3.5 GHz within 10 % at three sizings (accuracy-2.x, at most 2 % off at commit 4b54b18), and hand-1.2 works it by hand at one point.
    * - DR7
      - The noise budget does not close. At ss_hot the hand sum is 463 (pA)^2/Hz (21.5 pA/sqrt(Hz)) against 400. A MOS resistor for a second zero at V1 takes 142 of it and R8 about 62, and mirror filters of 0.25 pF contribute four times their 1 pF share.
      - high
      - V1 has no zero. Mirror filters are at least 1 pF with corners at or below 100 kHz. The engine prints each device's share and holds the schematic total to 18 pA/sqrt(Hz).
-     - Built in part. The noise bench runs at ss_hot on the schematic with ``signoff sim signoff/rx.toml noise --schematic --corner ss_hot`` and prints the total only. The hand sizing has no zero at V1, and tests/filters.test holds the corner of each of the four mirror filters at or below 100 kHz at the five corners (DR17). The device contributions, and a tcltest that compares them with the engine's table at one point, are not built yet and come with the Size step.
+     - Built in part. The hand sizing has no zero at V1, and tests/filters.test holds the corner of each of the four mirror filters at or below 100 kHz at the five corners (DR17). ``vicsize predict tia`` prints every device's averaged noise share, with MOS drain noise from the noise tables. tests/accuracy.test compares the total within 20 % and the three largest shares within 30 % with ngspice's own per-device contributions at three sizings (accuracy-7.x and 8.x). At commit 4b54b18 the totals are within 2.8 % and the top shares within 7.3 %. Holding the schematic total to 18 pA/sqrt(Hz) at ss_hot is the solve's, which is not built yet.
    * - DR8
      - A 40 mV eye from 100 uA needs 400 Ohm with no ISI or noise. ISI of 1.5 % to 2.3 % and 2 x 2.4 to 2.9 sigma of 1.26 uA rms noise raise that to about 440 Ohm (52.9 dBOhm). A candidate at 51 to 52 dBOhm passes the transimpedance row yet opens only 29 mV to 34 mV, and the engine had no eye model.
      - high
@@ -81,7 +81,7 @@ Findings
      - The noise row is met only because the bandwidth falls short. At ss_hot the extracted TIA averages 19.66 pA/sqrt(Hz) from 1 MHz up to its own -3 dB frequency of 2.51 GHz. With the band edge of the noise bench held at 3.5 GHz, the same netlist averages 22.0 pA/sqrt(Hz), which is over the limit.
      - high
      - The bandwidth and noise rows are closed as one problem, with the engine keeping the noise within its limit when it is averaged up to the f-3dB that the engine itself predicts, at every corner. While the bandwidth row is open, its pending reason names the noise averaged up to 3.5 GHz.
-     - Built in part. In signoff/pending, the reason given for the open bandwidth row names the noise averaged up to 3.5 GHz. The comparison of the engine's noise at its predicted f-3dB with the noise bench at one point comes with the Size step, and the closing notes then give the noise averaged up to 3.5 GHz as well.
+     - Built in part. In signoff/pending, the reason given for the open bandwidth row names the noise averaged up to 3.5 GHz. The engine averages the noise up to its own predicted f-3dB, and tests/accuracy.test compares that with ngspice's average up to ngspice's f-3dB at three sizings. Holding it within the limit at every corner is the solve's, which is not built yet.
    * - DR14
      - At ss_hot the layout wiring takes about 1.1 GHz of bandwidth. The stacked-row floorplan loads V1 with 18.7 fF, X with 29.7 fF and OUT with 19.3 fF, and about 10 fF of the X figure is coupling to OUT inside the straps of M7. Removing only the extracted capacitance of V1 gains 0.43 GHz, and shorting every wiring resistance gains a further 0.28 GHz (0.17 GHz from the supplies and 0.12 GHz from bias lines of up to 27 kOhm).
      - high
@@ -96,7 +96,7 @@ Findings
      - ``vicsize::table::mos_width`` can answer on the off-state branch at the cold corners. Asked for 10 uA at a gm/ID of 10 from the ss_cold table of sg13_lv_pmos with 1 um fingers, at L = 0.2 um, VDS = 0.5 V and VSB = 0.2 V, it answers VGS = 0.010 V and W = 3.2e9 um. The solve steps VGS upward and takes the first gm/ID crossing, and below a VGS of 0.12 V the cold tables hold gm/ID values of 0.03 to 10 from the leakage floor of the model. Four of five cold cases tried failed in the same way.
      - high
      - ``mos_width`` searches VGS only above the gm/ID peak, in strong inversion, and stops with an error that names the point when no answer lies there.
-     - Not built yet. The repair of the table reader comes with the engine step, together with tests of the ss_cold and ff_cold tables of both MOS devices, this point among them. Until then ``vicsize:char:mos_width_cold`` stays open in signoff/pending.
+     - Built. ``mos_width`` finds the gm/ID peak along VGS and solves only above it. tests/char.test cases grid-3.3 to grid-3.12 hold this point (now VGS 0.689 V and W 1.27 um), one point each at ss_cold and ff_cold for both devices against a direct ngspice run, targets just past the peak, and a small table with its peak at either end. ``vicsize:char:mos_width_cold`` is closed.
    * - DR17
      - CF7 is biased in depletion. With G7 at 0.196 V the NMOS capacitor has 2.23 pF, about half of the 4.36 pF that it has in inversion. RF7 was lengthened to 100 um to hold the filter corner, and the block grew to 7813 um2.
      - medium

@@ -134,3 +134,72 @@ Assembled response
 ------------------
 
 Every device is stamped into one nodal admittance matrix :math:`G + j\omega C` over the nets that are not at AC ground (VDD and VSS are): the MOS with gm, gmb, gds and its four capacitances, the npn as the hybrid-pi above with its internal base and emitter nets, the resistors, the gate capacitors, the 160 fF photodiode, the 50 fF load and the wiring capacitance of each net from the wiring table. The matrix is solved by complex Gaussian elimination with partial pivoting. The photocurrent enters IN, so the forward solution gives the transimpedance and ``v(IN)/Iph``. The adjoint solution (the transposed matrix with a unit current at OUT) gives the transimpedance from every net to OUT at once, so each noise source is carried to the output and referred back to the input by the transimpedance at that frequency. The Miller coupling of M4's Cgd, the feedback of M7's gds and the active inductor's zero are therefore all in the response.
+
+Accuracy
+--------
+
+``tests/accuracy.test`` evaluates three sizings of ``tests/cases/`` (``accuracy_low``, ``accuracy_nominal`` and ``accuracy_high``, at about 0.7, 1 and 1.3 times the signal currents) at tt on the schematic, with no wiring, and runs the same sizings through ``benches/tia_reference.spice`` in ngspice at both photocurrent levels. The nominal sizing is the committed hand sizing. No search is run. The largest errors at commit 4b54b18 (``tclsh tests/all.tcl tests/accuracy.test``) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - Largest error
+     - Where
+   * - gm of Q1 (intrinsic), M1, M3, M4D, M4, M5, M7, M8
+     - 10 %
+     - +5.4 %
+     - M4D, low, 0 uA
+   * - Q1's emitter input resistance at 10 MHz and 3.5 GHz
+     - 10 %
+     - -2.3 %
+     - 10 MHz, high, 100 uA
+   * - Ic1, I4, I7
+     - 10 %
+     - +8.3 %
+     - I4, low, 0 uA
+   * - gmb of M7
+     - 30 %
+     - -1.7 %
+     - nominal, 100 uA
+   * - pole of v(IN)/Iph
+     - 30 %
+     - +4.6 %
+     - high, 100 uA
+   * - transimpedance
+     - 30 %
+     - -1.1 %
+     - high, 100 uA
+   * - f-3dB
+     - 30 %
+     - -7.5 %
+     - high, 100 uA
+   * - noise averaged to f-3dB
+     - 20 %
+     - -2.8 %
+     - low, 0 uA
+   * - three largest device shares
+     - 30 %
+     - +7.3 %
+     - R8, high, 100 uA
+   * - input impedance at f-3dB
+     - 30 %
+     - +2.5 %
+     - low, 0 uA
+   * - peaking
+     - 0.5 dB
+     - -0.27 dB
+     - high, 100 uA
+   * - supply current
+     - 10 %
+     - +1.3 %
+     - nominal, 0 uA
+   * - transimpedance and f-3dB of the extracted netlist, with the wiring table
+     - 30 %
+     - -4.0 % and +0.5 %
+     - committed sizing, worse level
+
+The I4 error comes from I4D = I3 - Ic1, a small difference of two large currents, which carries the engine's error of about 1.7 % in I3 several times over. The peaking is low by up to 0.27 dB, and ngspice's noise includes the channel noise of the MOS gate capacitors (C8 gives up to 7 (pA)^2/Hz), which the engine leaves out. The engine puts C8 in as a plain capacitor.
+
+The test's comments work the transimpedance, the V1 pole and Q1's input resistance of the nominal sizing at tt and 0 uA by hand from the table values that the engine used, and hold the engine within 5 % of them (hand-1.2). They also work how far each planted engine fault moves its own figure. ``engine_no_body_effect`` sets every gmb to zero, which the gmb row of M7 sees as -100 %. ``engine_double_cap`` counts every capacitance at IN twice, which moves the input pole by about -48 %. Both are ``[[fault]]`` entries of ``signoff/rx.toml``, so every ``signoff run`` checks that the accuracy test catches them.
