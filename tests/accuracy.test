@@ -33,19 +33,19 @@ proc is_finite {value} {
 # Compare one engine figure with ngspice. Print the row, and return a miss
 # text when the error is past the bound. A figure that is missing, not a
 # finite number or a zero reference is refused.
-proc compare {name engine reference bound} {
-    foreach {what value} [list engine $engine ngspice $reference] {
+proc compare {name engine reference bound {source ngspice}} {
+    foreach {what value} [list engine $engine $source $reference] {
         if {![is_finite $value]} {
             error "$name: the $what figure '$value' is not a finite number"
         }
     }
     if {$reference == 0} {
-        error "$name: the ngspice figure is zero, so no error can be taken"
+        error "$name: the $source figure is zero, so no error can be taken"
     }
     set error [expr {($engine - $reference) / double($reference)}]
     set verdict [expr {abs($error) <= $bound ? "ok" : "MISS"}]
-    step [format "%s %s: engine %.5g, ngspice %.5g, error %+.1f %% (bound %.0f %%)" \
-        $verdict $name $engine $reference [expr {100.0 * $error}] [expr {100.0 * $bound}]]
+    step [format "%s %s: engine %.5g, %s %.5g, error %+.1f %% (bound %.0f %%)" \
+        $verdict $name $engine $source $reference [expr {100.0 * $error}] [expr {100.0 * $bound}]]
     if {$verdict eq "MISS"} {
         return [list [format "%s off by %+.1f %%" $name [expr {100.0 * $error}]]]
     }
@@ -297,14 +297,25 @@ test accuracy-10.1 {transimpedance and f-3dB of the extracted netlist within 30 
 #   Z_B   = 1 / (2.3796e-4 + 4.94e-6 + j 7.881e-5) S = 3724.8 - j 1208.5 Ohm
 #   1/gm_i = 1/gm - re - rb/(beta + 1) = 83.815 - 14.238 - 0.0595 = 69.518 Ohm
 #   Rin   = re + 1/gm_i + (rb + Re Z_B) / (beta + 1) = 14.238 + 69.518 + 3772.0 / 793.09 = 88.51 Ohm
-set hand {zt_ohm 493.7 v1_pole_ghz 4.5598 q1_re_10meg 88.51}
+#
+# Fold node, active inductor and output of the stage table:
+#   C_X    = cdb4 + cgd4 + cdb5 + cgd5 + cgs7 + csb7
+#          = 0.89242 + 2.2669 + 6.5642 + 20.461 + 26.414 + 9.5949 = 66.193 fF
+#   f_X    = (g_S7 + g_X) / (2 pi C_X) = 5.3164 mS / (2 pi 66.193 fF) = 12.783 GHz
+#   f_zero = 1 / (2 pi R8 (Cgs8 + C8)) = 1 / (2 pi 994.90 Ohm x (8.6434 + 35.450) fF) = 3.628 GHz
+#   C_OUT  = cgd7 + cdb7 + cgd8 + cdb8 + 50 fF load = 15.105 + 5.5816 + 4.6189 + 1.8231 + 50 = 77.129 fF
+#   f_OUT  = 1 / (2 pi Rout C_OUT) = 1 / (2 pi 270.85 Ohm 77.129 fF) = 7.618 GHz
+set hand {zt_ohm 493.7 v1_pole_ghz 4.5598 q1_re_10meg 88.51 x_pole_ghz 12.783 inductor_zero_ghz 3.628
+    output_pole_ghz 7.618}
 set hand_values {
     M4D gm 0.71671e-3 M4D gds 0.037875e-3 M3 gds 0.12851e-3 Q1 go 1.5912e-6 M4 gm 1.8697e-3
     Q1 beta 792.09 M4 gds 0.085198e-3 M5 gds 0.64014e-3 M7 gm 3.3374e-3 M7 gmb 0.4783e-3
     M7 gds 0.77537e-3 M8 gm 3.3935e-3 M8 gds 0.17476e-3 M4D cgs 1.7471e-15 M4D cdb 0.37093e-15
     M4 cgs 4.3309e-15 M3 cgd 10.915e-15 M3 cdb 4.0732e-15 Q1 cmu 4.1276e-15 Q1 ccs 2.2504e-15
     M4 cgd 2.2669e-15 Q1 gm 11.931e-3 Q1 re 14.238 Q1 rb 47.172 RB r 4202.5 CB c 1.2543e-12
-    MBB gds 4.9366e-6
+    MBB gds 4.9366e-6 M5 cdb 6.5642e-15 M5 cgd 20.461e-15 M7 cgs 26.414e-15 M7 csb 9.5949e-15
+    M4 cdb 0.89242e-15 R8 r 994.90 M8 cgs 8.6434e-15 C8 c 35.450e-15 M7 cgd 15.105e-15 M7 cdb 5.5816e-15
+    M8 cgd 4.6189e-15 M8 cdb 1.8231e-15
 }
 
 test hand-1.1 {the hand calculation uses the table values that the engine used, within 0.5 %} -body {
@@ -323,10 +334,56 @@ test hand-1.2 {transimpedance, V1 pole and Q1's input resistance within 5 % of t
     set evaluation [dict get $predicted(nominal) 0]
     set misses {}
     lappend misses {*}[compare "hand transimpedance (Ohm)" [expr {pow(10, [dict get $evaluation zt_dbohm] / 20.0)}] \
-        [dict get $hand zt_ohm] 0.05]
-    lappend misses {*}[compare "hand V1 pole" [dict get $evaluation stages v1_pole_ghz] [dict get $hand v1_pole_ghz] 0.05]
+        [dict get $hand zt_ohm] 0.05 hand]
+    lappend misses {*}[compare "hand V1 pole" [dict get $evaluation stages v1_pole_ghz] [dict get $hand v1_pole_ghz] 0.05 hand]
     lappend misses {*}[compare "hand Q1 input resistance" [dict get $evaluation q1_re_10meg] \
-        [dict get $hand q1_re_10meg] 0.05]
+        [dict get $hand q1_re_10meg] 0.05 hand]
+    set misses
+} -result {}
+
+test hand-1.3 {the fold node pole, inductor zero and output pole of the stage table within 5 % of the hand calculation} -body {
+    set stages [dict get $predicted(nominal) 0 stages]
+    set misses {}
+    foreach name {x_pole_ghz inductor_zero_ghz output_pole_ghz} {
+        lappend misses {*}[compare "hand $name" [dict get $stages $name] [dict get $hand $name] 0.05 hand]
+    }
+    set misses
+} -result {}
+
+# The stage table's closed forms against the assembled response and
+# ngspice, at the nominal point and both levels
+test stage-1.1 {the stage table's transimpedance, input resistance and input pole against the assembled response and ngspice} -body {
+    set misses {}
+    foreach level $levels {
+        set evaluation [dict get $predicted(nominal) $level]
+        set stages [dict get $evaluation stages]
+        lappend misses {*}[compare "stage transimpedance (Ohm) at $level" \
+            [expr {pow(10, [dict get $stages zt0_dbohm] / 20.0)}] \
+            [expr {pow(10, [dict get $evaluation zt_dbohm] / 20.0)}] 0.10 assembled]
+        lappend misses {*}[compare "stage input resistance at $level" [dict get $stages rin_ohm] \
+            [dict get $evaluation q1_re_10meg] 0.10 assembled]
+        lappend misses {*}[compare "stage input pole against ngspice at $level" [dict get $stages input_pole_ghz] \
+            [dict get $spice(nominal) levels $level input_pole_ghz] [dict get $bounds input_pole]]
+    }
+    set misses
+} -result {}
+
+# The stage table's noise sums the white noise of M1, M3, M4D, M4, M5, M8
+# and R8 at low frequency. The assembled density from 200 to 300 MHz,
+# above the flicker corners and below the poles, holds those and Q1 too.
+test stage-1.2 {the stage table's noise sum within 20 % of the assembled density at 200 to 300 MHz} -body {
+    set misses {}
+    foreach level $levels {
+        set evaluation [dict get $predicted(nominal) $level]
+        set stages [dict get $evaluation stages]
+        set network [dict get $evaluation network]
+        set total 0.0
+        dict for {device share} [vicsize::engine::noise_shares $network [vicsize::engine::matrices $network] 200e6 300e6] {
+            set total [expr {$total + $share}]
+        }
+        lappend misses {*}[compare "stage noise sum at $level" [expr {[dict get $stages noise_first_pa2] \
+            + [dict get $stages noise_second_pa2] + [dict get $stages noise_third_pa2]}] $total 0.20 assembled]
+    }
     set misses
 } -result {}
 
