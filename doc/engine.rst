@@ -202,4 +202,4 @@ Accuracy
 
 The I4 error comes from I4D = I3 - Ic1, a small difference of two large currents, which carries the engine's error of about 1.7 % in I3 several times over. The peaking is low by up to 0.27 dB, and ngspice's noise includes the channel noise of the MOS gate capacitors (C8 gives up to 7 (pA)^2/Hz), which the engine leaves out. The engine puts C8 in as a plain capacitor.
 
-The test's comments work the transimpedance, the V1 pole and Q1's input resistance of the nominal sizing at tt and 0 uA by hand from the table values that the engine used, and hold the engine within 5 % of them (hand-1.2). The same comments work the fold-node pole, the inductor zero and the output pole of the stage table (hand-1.3). The stage table's transimpedance and input resistance are held within 10 % of the assembled response, its input pole within 30 % of ngspice, and its noise sum within 20 % of the assembled density from 200 to 300 MHz (stage-1.1 and stage-1.2). They also work how far each planted engine fault moves its own figure. ``engine_no_body_effect`` sets every gmb to zero, which the gmb row of M7 sees as -100 %. ``engine_double_cap`` counts every capacitance at IN twice, which moves the input pole by about -48 %. Both are ``[[fault]]`` entries of ``signoff/rx.toml``, so every ``signoff run`` checks that the accuracy test catches them.
+The test's comments work the transimpedance, the V1 pole and Q1's input resistance of the nominal sizing at tt and 0 uA from the table values that the engine used, and hold the engine within 5 % of that arithmetic (hand-1.2). The same comments work the fold-node pole, the inductor zero and the output pole of the stage table (hand-1.3). The stage table's transimpedance and input resistance are held within 10 % of the assembled response, its input pole within 30 % of ngspice, and its noise sum within 20 % of the assembled density from 200 to 300 MHz (stage-1.1 and stage-1.2). They also work how far each planted engine fault moves its own figure. ``engine_no_body_effect`` sets every gmb to zero, which the gmb row of M7 sees as -100 %. ``engine_double_cap`` counts every capacitance at IN twice, which moves the input pole by about -48 %. Both are ``[[fault]]`` entries of ``signoff/rx.toml``, so every ``signoff run`` checks that the accuracy test catches them.

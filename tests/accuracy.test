@@ -272,7 +272,7 @@ test accuracy-10.1 {transimpedance and f-3dB of the extracted netlist within 30 
     set misses
 } -result {}
 
-# One point by hand: the nominal sizing at tt and 0 uA, from the table
+# One point worked out here: the nominal sizing at tt and 0 uA, from the table
 # values that the engine used (its device report, in mS, uS, fF and Ohm).
 #
 # Transimpedance, equation 4 rewritten for the circuit:

@@ -358,7 +358,7 @@ foreach {case temperature} {1 27 2 125} {
         set folder [synthetic_run solve$case $low $high 1e-4 1e-3 $temperature]
         set row [lindex [dict get [collect_with [file join $root lib] $folder sg13_lv_nmos 1 $one_point] rows] 0]
         set gamma [expr {1e-23 / (4.0 * $boltzmann * ($temperature + 273.15) * 1e-3)}]
-        step [format "gamma %.5f against %.5f by hand, flicker corner %.6g Hz" [lindex $row 6] $gamma [lindex $row 7]]
+        step [format "gamma %.5f against %.5f from the formula, flicker corner %.6g Hz" [lindex $row 6] $gamma [lindex $row 7]]
         list [within [lindex $row 6] $gamma 1e-6] [within [lindex $row 7] 1e7 1e-6] \
             [within [lindex $row 4] 2.5e-5 1e-9] [within [lindex $row 5] 10 1e-9]
     } -result {1 1 1 1}
