@@ -14,7 +14,6 @@ namespace eval reference {
 lappend auto_path [file join $reference::root lib]
 package require vicsize::corners
 package require vicsize::tia
-package require csv
 
 proc reference::read_text {path} {
     if {![file readable $path]} {
@@ -200,7 +199,6 @@ proc reference::write_deck {corner folder} {
 
 # Run the deck on a cell netlist in a fresh folder and read every figure
 proc reference::run {netlist corner_name folder probes} {
-    global env
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
@@ -213,9 +211,15 @@ proc reference::run {netlist corner_name folder probes} {
     spiceinit $corner $folder
     write_deck $corner $folder
 
-    # Run one thread in the folder. Keep the messages apart from the printed
-    # lines, because ngspice writes its notes unbuffered and they can land in
-    # the middle of a line.
+    ngspice $folder
+    return [parse $folder $probes]
+}
+
+# Run deck.spice of a folder in ngspice on one thread, and return its log.
+# Keep the messages apart from the printed lines, because ngspice writes its
+# notes unbuffered and they can land in the middle of a line.
+proc reference::ngspice {folder} {
+    global env
     set env(OMP_NUM_THREADS) 1
     set log [file join $folder run.log]
     set here [pwd]
@@ -231,7 +235,7 @@ proc reference::run {netlist corner_name folder probes} {
         set first [lindex [regexp -all -inline -line -nocase {^.*error.*$} [read_text $errors]] 0]
         error "ngspice failed in $folder with '$first', see $errors"
     }
-    return [parse $folder $probes]
+    return $log
 }
 
 # Check that a printed value is a finite number
@@ -583,39 +587,9 @@ proc reference::measure {sizing corner_name workdir} {
     return $result
 }
 
-# Read zt and bw of the extracted layout from a sign-off run's table
-proc reference::extracted {values corner_name} {
-    set lines [split [string trim [read_text $values]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$values: cannot read the header '[lindex $lines 0]'"
-    }
-    set result [dict create]
-    foreach line [lrange $lines 1 end] {
-        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
-            error "$values: cannot read the line '$line'"
-        }
-        lassign $fields row where value unit netlist
-        if {$where ne $corner_name || $netlist ne "layout" || $row ni {transimpedance bandwidth}} {
-            continue
-        }
-        set name [dict get {transimpedance zt_dbohm bandwidth bw_ghz} $row]
-        if {[dict exists $result $name]} {
-            error "$values: $row at $corner_name is listed twice"
-        }
-        dict set result $name [number $values $line $value]
-    }
-    foreach name {zt_dbohm bw_ghz} {
-        if {![dict exists $result $name]} {
-            error "$values has no [dict get {zt_dbohm transimpedance bw_ghz bandwidth} $name] of the layout at $corner_name"
-        }
-    }
-    return $result
-}
-
 # Run the ac bench of benches/ on any TIA netlist (the extracted one too)
 # at one corner, and read the worse zt_dbohm and bw_ghz that it prints
 proc reference::ac_bench {netlist corner_name folder} {
-    global env
     variable root
     if {![file readable $netlist]} {
         error "$netlist cannot be read"
@@ -636,19 +610,7 @@ proc reference::ac_bench {netlist corner_name folder} {
     write_text [file join $folder deck.spice] [join [list [lindex $lines 0] [header $corner] \
         ".include [file normalize $netlist]" {*}$body] \n]
 
-    # Run one thread in the folder
-    set env(OMP_NUM_THREADS) 1
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b deck.spice > $log 2> [file join $folder run.err]}]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        error "ngspice failed on the ac bench in $folder, see [file join $folder run.err]"
-    }
+    set log [ngspice $folder]
     set result [dict create]
     foreach line [split [read_text $log] \n] {
         if {[regexp {^(zt_dbohm|bw_ghz) = (\S+)$} [string trim $line] -> name value]} {

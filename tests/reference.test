@@ -382,27 +382,6 @@ test fail-2.5 {a missing netlist fails and names it} -body {
     reference::run [file join $cases reference_absent.spice] tt [file join $work absent_netlist] $linear_probes
 } -returnCodes error -match glob -result {*/reference_absent.spice cannot be read}
 
-# extracted figures from a sign-off table
-test extracted-1.1 {zt and bw of the layout at tt are read from the table} -body {
-    reference::extracted [file join $cases reference_values.csv] tt
-} -result {zt_dbohm 53.959656712 bw_ghz 3.6477124521}
-
-test extracted-1.2 {a table without the bandwidth at tt fails and names the file} -body {
-    set copy [file join $work no_bandwidth.csv]
-    set text [read_text [file join $cases reference_values.csv]]
-    regsub -line {^bandwidth,tt,.*\n} $text {} text
-    write_text $copy $text
-    reference::extracted $copy tt
-} -returnCodes error -match glob -result {*/no_bandwidth.csv has no bandwidth of the layout at tt}
-
-test extracted-1.3 {a garbled table line fails and names the file} -body {
-    set copy [file join $work garbled_values.csv]
-    set text [read_text [file join $cases reference_values.csv]]
-    regsub -line {^transimpedance,tt,([^,]*),} $text {transimpedance,tt,\1} text
-    write_text $copy $text
-    reference::extracted $copy tt
-} -returnCodes error -match glob -result {*/garbled_values.csv: cannot read the line 'transimpedance,tt,*'}
-
 # the three sizings
 test sizing-1.1 {the nominal sizing holds the values of the hand sizing} -body {
     set nominal [vicsize::tia::read_sizing [file join $cases accuracy_nominal.sizing.tcl]]

@@ -13,12 +13,14 @@ namespace eval vicsize::devices {
     variable charge 1.602176634e-19
 }
 
-# Point the models at a folder of tables and forget the ones read before
+# Point the models at a folder of tables, forgetting those read from another
 proc vicsize::devices::use {folder} {
     variable tables_dir
     variable cache
+    if {[file normalize $folder] ne [file normalize $tables_dir]} {
+        array unset cache
+    }
     set tables_dir $folder
-    array unset cache
 }
 
 # Read a table once; a missing or garbled one stops the caller with its name

@@ -511,29 +511,6 @@ proc vicsize::engine::solve {size conductance capacitance omega right {transpose
     return [list $x_real $x_imaginary]
 }
 
-# Transfer of the photocurrent to every net at one frequency, and the
-# transimpedance from every net to OUT
-proc vicsize::engine::response {network matrices frequency} {
-    variable pi
-    lassign $matrices size conductance capacitance
-    set index [dict get $network index]
-    set omega [expr {2.0 * $pi * $frequency}]
-    set right [lrepeat $size 0.0]
-    lset right [dict get $index IN] 1.0
-    lassign [solve $size $conductance $capacitance $omega $right] forward_real forward_imaginary
-    set right [lrepeat $size 0.0]
-    lset right [dict get $index OUT] 1.0
-    lassign [solve $size $conductance $capacitance $omega $right 1] adjoint_real adjoint_imaginary
-    return [list $forward_real $forward_imaginary $adjoint_real $adjoint_imaginary]
-}
-
-# Magnitude of a net's response
-proc vicsize::engine::magnitude {network parts net} {
-    lassign $parts real imaginary
-    set position [dict get $network index $net]
-    return [expr {hypot([lindex $real $position], [lindex $imaginary $position])}]
-}
-
 # Forward response of every net to the photocurrent at one frequency
 proc vicsize::engine::forward {network matrices frequency} {
     variable pi
