@@ -26,10 +26,21 @@ char:
 	$(call require,tclsh ngspice)
 	bin/vicsize char -config signoff/rx-crossings.toml -out build/lut -jobs $(JOBS)
 
-# The sizing engine is not built yet, so the committed hand sizing stands
-size: design/tia.sizing.tcl
+# Search the sizing into build/sizing. Status 3 names unmet rows: it is
+# recorded in build/sizing/status and the build goes on, so that signoff
+# gives an OPEN verdict. Any other failure stops the build.
+size:
 	$(call timed,char)
-	@echo "make size: using the hand sizing in design/tia.sizing.tcl"
+	$(call require,tclsh)
+	@rm -f build/sizing/tia.sizing.tcl build/sizing/status
+	@mkdir -p build/sizing
+	@status=0; bin/vicsize size tia -out build/sizing/tia.sizing.tcl || status=$$?; \
+	echo $$status > build/sizing/status; \
+	if [ $$status -eq 3 ]; then \
+		echo "make size: the solve left rows unmet (status 3); build/sizing/tia.sizing.tcl is its best candidate"; \
+	elif [ $$status -ne 0 ]; then \
+		echo "make size: the solve failed with status $$status" >&2; exit $$status; \
+	fi
 
 include xschem/xschem.mk
 include layout/layout.mk

@@ -6,7 +6,7 @@ namespace eval vicsize::corners {
 
 # Read the kit and the corners of a configuration and of every file it includes
 proc vicsize::corners::read {path {root .}} {
-    set state [dict create kit "" corners {} seen {}]
+    set state [dict create kit "" corners {} specs {} seen {}]
     set state [read_file $path $root $state]
     if {[dict get $state kit] eq ""} {
         error "$path: no kit is named in it or in the files it includes"
@@ -14,7 +14,8 @@ proc vicsize::corners::read {path {root .}} {
     if {[llength [dict get $state corners]] == 0} {
         error "$path: no \[\[corner\]\] is listed in it or in the files it includes"
     }
-    return [dict create kit [dict get $state kit] corners [dict get $state corners]]
+    return [dict create kit [dict get $state kit] corners [dict get $state corners] \
+        specs [dict get $state specs]]
 }
 
 proc vicsize::corners::read_file {path root state} {
@@ -32,6 +33,7 @@ proc vicsize::corners::read_file {path root state} {
 
     set section ""
     set corner {}
+    set spec {}
     set number 0
     foreach line $lines {
         incr number
@@ -41,7 +43,9 @@ proc vicsize::corners::read_file {path root state} {
         }
         if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $text -> name] || [regexp {^\[([A-Za-z_.]+)\]$} $text -> name]} {
             set state [finish_corner $path $corner $state]
+            set state [finish_spec $path $spec $state]
             set corner [expr {$name eq "corner" ? [dict create line $number] : {}}]
+            set spec [expr {$name eq "spec" ? [dict create line $number] : {}}]
             set section $name
             continue
         }
@@ -55,9 +59,48 @@ proc vicsize::corners::read_file {path root state} {
             dict set state kit $value
         } elseif {$section eq "corner"} {
             dict set corner $key $value
+        } elseif {$section eq "spec"} {
+            dict set spec $key $value
         }
     }
-    return [finish_corner $path $corner $state]
+    return [finish_spec $path $spec [finish_corner $path $corner $state]]
+}
+
+# Check a finished specification row and add it to the list
+proc vicsize::corners::finish_spec {path spec state} {
+    if {[dict size $spec] == 0} {
+        return $state
+    }
+    set line [dict get $spec line]
+    foreach key {name figure} {
+        if {![dict exists $spec $key]} {
+            error "$path:$line: the spec row has no $key"
+        }
+    }
+    set name [dict get $spec name]
+    set bounds 0
+    foreach key {min max} {
+        if {[dict exists $spec $key]} {
+            incr bounds
+            if {![string is double -strict [dict get $spec $key]]} {
+                error "$path:$line: spec row $name has a $key that is no number"
+            }
+        }
+    }
+    if {$bounds != 1} {
+        error "$path:$line: spec row $name must give exactly one of min and max"
+    }
+    if {![dict exists $spec stretch]} {
+        dict set spec stretch false
+    }
+    foreach existing [dict get $state specs] {
+        if {[dict get $existing name] eq $name} {
+            error "$path:$line: spec row $name is listed twice"
+        }
+    }
+    dict unset spec line
+    dict lappend state specs $spec
+    return $state
 }
 
 # Check a finished corner block and add it to the list
