@@ -570,6 +570,13 @@ foreach {case name} {1 tt 2 ff_cold} {
         [expr {[dict get $measured opening] * 1e3}] [dict get $measured phase] \
         [dict get $figures noiseless_mv] [dict get $figures phase]]
 
+    # Relate the eye to the ac bench's transimpedance on the same netlist
+    set bench [reference::ac_bench $netlist $name [file join $work ac_$name]]
+    set zt [expr {pow(10.0, [dict get $bench zt_dbohm] / 20.0)}]
+    step [format "%s: the ac bench gives %.1f Ohm, so the transient's eye is %.3f and the engine's %.3f times 100 uA times it" \
+        $name $zt [expr {[dict get $measured opening] / (100e-6 * $zt)}] \
+        [expr {[dict get $figures noiseless_mv] * 1e-3 / (100e-6 * $zt)}]]
+
     test transient-1.$case "the engine's noiseless opening at $name is the transient's within 15 %" -body {
         compare "noiseless opening at $name" [dict get $figures noiseless_mv] \
             [expr {[dict get $measured opening] * 1e3}] 0.15
