@@ -56,7 +56,7 @@ Findings
      - A 40 mV eye from 100 uA needs 400 Ohm with no ISI or noise. ISI of 1.5 % to 2.3 % and 2 x 2.4 to 2.9 sigma of 1.26 uA rms noise raise that to about 440 Ohm (52.9 dBOhm). A candidate at 51 to 52 dBOhm passes the transimpedance row yet opens only 29 mV to 34 mV, and the engine had no eye model.
      - high
      - The engine predicts the eye at every corner and both photocurrent levels and holds it at 40 mV with margin (about 53 dBOhm).
-     - Not built yet. A tcltest in which the engine rejects a 51.5 dBOhm candidate comes with the Size step. The comparison of the engine's eye with the eye bench within 15 % comes with the Size and Emit steps.
+     - Built in part. ``vicsize::eye::predict`` gives the eye of a corner from its evaluations at 0 and 100 uA, and tests/eye.test holds its noiseless eye within 15 % of a PRBS7 transient in ngspice on the schematic at tt and ff_cold. At commit 4f3a163 (``tclsh tests/all.tcl tests/eye.test``) the engine gives 53.72 and 52.44 mV against 53.88 and 52.56 mV, and 49.45 and 48.23 mV with noise. A tcltest in which the engine rejects a 51.5 dBOhm candidate comes with the Size step. The comparison of the engine's eye with the eye bench within 15 % comes with the Size and Emit steps.
    * - DR9
      - With an infeasible specification the engine exited without writing a file. ``make test`` stopped before ``signoff run`` and CI went red for a row that was only pending, or the build fell back to an old sizing file.
      - medium

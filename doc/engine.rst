@@ -135,6 +135,58 @@ Assembled response
 
 Every device is stamped into one nodal admittance matrix :math:`G + j\omega C` over the nets that are not at AC ground (VDD and VSS are): the MOS with gm, gmb, gds and its four capacitances, the npn as the hybrid-pi above with its internal base and emitter nets, the resistors, the gate capacitors, the 160 fF photodiode, the 50 fF load and the wiring capacitance of each net from the wiring table. The matrix is solved by complex Gaussian elimination with partial pivoting. The photocurrent enters IN, so the forward solution gives the transimpedance and ``v(IN)/Iph``. The adjoint solution (the transposed matrix with a unit current at OUT) gives the transimpedance from every net to OUT at once, so each noise source is carried to the output and referred back to the input by the transimpedance at that frequency. The Miller coupling of M4's Cgd, the feedback of M7's gds and the active inductor's zero are therefore all in the response.
 
+Eye opening
+-----------
+
+The engine also predicts the vertical eye of the eye-opening row: PRBS7 (x^7 + x^6 + 1, seed 127) at 5 Gb/s between 0 and 100 uA, with linear edges of 30 ps from 10 % to 90 %, and the input-referred noise. It works from the two evaluations of a corner, so you pass the evaluations that you already hold to ``vicsize::eye::predict``, and it evaluates both levels itself only when you pass none. ``vicsize::eye::report`` prints one line per corner and judges the opening against the minimum of the eye-opening row, which it reads from ``signoff/rx.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``opening_mv``
+     - the noiseless eye less 2 x 2.9 times ``sigma_mv``
+   * - ``noiseless_mv``
+     - lowest '1' sample less highest '0' sample at the best phase
+   * - ``swing_mv``
+     - difference of the DC levels of OUT at 0 and 100 uA
+   * - ``isi_mv``
+     - ``swing_mv`` less ``noiseless_mv``
+   * - ``sigma_mv``
+     - rms output noise
+   * - ``phase``
+     - best sampling phase, in bits from the start of the bit's edge
+   * - ``level``
+     - the photocurrent level whose dynamics gave the narrower eye
+
+Each level's network is stepped by the trapezoidal rule at 6.25 ps (32 steps a bit), with its matrix factored once. One run from a kick at IN gives the ramp response, normalised to the DC transimpedance, and the integral of ``|Zt(f)|^2`` from 0 to infinity, which the run's sum of squares gives exactly at any trapezoidal step. The run stops when the response has stayed within 1e-4 of its last value for two bits, and it fails when that takes more than 64 bits. The response to the pattern is the sum of the edge responses over the periodic pattern, sampled at every step from 0 to 2 bits after each edge starts. The samples are mapped onto the DC levels of OUT, so the sign of the output is taken from them, and DC levels that move against the small-signal transimpedance stop the prediction. The narrower eye of the two levels' dynamics is kept. The noise is the larger ``irn_pa`` of the two levels times the root of the larger ``|Zt|^2`` integral.
+
+The bias filters carry about 1.7 % of the DC transimpedance below 1 MHz. They see only the pattern's mean, so that share closes the eye and is counted in ``isi_mv``. Note that the input-referred density is held at its average from 1 MHz to f-3dB over the whole band, and that the photocurrent's own shot noise is left out.
+
+``tests/eye.test`` holds the noiseless eye of the committed sizing on the schematic within 15 % of a PRBS7 transient in ngspice (``tests/cases/eye_transient.spice``, the ac bench's fixture with a PWL photocurrent, steps of at most 1 ps read on a fixed 1 ps grid). The transient's eye is measured over one pattern period after 20 bits at the same phases. At commit 4f3a163 (``tclsh tests/all.tcl tests/eye.test``) the figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Engine, noiseless
+     - Transient
+     - Error
+     - Engine, with noise
+   * - tt
+     - 53.72 mV at 1.031 bits
+     - 53.88 mV at 1.063 bits
+     - -0.3 %
+     - 49.45 mV
+   * - ff_cold
+     - 52.44 mV at 1.031 bits
+     - 52.56 mV at 1.063 bits
+     - -0.2 %
+     - 48.23 mV
+
+The same run gives 481.1 Ohm at tt and 464.6 Ohm at ff_cold from the ac bench on that netlist, so the transient's eye is 1.12 and 1.13 times 100 uA times the bench transimpedance. In that run the prediction takes about 22 ms a corner once both evaluations are done.
+
 Accuracy
 --------
 
