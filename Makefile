@@ -11,6 +11,8 @@ define require
 endef
 
 JOBS ?= 2
+TABLES ?= build/lut
+SIZED ?= build/sizing
 
 # Time one make step and print its seconds
 define timed
@@ -30,14 +32,14 @@ char:
 # recorded in build/sizing/status and the build goes on, so that signoff
 # gives an OPEN verdict. Any other failure stops the build.
 size:
-	$(call timed,char)
 	$(call require,tclsh)
-	@rm -f build/sizing/tia.sizing.tcl build/sizing/status
-	@mkdir -p build/sizing
-	@status=0; bin/vicsize size tia -out build/sizing/tia.sizing.tcl || status=$$?; \
-	echo $$status > build/sizing/status; \
+	@test -d $(TABLES) || $(MAKE) char
+	@rm -f $(SIZED)/tia.sizing.tcl $(SIZED)/status
+	@mkdir -p $(SIZED)
+	@status=0; bin/vicsize size tia -tables $(TABLES) -out $(SIZED)/tia.sizing.tcl || status=$$?; \
+	echo $$status > $(SIZED)/status; \
 	if [ $$status -eq 3 ]; then \
-		echo "make size: the solve left rows unmet (status 3); build/sizing/tia.sizing.tcl is its best candidate"; \
+		echo "make size: the solve left rows unmet (status 3); $(SIZED)/tia.sizing.tcl is its best candidate"; \
 	elif [ $$status -ne 0 ]; then \
 		echo "make size: the solve failed with status $$status" >&2; exit $$status; \
 	fi
@@ -63,8 +65,10 @@ wiring:
 	bin/vicsize wiring tia -netlist build/extracted/tia.spice -out build/wiring/tia.wiring.tcl
 
 # Sign off the block from fresh netlists, layout and wiring table
-signoff: size
+signoff:
 	$(call require,tclsh xschem klayout magic netgen ngspice signoff)
+	$(call timed,char)
+	$(call timed,size)
 	$(call timed,netlist)
 	$(call timed,layout)
 	$(call timed,wiring)

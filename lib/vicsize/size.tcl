@@ -2,6 +2,7 @@
 package require vicsize::engine
 package require vicsize::corners
 package require vicsize::tia
+package require vicsize::eye
 
 namespace eval vicsize::size {
 
@@ -23,7 +24,7 @@ namespace eval vicsize::size {
         r8   {1.5 2 2.4 2.8 3.2 3.6 4 4.5 5 5.5 6 7 8}      3.6
         c8   {0.5 1 1.5 2 2.5 3 4 5}                        1.5
         rb   {5 6 7 8 9 10 12}                              8
-        r7   {24 28 31 34 37 40 45}                         34
+        r7   {24 28 31 34 37 40 45 50 56 63}               34
     }
 
     # Fixed sizes of the bias legs and mirror-gate filters
@@ -47,7 +48,7 @@ namespace eval vicsize::size {
         bw_ghz     0.01
         irn_pa     0.08
         idd_ma     0.01
-        opening_mv 0.15
+        opening_mv 0.05
     }
 
     # Specification figures that the engine predicts
@@ -61,14 +62,19 @@ namespace eval vicsize::size {
         ac.zin_ohm      zin_ohm
     }
 
-    # Operating constraints: IN over M1's vdsat, M1's ratio error, the
-    # share of I7 left at 100 uA at ss_hot, and filter capacitors in inversion
+    # Operating constraints: IN over M1's vdsat, the share of I7 left at
+    # 100 uA at ss_hot, filter capacitors in inversion, the signal devices
+    # in saturation, and the peaking row. M1's ratio error is printed only.
     variable in_margin 0.030
-    variable ratio_error 0.05
     variable starvation 0.5
     variable starvation_corner ss_hot
     variable inversion 0.85
-    variable saturated {M3 M4 M5 M7 MN7}
+    variable saturated {M3 M4 M5 M7}
+    variable peaking_row peaking
+    variable peaking_error 0.3
+
+    # Score that a kept move may lose at the start of the walk
+    variable threshold 0.04
 
     # Corners in the order that prunes a poor candidate soonest
     variable order {ss_hot ff_cold tt sf fs}
@@ -167,7 +173,6 @@ proc vicsize::size::margin {row value {derate 1}} {
 # figure, the predicted eye and the operating constraints
 proc vicsize::size::corner {setup conditions} {
     variable in_margin
-    variable ratio_error
     variable starvation
     variable starvation_corner
     variable inversion
@@ -204,10 +209,6 @@ proc vicsize::size::corner {setup conditions} {
     set sizing [dict get $setup sizing]
     set ratio [expr {double([dict get $sizing M1 nf]) / [dict get $sizing M1R nf]}]
     set error [expr {[dict get $quiet op currents I1] / ($ratio * [dict get $conditions ibias]) - 1.0}]
-    if {abs($error) > $ratio_error} {
-        lappend violations "M1 ratio error [format %+.1f [expr {$error * 100}]] %" \
-            [expr {(abs($error) - $ratio_error) / $ratio_error}]
-    }
     set share [expr {[dict get $lit op currents I7] / [dict get $quiet op currents I7]}]
     if {$name eq $starvation_corner && $share < $starvation} {
         lappend violations "I7 at 100 uA [format %.2f $share] of its quiescent value" \
@@ -258,7 +259,7 @@ proc vicsize::size::score {setup rows corners {bound {}}} {
     set complete 1
     foreach name $order {
         set conditions [vicsize::engine::conditions [dict get $corners $name]]
-        set result [corner $setup $conditions]
+        set result [constrain_peaking $rows [corner $setup $conditions]]
         lappend results $name $result
         foreach {label amount} [dict get $result violations] {
             set shortfall [expr {$shortfall + $amount}]
@@ -280,6 +281,25 @@ proc vicsize::size::score {setup rows corners {bound {}}} {
         }
     }
     return [dict create score [list $shortfall $worst] results $results complete $complete]
+}
+
+# Hold the peaking row as a constraint, with the engine's peaking error
+# added, because ringing closes the eye and the group delay spreads
+proc vicsize::size::constrain_peaking {rows result} {
+    variable peaking_row
+    variable peaking_error
+    foreach row $rows {
+        if {[dict get $row name] ne $peaking_row} {
+            continue
+        }
+        set peaking [expr {[dict get $result figures peaking_db] + $peaking_error}]
+        set limit [dict get $row limit]
+        if {$peaking > $limit} {
+            dict lappend result violations "peaking [format %.2f [dict get $result figures peaking_db]] dB" \
+                [expr {($peaking - $limit) / $limit}]
+        }
+    }
+    return $result
 }
 
 # Order two scores: less shortfall first, then the larger worst margin
@@ -337,9 +357,12 @@ proc vicsize::size::crossings {setup rows crossings} {
 }
 
 # Search the design space from the start point: a seeded walk that moves
-# one or two variables by one grid step and keeps a move that scores better
+# one or two variables by one grid step. A move is kept when it scores no
+# worse than the current point by more than a threshold, which shrinks to
+# zero over the count, so the walk can leave a local best early on.
 proc vicsize::size::search {setup rows corners count seed {progress {}}} {
     variable space
+    variable threshold
     set names [lmap {name grid start} $space {set name}]
     set sizes [lmap {name grid start} $space {llength $grid}]
     set current [start]
@@ -347,9 +370,11 @@ proc vicsize::size::search {setup rows corners count seed {progress {}}} {
     # Evaluate the start in full without catching, so a bad table stops here
     set setup_start $setup
     dict set setup_start sizing [sizing [point $current]]
-    set best [score $setup_start $rows $corners]
-    set seen [dict create $current [dict get $best score]]
-    set ranked [list [list $current [dict get $best score]]]
+    set current_score [dict get [score $setup_start $rows $corners] score]
+    set best $current
+    set best_score $current_score
+    set seen [dict create $current $current_score]
+    set ranked [list [list $current $current_score]]
     expr {srand($seed)}
     for {set candidate 1} {$candidate <= $count} {incr candidate} {
         set next $current
@@ -365,16 +390,23 @@ proc vicsize::size::search {setup rows corners count seed {progress {}}} {
         if {[dict exists $seen $next]} {
             continue
         }
-        set result [trial $setup [sizing [point $next]] $rows $corners [dict get $best score]]
-        dict set seen $next [dict get $result score]
-        if {[dict get $result complete]} {
-            lappend ranked [list $next [dict get $result score]]
-            if {[better [dict get $result score] [dict get $best score]]} {
-                set current $next
-                set best $result
-                if {$progress ne ""} {
-                    {*}$progress $candidate [dict get $best score] [point $current]
-                }
+        set allowance [expr {$threshold * (1.0 - double($candidate) / $count)}]
+        lassign $current_score shortfall worst
+        set bound [list [expr {$shortfall + $allowance}] [expr {$worst - $allowance}]]
+        set result [trial $setup [sizing [point $next]] $rows $corners $bound]
+        set result_score [dict get $result score]
+        dict set seen $next $result_score
+        if {![dict get $result complete]} {
+            continue
+        }
+        lappend ranked [list $next $result_score]
+        set current $next
+        set current_score $result_score
+        if {[better $result_score $best_score]} {
+            set best $next
+            set best_score $result_score
+            if {$progress ne ""} {
+                {*}$progress $candidate $best_score [point $best]
             }
         }
     }
