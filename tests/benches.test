@@ -18,12 +18,31 @@ proc step {text} {
 set four_kt [expr {4*1.380649e-23*300.15}]
 set pi [expr {acos(-1)}]
 
+# Name the kit's MOS model library and compiled models, which the op bench
+# needs because it finds M7 in the kit's pmos
+proc kit_models {} {
+    global env
+    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set ngspice [file join $pdk_root ihp-sg13g2 libs.tech ngspice]
+    set library [file join $ngspice models cornerMOSlv.lib]
+    set compiled [lmap name {mosvar psp103 psp103_nqs r3_cmc} {file join $ngspice osdi $name.osdi}]
+    foreach path [list $library {*}$compiled] {
+        if {![file readable $path]} {
+            error "the kit's model file $path cannot be read"
+        }
+    }
+    return [list $library $compiled]
+}
+
 # Write a bench deck around one case netlist
 proc write_deck {bench case folder {garble {}}} {
     global root cases
     set channel [open [file join $root benches tia_$bench.spice]]
     set text [read $channel]
     close $channel
+
+    # put the project's root where signoff puts it
+    set text [string map [list {$ROOT} $root] $text]
     foreach {good bad} $garble {
         if {[string first $good $text] < 0} {
             error "text to garble not found in tia_$bench.spice: $good"
@@ -40,15 +59,27 @@ proc write_deck {bench case folder {garble {}}} {
         lappend lines $line
     }
 
-    # run one thread
+    # run one thread, with the kit's typical MOS models for the op bench
+    set header {}
+    set init [list "set num_threads=1"]
+    if {$bench eq "op"} {
+        lassign [kit_models] library compiled
+        lappend header ".lib $library mos_tt"
+        foreach path $compiled {
+            lappend init "osdi $path"
+        }
+    }
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
+    puts $channel [join $init \n]
     close $channel
 
     # keep the title line first
     set deck [file join $folder deck.spice]
     set channel [open $deck w]
     puts $channel [lindex $lines 0]
+    foreach line $header {
+        puts $channel $line
+    }
     puts $channel ".param vdd=1.2 ibias=50u"
     puts $channel ".include [file join $cases bench_$case.spice]"
     puts $channel [join [lrange $lines 1 end] \n]
@@ -537,24 +568,173 @@ test ac-6.3 {a response flat to 100 GHz prints the sweep end} -body {
 } -result {}
 
 # operating point
-test op-1.1 {supply current and node levels of resistor dividers} -body {
+set op_names {b_v g7_v g8_v i7_ratio_100 i7_ua_0 i7_ua_100 i7_ua_150 ibias_v idd_ma in_v nb_v
+    out_v out_v_0 out_v_100 out_v_150 pb3_v pb5_v v1_v x_v x_v_0 x_v_100 x_v_150}
+
+# IN sits at 0.24 V behind 2 kOhm, so the photocurrent raises it 0.2 V per 100 uA
+proc in_level {level} {
+    return [expr {0.24 + 2e3*$level*1e-6}]
+}
+
+# Check the supply current of every level and the one that idd_ma takes
+proc supply_pick {result expected level} {
+    set misses [relative idd_ma [dict get $result figures idd_ma] [dict get $expected $level] 0.001]
+    foreach {other value} $expected {
+        lappend misses {*}[relative "idd of level $other" [dict get $result levels $other idd] $value 0.001]
+    }
+    return $misses
+}
+
+test op-1.1 {node levels of resistor dividers, and I(M7) summed over its two fingers} -body {
+    global op_names
     set result [run_bench op resistor_load]
     set figures [dict get $result figures]
     set misses {}
-    if {[names $result] ne {b_v g7_v g8_v ibias_v idd_ma in_v nb_v out_v pb3_v pb5_v v1_v x_v}} {
+    if {[names $result] ne [lsort $op_names]} {
         lappend misses "figures are [names $result]"
     }
 
-    # 1 mA, 96 uA and 100 uA in the loads, 8 x 50 uA in the inner dividers, plus the 50 uA reference
-    lappend misses {*}[relative idd_ma [dict get $figures idd_ma] 1.646 0.001]
+    # pins and inner nets without photocurrent
     foreach {name level} {v1_v 0.7 x_v 0.9 b_v 1.1 nb_v 0.5 pb3_v 0.4 pb5_v 0.3 g7_v 0.2 g8_v 0.65} {
         lappend misses {*}[relative $name [dict get $figures $name] $level 0.001]
     }
     lappend misses {*}[relative in_v [dict get $figures in_v] 0.24 0.001]
-    lappend misses {*}[relative out_v [dict get $figures out_v] 0.6 0.001]
     lappend misses {*}[relative ibias_v [dict get $figures ibias_v] 0.2 0.001]
+    lappend misses {*}[relative out_v [dict get $figures out_v] [dict get $figures out_v_0] 1e-6]
+
+    # X follows IN as 1.02 V - V(IN)/2, and all of I(M7) leaves OUT through 2 kOhm
+    foreach level {0 100 150} {
+        set out [dict get $figures out_v_$level]
+        lappend misses {*}[relative x_v_$level [dict get $figures x_v_$level] \
+            [expr {1.02 - 0.5*[in_level $level]}] 0.001]
+        lappend misses {*}[relative i7_ua_$level [dict get $figures i7_ua_$level] [expr {1e6*$out/2e3}] 0.001]
+        if {!($out > 0.01)} {
+            lappend misses "out_v_$level is $out, too low to hold I(M7) to OUT"
+        }
+    }
+    lappend misses {*}[relative i7_ratio_100 [dict get $figures i7_ratio_100] \
+        [expr {[dict get $figures i7_ua_100]/[dict get $figures i7_ua_0]}] 1e-5]
     set misses
 } -result {}
+
+# 1 mA in Rsupply, (1.2 V - IN)/10 kOhm, 7 x 50 uA in the inner dividers and the 50 uA reference
+test op-1.2 {idd_ma is the dark supply current when the dark level draws more} -body {
+    set expected [dict create]
+    foreach level {0 100 150} {
+        dict set expected $level [expr {1e3*(1e-3 + (1.2 - [in_level $level])/10e3 + 7*50e-6 + 50e-6)}]
+    }
+    supply_pick [run_bench op resistor_load] $expected 0
+} -result {}
+
+# 2 mA/V of IN in place of Rsupply, so 150 uA draws the most but is not counted
+test op-1.3 {idd_ma is the 100 uA supply current when 100 uA draws more, and 150 uA is left out} -body {
+    set expected [dict create]
+    foreach level {0 100 150} {
+        set in [in_level $level]
+        dict set expected $level [expr {1e3*(2e-3*$in + (1.2 - $in)/10e3 + 7*50e-6 + 50e-6)}]
+    }
+    supply_pick [run_bench op supply_light_worse] $expected 100
+} -result {}
+
+test op-1.4 {a netlist without M7 makes the run fail, and the log names the listing} -body {
+    set folder [file join $work one_pole_op]
+    set failed [catch {run_bench op one_pole} message]
+    set log [read [set channel [open [file join $folder run.log]]]][close $channel]
+    list $failed [string match "ngspice failed*" $message] \
+        [string match "*vicsize fingers: listing tia_op.listing holds no sg13_lv_pmos of M7*" $log]
+} -result {1 1 1}
+
+# Read the op figures of one corner from the output of signoff sim
+proc read_sim {output corner} {
+    global op_names
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp "^op [string map {. \\.} $corner]: (.*)$" [string trim $line] -> rest]} {
+            lappend found $rest
+        }
+    }
+    if {[llength $found] != 1} {
+        error "signoff sim printed [llength $found] op lines for corner $corner"
+    }
+    set figures [dict create]
+    foreach part [split [lindex $found 0] ,] {
+        if {![regexp {^\s*(\w+)=(\S+)\s*$} $part -> name value]} {
+            error "corner $corner: cannot read '$part'"
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "corner $corner: figure $name is not a finite number: $value"
+        }
+        dict set figures $name $value
+    }
+    foreach name $op_names {
+        if {![dict exists $figures $name]} {
+            error "corner $corner: figure $name is missing"
+        }
+    }
+    return $figures
+}
+
+# I(M7) of the engine at tt, from the tables of the build
+proc engine_i7 {iph} {
+    global root
+    package require vicsize::engine
+    set setup [vicsize::engine::setup [file join $root design tia.sizing.tcl] "" \
+        [file join $root signoff rx.toml] [file join $root build lut]]
+    set conditions [vicsize::engine::conditions [lindex [dict get $setup corners] 0]]
+    if {[dict get $conditions name] ne "tt"} {
+        error "the first corner of signoff/rx.toml is [dict get $conditions name], not tt"
+    }
+    return [expr {1e6*[dict get [vicsize::engine::operating_point $setup $conditions $iph] currents I7]}]
+}
+
+# The 0 uA figures are printed twice, and the engine computes I(M7) apart
+# from ngspice, so a bench that sums the wrong fingers or halves them shows.
+test op-2.1 {the schematic at tt prints X, OUT and I(M7) at all three levels, I(M7) within 10 % of the engine} -body {
+    step "running signoff sim op --schematic at tt"
+    set here [pwd]
+    cd $root
+    try {
+        set output [exec signoff sim signoff/rx.toml op --schematic --corner tt 2>@1]
+    } finally {
+        cd $here
+    }
+    set channel [open [file join $work schematic_op_tt.log] w]
+    puts $channel $output
+    close $channel
+    set figures [read_sim $output tt]
+    step "tt: [join [lmap name {x_v_0 x_v_100 x_v_150 out_v_0 out_v_100 out_v_150 i7_ua_0 i7_ua_100 i7_ua_150} {
+        format "%s %s" $name [dict get $figures $name]}] {, }]"
+    set misses {}
+    foreach name {x_v out_v} {
+        lappend misses {*}[relative ${name}_0 [dict get $figures ${name}_0] [dict get $figures $name] 1e-4]
+    }
+    lappend misses {*}[relative i7_ratio_100 [dict get $figures i7_ratio_100] \
+        [expr {[dict get $figures i7_ua_100]/[dict get $figures i7_ua_0]}] 1e-3]
+    set engine [engine_i7 0]
+    step "I(M7) at 0 uA: [format %.1f $engine] uA in the engine, [dict get $figures i7_ua_0] uA in ngspice"
+    lappend misses {*}[relative i7_ua_0 [dict get $figures i7_ua_0] $engine 0.1]
+    set misses
+} -result {}
+
+test op-2.2 {an op line without x_v_150 fails} -body {
+    read_sim "op tt: x_v_0=0.893, out_v_0=0.67909, i7_ua_0=441.33, idd_ma=1.3253\n" tt
+} -returnCodes error -match glob -result {corner tt: figure * is missing}
+
+test op-2.3 {a garbled op figure fails} -body {
+    read_sim "op tt: x_v_0=0.893, out_v_0=nan, i7_ua_0=441.33\n" tt
+} -returnCodes error -result {corner tt: figure out_v_0 is not a finite number: nan}
+
+test op-2.4 {an op line cut short fails} -body {
+    read_sim "op tt: x_v_0=0.893, out_v_0\n" tt
+} -returnCodes error -result {corner tt: cannot read ' out_v_0'}
+
+test op-2.5 {output whose op line is an error fails} -body {
+    read_sim "op tt: ngspice: Error: RHS \"i7_level + abs()\" invalid\n" tt
+} -returnCodes error -match glob -result {corner tt: cannot read 'ngspice: Error: *'}
+
+test op-2.6 {output without the corner's line fails} -body {
+    read_sim "op tt: x_v_0=0.893\n" ss_hot
+} -returnCodes error -result {signoff sim printed 0 op lines for corner ss_hot}
 
 # broken inputs
 test fail-1.1 {a missing cell netlist makes the run fail} -body {

@@ -12,3 +12,4 @@ package ifneeded vicsize::char::rppd 0.1 [list source [file join $dir char_rppd.
 package ifneeded vicsize::wiring 0.1 [list source [file join $dir wiring.tcl]]
 package ifneeded vicsize::devices 0.1 [list source [file join $dir devices.tcl]]
 package ifneeded vicsize::engine 0.1 [list source [file join $dir engine.tcl]]
+package ifneeded vicsize::fingers 0.1 [list source [file join $dir fingers.tcl]]
