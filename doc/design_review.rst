@@ -21,7 +21,7 @@ Findings
      - A DC photocurrent of 100 uA lowers Ic1, so M4 takes k x 100 uA more and M7 and M8 lose it. At Zt = 684 Ohm and a gm/ID of 8 to 10 in M8, M7 loses 56 % to 78 % of its current, and it cuts off at 128 uA to 178 uA of DC input. With Nx = 1 the input pole at ss_hot drops from 6.5 to 4.6 GHz on '1' bits.
      - high
      - The engine holds every branch at or above half its quiescent current at 100 uA and ss_hot (I7 at least 2 k alpha x 100 uA). The ac and noise benches run at 0 and 100 uA DC and print the worse figure.
-     - Built in part. benches/tia_ac.spice and benches/tia_noise.spice run at 0 and 100 uA at every corner of ``signoff run``. benches/tia_op.spice prints V(X) and the other inner levels at every corner, but only without DC photocurrent. The op runs at 100 and 150 uA that print I(M7) are not built yet and come with the Size step's benches.
+     - Built in part. benches/tia_ac.spice and benches/tia_noise.spice run at 0 and 100 uA at every corner of ``signoff run``. benches/tia_op.spice runs the operating point at 0, 100 and 150 uA and prints V(X), V(OUT) and I(M7) at each level, and I7(100 uA)/I7(0 uA) as ``i7_ratio_100``. I(M7) is the sum of the drain currents of M7's fingers, which ``vicsize fingers`` finds by their nets, so it reads the same device on the schematic and on the extracted netlist (tests/benches.test rows op-1.x and op-2.1, tests/fingers.test). At commit ad9118a, ``signoff sim signoff/rx.toml op`` on the extracted netlist gives ``i7_ratio_100`` from 0.595 (fs) to 0.633 (sf), 0.629 at ss_hot, and I(M7) at 150 uA from 167 uA (fs) to 198 uA (sf), 182 uA at ss_hot, so M7 keeps more than half its current at 100 uA and does not cut off at 150 uA. The engine's hold of I7 at half its quiescent value at ss_hot comes with the worst-corner solve (``vicsize:engine:tia`` in signoff/pending).
    * - DR2
      - A half_input_bias patch that halves M1 alone moves I3 - Ic1 by half of Ic1, starves M7 and kills the output. A bandwidth measurement that finds no crossing then voids the run, and signoff counts a crash as a fault that was not caught.
      - high

@@ -59,12 +59,12 @@ The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizin
 |---|---|
 | `tia_ac.spice` | `zt_dbohm`, `bw_ghz`, `peaking_db`, `zin_ohm`, `gain_bw_met` |
 | `tia_noise.spice` | `irn_pa`, which reads 1e6 for a dead output, and `irn_band_pa`, the same average taken up to the 3.5 GHz of the bandwidth row |
-| `tia_op.spice` | `idd_ma`, the pin levels `in_v`, `out_v`, `ibias_v` and the inner levels `v1_v`, `x_v`, `b_v`, `nb_v`, `pb3_v`, `pb5_v`, `g7_v`, `g8_v` |
+| `tia_op.spice` | without photocurrent the pin levels `in_v`, `out_v`, `ibias_v` and the inner levels `v1_v`, `x_v`, `b_v`, `nb_v`, `pb3_v`, `pb5_v`, `g7_v`, `g8_v`, at 0, 100 and 150 uA the levels of X and OUT and the current of M7 in uA (`x_v_0`, `x_v_100`, `x_v_150`, and `out_v_` and `i7_ua_` with the same endings), `i7_ratio_100`, which is the current of M7 at 100 uA over that at 0 uA, and `idd_ma` |
 | `tia_filters.spice` | `nb_khz`, `pb3_khz`, `pb5_khz`, `g7_khz`, the -3 dB corners of the four mirror-gate filters, which `tests/filters.test` holds at or below 100 kHz on the schematic |
 | `tia_reference.spice` | per level, the figures that the sizing engine predicts: every probed device's operating point, the inner node levels, `zt_dbohm`, `bw_ghz`, `peaking_db`, `input_pole_ghz`, the real part of Q1's emitter impedance at 10 MHz and 3.5 GHz, `irn_pa` and `idd_ma`, and the noise spectra of every device. Only `tests/reference.tcl` runs it, because it writes the device probes and the emitter source of Q1. |
 | `crossing.control` | None. It holds the -3 dB search that the ac, noise, filters and reference benches include. |
 
-The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
+The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the worse figure, and `idd_ma` is likewise the larger supply current of 0 and 100 uA. The op bench adds 150 uA as a stress point, which prints its levels and the current of M7 but does not count for `idd_ma`. M7 is split into fingers on the extracted netlist, so the op bench sums their drain currents. It finds them by their nets with `bin/vicsize fingers tia -device M7 -listing FILE` in the listing that ngspice writes of the deck. While you design, `signoff sim signoff/rx.toml ac --schematic` runs a bench on the schematic at every corner, and without `--schematic` on the extracted layout.
 
 `doc/characterisation.rst` describes the lookup tables, `doc/engine.rst` the sizing engine and its equations, `doc/layout.rst` the layout and `doc/design_review.rst` keeps the table of review findings with the test that covers each.
 
