@@ -42,19 +42,38 @@ proc vicsize::devices::table {name corner} {
 # Lay the rows out by grid index, the last axis running fastest
 proc vicsize::devices::index {table} {
     set axes [dict get $table axes]
+    set grids [lmap axis $axes {dict get $table axis_values $axis}]
     set strides {}
     set stride 1
-    foreach axis [lreverse $axes] {
+    foreach values [lreverse $grids] {
         set strides [linsert $strides 0 $stride]
-        set stride [expr {$stride * [llength [dict get $table axis_values $axis]]}]
+        set stride [expr {$stride * [llength $values]}]
     }
+
+    # Map every grid value of an axis to its index
+    set lookups {}
+    foreach values $grids {
+        set lookup [dict create]
+        set at 0
+        foreach value $values {
+            dict set lookup $value $at
+            incr at
+        }
+        lappend lookups $lookup
+    }
+
+    # Place every row; a value written apart from its grid text is searched
     set rows [lrepeat $stride {}]
     set count [llength $axes]
     foreach row [dict values [dict get $table cells]] {
         set position 0
-        foreach axis $axes value [lrange $row 0 $count-1] stride_axis $strides {
-            set position [expr {$position + $stride_axis * [lsearch -sorted -real -exact \
-                [dict get $table axis_values $axis] $value]}]
+        foreach value [lrange $row 0 $count-1] stride_axis $strides lookup $lookups values $grids {
+            if {[dict exists $lookup $value]} {
+                set at [dict get $lookup $value]
+            } else {
+                set at [lsearch -sorted -real -exact $values $value]
+            }
+            set position [expr {$position + $stride_axis * $at}]
         }
         lset rows $position $row
     }
@@ -62,19 +81,19 @@ proc vicsize::devices::index {table} {
     foreach column [dict get $table columns] {
         dict set positions $column [lsearch -exact [dict get $table columns] $column]
     }
+    set reciprocal [lmap axis $axes {expr {$axis eq "l_um"}}]
     return [dict create path [dict get $table path] header [dict get $table header] axes $axes \
-        axis_values [dict get $table axis_values] strides $strides rows $rows positions $positions]
+        axis_values [dict get $table axis_values] strides $strides rows $rows positions $positions \
+        grids $grids reciprocal $reciprocal]
 }
 
-# Interpolate several columns at once. Columns named in logs are
-# interpolated in their logarithm, because currents are exponential in
-# VGS and VBE below strong inversion. Length is interpolated in 1/L,
-# in which the current and gm are nearly linear.
-proc vicsize::devices::interpolate {table point columns {logs {}}} {
-    set weights {{0 1.0}}
-    foreach axis [dict get $table axes] stride [dict get $table strides] {
+# Weight the grid points around a point: a flat list of row position and
+# weight, the first axis varying slowest
+proc vicsize::devices::weights {table point} {
+    set weights {0 1.0}
+    foreach axis [dict get $table axes] stride [dict get $table strides] values [dict get $table grids] \
+            reciprocal [dict get $table reciprocal] {
         set value [dict get $point $axis]
-        set values [dict get $table axis_values $axis]
         set last [expr {[llength $values] - 1}]
         set low [lindex $values 0]
         set high [lindex $values end]
@@ -85,59 +104,91 @@ proc vicsize::devices::interpolate {table point columns {logs {}}} {
         if {$index < 0} {
             set index 0
         }
+        set next {}
         if {$index >= $last} {
-            set pairs [list [list $last 1.0]]
+            set offset [expr {$stride * $last}]
+            foreach {position weight} $weights {
+                lappend next [expr {$position + $offset}] [expr {$weight * 1.0}]
+            }
         } else {
             set left [lindex $values $index]
             set right [lindex $values $index+1]
-            if {$axis eq "l_um"} {
+            if {$reciprocal} {
                 set fraction [expr {(1.0 / $value - 1.0 / $left) / (1.0 / $right - 1.0 / $left)}]
             } else {
                 set fraction [expr {($value - $left) / ($right - $left)}]
             }
-            set pairs [list [list $index [expr {1.0 - $fraction}]] [list [expr {$index + 1}] $fraction]]
-        }
-        set next {}
-        foreach corner $weights {
-            lassign $corner position weight
-            foreach pair $pairs {
-                lassign $pair grid weight_axis
-                if {$weight_axis > 0.0} {
-                    lappend next [list [expr {$position + $stride * $grid}] [expr {$weight * $weight_axis}]]
+            set remainder [expr {1.0 - $fraction}]
+            set offset [expr {$stride * $index}]
+            foreach {position weight} $weights {
+                if {$remainder > 0.0} {
+                    lappend next [expr {$position + $offset}] [expr {$weight * $remainder}]
+                }
+                if {$fraction > 0.0} {
+                    lappend next [expr {$position + $offset + $stride}] [expr {$weight * $fraction}]
                 }
             }
         }
         set weights $next
     }
-    set positions [dict get $table positions]
+    return $weights
+}
+
+# Interpolate several columns at once. Columns named in logs are
+# interpolated in their logarithm, because currents are exponential in
+# VGS and VBE below strong inversion. Length is interpolated in 1/L,
+# in which the current and gm are nearly linear.
+proc vicsize::devices::interpolate {table point columns {logs {}}} {
+    set weights [weights $table $point]
     set rows [dict get $table rows]
-    set result [dict create]
+    set positions [dict get $table positions]
+    set result {}
+
+    # Sum a few columns one by one
+    if {[llength $columns] <= 4} {
+        foreach column $columns {
+            set at [dict get $positions $column]
+            set sum 0.0
+            if {$column in $logs} {
+                foreach {position weight} $weights {
+                    set sum [expr {$sum + $weight * log(max([lindex $rows $position $at], 1e-30))}]
+                }
+                lappend result $column [expr {exp($sum)}]
+            } else {
+                foreach {position weight} $weights {
+                    set sum [expr {$sum + $weight * [lindex $rows $position $at]}]
+                }
+                lappend result $column $sum
+            }
+        }
+        return $result
+    }
+
+    # Sum whole rows for many columns, each column in the order of the weights
+    lassign $weights position weight
+    set sums [lmap value [lindex $rows $position] {expr {0.0 + $weight * $value}}]
+    foreach {position weight} [lrange $weights 2 end] {
+        set sums [lmap sum $sums value [lindex $rows $position] {expr {$sum + $weight * $value}}]
+    }
     foreach column $columns {
         set at [dict get $positions $column]
-        set sum 0.0
         if {$column in $logs} {
-            foreach corner $weights {
-                lassign $corner position weight
+            set sum 0.0
+            foreach {position weight} $weights {
                 set sum [expr {$sum + $weight * log(max([lindex $rows $position $at], 1e-30))}]
             }
-            dict set result $column [expr {exp($sum)}]
+            lappend result $column [expr {exp($sum)}]
         } else {
-            foreach corner $weights {
-                lassign $corner position weight
-                set sum [expr {$sum + $weight * [lindex $rows $position $at]}]
-            }
-            dict set result $column $sum
+            lappend result $column [lindex $sums $at]
         }
     }
     return $result
 }
 
-# Evaluate one MOS of nf fingers of width wf and length l (um) at the
-# magnitudes of VGS, VDS and VSB. Finger widths between the tabulated 1 and
-# 2 um are blended. A VDS below the grid scales the current linearly, and
-# any point clamped to the grid is named in the answer's clamped field.
-proc vicsize::devices::mos {corner model size vgs vds vsb} {
-    set nf [dict get $size nf]
+# Check a MOS size and clamp its bias into the tables: the table point,
+# the current scale for a VDS below the grid, the clamped names and the
+# clamped VGS, VDS and VSB
+proc vicsize::devices::mos_point {model size vgs vds vsb} {
     set wf [dict get $size wf]
     set length [dict get $size l]
     if {$length < 0.13 - 1e-9 || $length > 1.0 + 1e-9} {
@@ -153,45 +204,81 @@ proc vicsize::devices::mos {corner model size vgs vds vsb} {
         set vds 0.05
         lappend clamped vds
     }
-    foreach {name low high} {vgs 0.0 1.2 vds 0.05 1.2 vsb 0.0 0.4} {
-        set value [set $name]
-        if {$value < $low || $value > $high} {
-            set $name [expr {min(max($value, $low), $high)}]
-            lappend clamped $name
-        }
+    if {$vgs < 0.0 || $vgs > 1.2} {
+        set vgs [expr {min(max($vgs, 0.0), 1.2)}]
+        lappend clamped vgs
     }
-    set point [dict create l_um $length vsb_v $vsb vgs_v $vgs vds_v $vds]
-    set columns {id_w gm_id gmb_gm gds_id vdsat cgg_w cgs_w cgd_w cdb_w csb_w}
+    if {$vds < 0.05 || $vds > 1.2} {
+        set vds [expr {min(max($vds, 0.05), 1.2)}]
+        lappend clamped vds
+    }
+    if {$vsb < 0.0 || $vsb > 0.4} {
+        set vsb [expr {min(max($vsb, 0.0), 0.4)}]
+        lappend clamped vsb
+    }
+    return [list [list l_um $length vsb_v $vsb vgs_v $vgs vds_v $vds] $scale $clamped $vgs $vds $vsb]
+}
+
+# Blend the two finger-width tables of a MOS at a point: per column the
+# weighted sum, the current density in its logarithm
+proc vicsize::devices::mos_blend {corner model wf point columns} {
     set blend [expr {$wf - 1.0}]
-    set values [dict create]
+    set values {}
+    set first 1
     foreach table_wf {1 2} weight [list [expr {1.0 - $blend}] $blend] {
         if {$weight <= 0.0} {
             continue
         }
         set row [interpolate [table ${model}_wf$table_wf $corner] $point $columns id_w]
-        foreach column $columns {
-            set value [dict get $row $column]
-            if {$column eq "id_w"} {
-                set value [expr {log($value)}]
-            }
-            if {[dict exists $values $column]} {
-                set value [expr {[dict get $values $column] + $weight * $value}]
-            } else {
-                set value [expr {$weight * $value}]
-            }
-            dict set values $column $value
+        if {$first} {
+            set values [lmap column $columns {
+                set value [dict get $row $column]
+                if {$column eq "id_w"} {
+                    set value [expr {log($value)}]
+                }
+                expr {$weight * $value}
+            }]
+            set first 0
+        } else {
+            set values [lmap column $columns sum $values {
+                set value [dict get $row $column]
+                if {$column eq "id_w"} {
+                    set value [expr {log($value)}]
+                }
+                expr {$sum + $weight * $value}
+            }]
         }
     }
-    set width [expr {$nf * $wf}]
-    set id [expr {exp([dict get $values id_w]) * $width * $scale}]
-    set gm [expr {[dict get $values gm_id] * $id}]
-    return [dict create id $id gm $gm gmb [expr {[dict get $values gmb_gm] * $gm}] \
-        gds [expr {[dict get $values gds_id] * $id / max($scale, 1e-3)}] \
-        vdsat [dict get $values vdsat] \
-        cgg [expr {[dict get $values cgg_w] * $width}] cgs [expr {[dict get $values cgs_w] * $width}] \
-        cgd [expr {[dict get $values cgd_w] * $width}] cdb [expr {[dict get $values cdb_w] * $width}] \
-        csb [expr {[dict get $values csb_w] * $width}] width $width clamped $clamped \
+    return $values
+}
+
+# Evaluate one MOS of nf fingers of width wf and length l (um) at the
+# magnitudes of VGS, VDS and VSB. Finger widths between the tabulated 1 and
+# 2 um are blended. A VDS below the grid scales the current linearly, and
+# any point clamped to the grid is named in the answer's clamped field.
+proc vicsize::devices::mos {corner model size vgs vds vsb} {
+    lassign [mos_point $model $size $vgs $vds $vsb] point scale clamped vgs vds vsb
+    set wf [dict get $size wf]
+    lassign [mos_blend $corner $model $wf $point {id_w gm_id gmb_gm gds_id vdsat cgg_w cgs_w cgd_w cdb_w csb_w}] \
+        id_w gm_id gmb_gm gds_id vdsat cgg_w cgs_w cgd_w cdb_w csb_w
+    set width [expr {[dict get $size nf] * $wf}]
+    set id [expr {exp($id_w) * $width * $scale}]
+    set gm [expr {$gm_id * $id}]
+    return [dict create id $id gm $gm gmb [expr {$gmb_gm * $gm}] \
+        gds [expr {$gds_id * $id / max($scale, 1e-3)}] \
+        vdsat $vdsat \
+        cgg [expr {$cgg_w * $width}] cgs [expr {$cgs_w * $width}] \
+        cgd [expr {$cgd_w * $width}] cdb [expr {$cdb_w * $width}] \
+        csb [expr {$csb_w * $width}] width $width clamped $clamped \
         vgs $vgs vds $vds vsb $vsb]
+}
+
+# Drain current of a MOS alone, in the same steps as mos
+proc vicsize::devices::mos_current {corner model size vgs vds vsb} {
+    lassign [mos_point $model $size $vgs $vds $vsb] point scale
+    set wf [dict get $size wf]
+    set id_w [lindex [mos_blend $corner $model $wf $point id_w] 0]
+    return [expr {exp($id_w) * ([dict get $size nf] * $wf) * $scale}]
 }
 
 # White drain-noise factor gamma and flicker corner of a MOS at its bias,
@@ -245,12 +332,38 @@ proc vicsize::devices::mos_resistor {corner model size vgs} {
 # Evaluate the npn at VBE and VCE. Below the grid's VBE the collector
 # current falls exponentially at the edge's gm/IC, so a solver can bracket.
 proc vicsize::devices::npn {corner nx vbe vce} {
-    set clamped {}
     set table [table npn13G2 $corner]
-    set vbe_low [lindex [dict get $table axis_values vbe_v] 0]
-    set vbe_high [lindex [dict get $table axis_values vbe_v] end]
-    set vce_low [lindex [dict get $table axis_values vce_v] 0]
-    set vce_high [lindex [dict get $table axis_values vce_v] end]
+    lassign [npn_point $table $vbe $vce] vbe vce excess clamped
+    set columns {ic gm_ic beta go ft cpi cmu ccs rb re ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im}
+    set row [interpolate $table [list nx $nx vce_v $vce vbe_v $vbe] $columns ic]
+    set ic [expr {[dict get $row ic] * exp([dict get $row gm_ic] * $excess)}]
+    dict set row ic $ic
+    dict set row gm [expr {[dict get $row gm_ic] * $ic}]
+    dict set row ib [expr {$ic / [dict get $row beta]}]
+    dict set row go [expr {[dict get $row go] * exp([dict get $row gm_ic] * $excess)}]
+    dict set row clamped $clamped
+    return $row
+}
+
+# Collector and base current of the npn alone, in the same steps as npn
+proc vicsize::devices::npn_currents {corner nx vbe vce} {
+    set table [table npn13G2 $corner]
+    lassign [npn_point $table $vbe $vce] vbe vce excess
+    set row [interpolate $table [list nx $nx vce_v $vce vbe_v $vbe] {ic gm_ic beta} ic]
+    set ic [expr {[dict get $row ic] * exp([dict get $row gm_ic] * $excess)}]
+    return [list $ic [expr {$ic / [dict get $row beta]}]]
+}
+
+# Clamp an npn bias into its table: VBE, VCE, the VBE under the grid and
+# the clamped names
+proc vicsize::devices::npn_point {table vbe vce} {
+    set clamped {}
+    set vbe_grid [dict get $table axis_values vbe_v]
+    set vce_grid [dict get $table axis_values vce_v]
+    set vbe_low [lindex $vbe_grid 0]
+    set vbe_high [lindex $vbe_grid end]
+    set vce_low [lindex $vce_grid 0]
+    set vce_high [lindex $vce_grid end]
     set excess 0.0
     if {$vbe < $vbe_low} {
         set excess [expr {$vbe - $vbe_low}]
@@ -264,15 +377,7 @@ proc vicsize::devices::npn {corner nx vbe vce} {
         set vce [expr {min(max($vce, $vce_low), $vce_high)}]
         lappend clamped vce
     }
-    set columns {ic gm_ic beta go ft cpi cmu ccs rb re ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im}
-    set row [interpolate $table [dict create nx $nx vce_v $vce vbe_v $vbe] $columns ic]
-    set ic [expr {[dict get $row ic] * exp([dict get $row gm_ic] * $excess)}]
-    dict set row ic $ic
-    dict set row gm [expr {[dict get $row gm_ic] * $ic}]
-    dict set row ib [expr {$ic / [dict get $row beta]}]
-    dict set row go [expr {[dict get $row go] * exp([dict get $row gm_ic] * $excess)}]
-    dict set row clamped $clamped
-    return $row
+    return [list $vbe $vce $excess $clamped]
 }
 
 # Resistance of an rppd body of width w and length l (um)

@@ -19,6 +19,10 @@ namespace eval vicsize::engine {
 
     # Nets held at AC ground
     variable grounds {VSS VDD}
+
+    # Device answers of the operating point being solved
+    variable memo
+    array set memo {}
 }
 
 # Read the sizing, wiring and corners that an evaluation needs. An empty
@@ -92,32 +96,93 @@ proc vicsize::engine::root {function low high {tolerance 1e-7} {what "a root"}} 
 
 # Evaluate one device of the topology at its terminal voltages
 proc vicsize::engine::device {state name args} {
+    variable memo
+    set remember [dict exists $state memo]
+    if {$remember} {
+        set key "device $name $args"
+        if {[info exists memo($key)]} {
+            return $memo($key)
+        }
+    }
     set corner [dict get $state corner name]
     set size [dict get $state sizing $name]
     set model [dict get $state models $name]
     switch -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             lassign $args vgs vds vsb
-            return [vicsize::devices::mos $corner $model $size $vgs $vds $vsb]
+            set values [vicsize::devices::mos $corner $model $size $vgs $vds $vsb]
         }
         npn13G2 {
             lassign $args vbe vce
-            return [vicsize::devices::npn $corner [dict get $size nx] $vbe $vce]
+            set values [vicsize::devices::npn $corner [dict get $size nx] $vbe $vce]
         }
         default {
             error "device $name ($model) is no transistor"
         }
     }
+    if {$remember} {
+        set memo($key) $values
+    }
+    return $values
 }
 
+# Drain or collector current of one transistor, as device gives it. The
+# operating point remembers every answer, because its nested searches
+# come back to the same levels.
 proc vicsize::engine::current {state name args} {
-    set values [device $state $name {*}$args]
-    return [expr {[dict exists $values ic] ? [dict get $values ic] : [dict get $values id]}]
+    variable memo
+    set remember [dict exists $state memo]
+    if {$remember} {
+        set key "current $name $args"
+        if {[info exists memo($key)]} {
+            return $memo($key)
+        }
+    }
+    set corner [dict get $state corner name]
+    set size [dict get $state sizing $name]
+    set model [dict get $state models $name]
+    switch -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            lassign $args vgs vds vsb
+            set value [vicsize::devices::mos_current $corner $model $size $vgs $vds $vsb]
+        }
+        npn13G2 {
+            lassign $args vbe vce
+            set value [lindex [vicsize::devices::npn_currents $corner [dict get $size nx] $vbe $vce] 0]
+        }
+        default {
+            error "device $name ($model) is no transistor"
+        }
+    }
+    if {$remember} {
+        set memo($key) $value
+    }
+    return $value
+}
+
+# Collector and base current of one npn, as device gives them
+proc vicsize::engine::npn_currents {state name vbe vce} {
+    variable memo
+    set remember [dict exists $state memo]
+    if {$remember} {
+        set key "npn $name $vbe $vce"
+        if {[info exists memo($key)]} {
+            return $memo($key)
+        }
+    }
+    set value [vicsize::devices::npn_currents [dict get $state corner name] [dict get $state sizing $name nx] \
+        $vbe $vce]
+    if {$remember} {
+        set memo($key) $value
+    }
+    return $value
 }
 
 # Solve the DC levels and every branch current at one photocurrent
 proc vicsize::engine::operating_point {setup conditions iph} {
-    set state [dict create corner $conditions sizing [dict get $setup sizing] models {}]
+    variable memo
+    array unset memo
+    set state [dict create corner $conditions sizing [dict get $setup sizing] models {} memo 1]
     foreach {name model role nets} $vicsize::tia::devices {
         dict set state models $name $model
     }
@@ -164,12 +229,11 @@ proc vicsize::engine::operating_point {setup conditions iph} {
     for {set pass 0} {$pass < 30 && $moved > 1e-6} {incr pass} {
         set base [root [list apply {{state nb vdd rb v1 iph b} {
             set in [vicsize::engine::emitter_level $state $nb $v1 $iph $b]
-            set q1 [vicsize::engine::device $state Q1 [expr {$b - $in}] [expr {$v1 - $in}]]
-            expr {($vdd - $b) / $rb - [vicsize::engine::current $state MBB $nb $b 0] - [dict get $q1 ib]}
+            set ib [lindex [vicsize::engine::npn_currents $state Q1 [expr {$b - $in}] [expr {$v1 - $in}]] 1]
+            expr {($vdd - $b) / $rb - [vicsize::engine::current $state MBB $nb $b 0] - $ib}
         }} $state $nb $vdd $rb $v1 $iph] 0.6 $vdd 1e-7 "the Q1 base"]
         set in [emitter_level $state $nb $v1 $iph $base]
-        set q1 [device $state Q1 [expr {$base - $in}] [expr {$v1 - $in}]]
-        set ic1 [dict get $q1 ic]
+        set ic1 [lindex [npn_currents $state Q1 [expr {$base - $in}] [expr {$v1 - $in}]] 0]
         set next [root [list apply {{state vdd vsg3 ic1 v} {
             expr {[vicsize::engine::current $state M3 $vsg3 [expr {$vdd - $v}] 0] - $ic1
                 - [vicsize::engine::current $state M4D $v $v 0]}
@@ -182,8 +246,8 @@ proc vicsize::engine::operating_point {setup conditions iph} {
     }
     set base [root [list apply {{state nb vdd rb v1 iph b} {
         set in [vicsize::engine::emitter_level $state $nb $v1 $iph $b]
-        set q1 [vicsize::engine::device $state Q1 [expr {$b - $in}] [expr {$v1 - $in}]]
-        expr {($vdd - $b) / $rb - [vicsize::engine::current $state MBB $nb $b 0] - [dict get $q1 ib]}
+        set ib [lindex [vicsize::engine::npn_currents $state Q1 [expr {$b - $in}] [expr {$v1 - $in}]] 1]
+        expr {($vdd - $b) / $rb - [vicsize::engine::current $state MBB $nb $b 0] - $ib}
     }} $state $nb $vdd $rb $v1 $iph] 0.6 $vdd 1e-7 "the Q1 base"]
     set in [emitter_level $state $nb $v1 $iph $base]
     dict set nodes B $base
@@ -251,8 +315,8 @@ proc vicsize::engine::operating_point {setup conditions iph} {
 # Solve IN for a base level: M1 takes the emitter current and the photocurrent
 proc vicsize::engine::emitter_level {state nb v1 iph base} {
     return [root [list apply {{state nb v1 iph base v} {
-        set q1 [vicsize::engine::device $state Q1 [expr {$base - $v}] [expr {$v1 - $v}]]
-        set emitter [expr {[dict get $q1 ic] + [dict get $q1 ib]}]
+        lassign [vicsize::engine::npn_currents $state Q1 [expr {$base - $v}] [expr {$v1 - $v}]] ic ib
+        set emitter [expr {$ic + $ib}]
         expr {[vicsize::engine::current $state M1 $nb $v 0] - $emitter - $iph}
     }} $state $nb $v1 $iph $base] 0.0 [expr {$base - 0.3}] 1e-8 "the input node IN"]
 }
