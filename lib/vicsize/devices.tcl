@@ -151,7 +151,8 @@ proc vicsize::devices::interpolate {table point columns {logs {}}} {
             set sum 0.0
             if {$column in $logs} {
                 foreach {position weight} $weights {
-                    set sum [expr {$sum + $weight * log(max([lindex $rows $position $at], 1e-30))}]
+                    set value [lindex $rows $position $at]
+                    set sum [expr {$sum + $weight * log($value > 1e-30 ? $value : 1e-30)}]
                 }
                 lappend result $column [expr {exp($sum)}]
             } else {
@@ -175,7 +176,8 @@ proc vicsize::devices::interpolate {table point columns {logs {}}} {
         if {$column in $logs} {
             set sum 0.0
             foreach {position weight} $weights {
-                set sum [expr {$sum + $weight * log(max([lindex $rows $position $at], 1e-30))}]
+                set value [lindex $rows $position $at]
+                set sum [expr {$sum + $weight * log($value > 1e-30 ? $value : 1e-30)}]
             }
             lappend result $column [expr {exp($sum)}]
         } else {
