@@ -23,6 +23,15 @@ namespace eval vicsize::engine {
     # Device answers of the operating point being solved
     variable memo
     array set memo {}
+
+    # Forward responses of the evaluation being run, by frequency
+    variable responses
+    array set responses {}
+
+    # Compiled eliminations by pattern, and a count to name them
+    variable programs
+    array set programs {}
+    variable program_count 0
 }
 
 # Read the sizing, wiring and corners that an evaluation needs. An empty
@@ -475,78 +484,167 @@ proc vicsize::engine::matrices {network} {
 # Solve (G + jwC) x = b for complex x, by elimination with partial
 # pivoting; transpose solves the adjoint system instead
 proc vicsize::engine::solve {size conductance capacitance omega right {transpose 0}} {
-    set real {}
-    set imaginary {}
-    for {set r 0} {$r < $size} {incr r} {
+    return [respond [prepare [list $size $conductance $capacitance] $transpose] $omega $right]
+}
+
+# Cut the matrices into rows, or columns for transpose, and find where
+# G + jwC can be nonzero at any frequency
+proc vicsize::engine::prepare {matrices {transpose 0}} {
+    lassign $matrices size conductance capacitance
+    set conductance [rows $size $conductance $transpose]
+    set capacitance [rows $size $capacitance $transpose]
+    set pattern [lmap row_conductance $conductance row_capacitance $capacitance {
+        nonzero $row_conductance $row_capacitance 0
+    }]
+    return [list $conductance $capacitance $pattern]
+}
+
+# Cut a row-major matrix into a list of rows, or of columns for transpose
+proc vicsize::engine::rows {size matrix {transpose 0}} {
+    set rows {}
+    if {$transpose} {
         for {set c 0} {$c < $size} {incr c} {
-            set position [expr {$transpose ? $c * $size + $r : $r * $size + $c}]
-            lappend real [lindex $conductance $position]
-            lappend imaginary [expr {$omega * [lindex $capacitance $position]}]
+            set row {}
+            for {set r $c} {$r < $size * $size} {incr r $size} {
+                lappend row [lindex $matrix $r]
+            }
+            lappend rows $row
+        }
+    } else {
+        for {set r 0} {$r < $size * $size} {incr r $size} {
+            lappend rows [lrange $matrix $r [expr {$r + $size - 1}]]
         }
     }
+    return $rows
+}
+
+# Columns from start on where a complex row is not zero, in order
+proc vicsize::engine::nonzero {real imaginary start} {
+    set columns [concat [lsearch -all -not -exact -real -start $start $real 0.0] \
+        [lsearch -all -not -exact -real -start $start $imaginary 0.0]]
+    return [lsort -integer -unique $columns]
+}
+
+# Solve a prepared system at one angular frequency. A compiled program of
+# the pattern and a pivot order is tried first; when its pivots are not
+# the ones that elimination would pick, elimination runs and its order is
+# compiled for the next frequencies.
+proc vicsize::engine::respond {system omega right} {
+    variable programs
+    lassign $system conductance capacitance pattern
+    set key [list $pattern [lsearch -all -not -exact -real $right 0.0]]
+    if {[info exists programs($key)]} {
+        set tried 0
+        foreach program $programs($key) {
+            set solution [$program $conductance $capacitance $omega $right]
+            if {[llength $solution]} {
+                if {$tried} {
+                    set programs($key) [linsert [lreplace $programs($key) $tried $tried] 0 $program]
+                }
+                return $solution
+            }
+            incr tried
+        }
+    }
+    set imaginary [lmap row $capacitance {
+        lmap value $row {expr {$omega * $value}}
+    }]
+    lassign [eliminate $conductance $imaginary $right] x_real x_imaginary pivots
+
+    # Keep a few programs per pattern, and forget them all past a bound
+    if {[array size programs] > 32} {
+        forget_programs
+    }
+    if {![info exists programs($key)] || [llength $programs($key)] < 8} {
+        set programs($key) [linsert [expr {[info exists programs($key)] ? $programs($key) : {}}] 0 \
+            [compile $pattern [lindex $key 1] $pivots]]
+    }
+    return [list $x_real $x_imaginary]
+}
+
+proc vicsize::engine::forget_programs {} {
+    variable programs
+    foreach {key names} [array get programs] {
+        foreach name $names {
+            rename $name {}
+        }
+    }
+    array unset programs
+}
+
+# Eliminate with partial pivoting on lists of rows of the real and
+# imaginary parts, the right side real. Entries that are zero are passed
+# over, because they change no other entry. Answers the solution and the
+# pivot picked at each column.
+proc vicsize::engine::eliminate {real imaginary right} {
+    set size [llength $real]
     set b_real $right
     set b_imaginary [lrepeat $size 0.0]
+    set pivots {}
     for {set k 0} {$k < $size} {incr k} {
 
-        # Pick the largest pivot of the column
+        # Pick the largest pivot of the column, the first of equals
         set pivot $k
         set best -1.0
-        for {set r $k} {$r < $size} {incr r} {
-            set position [expr {$r * $size + $k}]
-            set magnitude [expr {abs([lindex $real $position]) + abs([lindex $imaginary $position])}]
+        set r $k
+        foreach row_real [lrange $real $k end] row_imaginary [lrange $imaginary $k end] {
+            set ar [lindex $row_real $k]
+            set ai [lindex $row_imaginary $k]
+            set magnitude [expr {($ar < 0.0 ? -$ar : $ar) + ($ai < 0.0 ? -$ai : $ai)}]
             if {$magnitude > $best} {
                 set best $magnitude
                 set pivot $r
             }
+            incr r
         }
         if {$best <= 0.0} {
             error "the small-signal network is singular at column $k"
         }
+        lappend pivots $pivot
         if {$pivot != $k} {
-            for {set c 0} {$c < $size} {incr c} {
-                set a [expr {$k * $size + $c}]
-                set b [expr {$pivot * $size + $c}]
-                set swap [lindex $real $a]
-                lset real $a [lindex $real $b]
-                lset real $b $swap
-                set swap [lindex $imaginary $a]
-                lset imaginary $a [lindex $imaginary $b]
-                lset imaginary $b $swap
+            foreach name {real imaginary b_real b_imaginary} {
+                set swap [lindex [set $name] $k]
+                lset $name $k [lindex [set $name] $pivot]
+                lset $name $pivot $swap
             }
-            set swap [lindex $b_real $k]
-            lset b_real $k [lindex $b_real $pivot]
-            lset b_real $pivot $swap
-            set swap [lindex $b_imaginary $k]
-            lset b_imaginary $k [lindex $b_imaginary $pivot]
-            lset b_imaginary $pivot $swap
         }
 
         # Eliminate below the pivot
-        set position [expr {$k * $size + $k}]
-        set pr [lindex $real $position]
-        set pi [lindex $imaginary $position]
+        set source_real [lindex $real $k]
+        set source_imaginary [lindex $imaginary $k]
+        set pr [lindex $source_real $k]
+        set pi [lindex $source_imaginary $k]
         set denominator [expr {$pr * $pr + $pi * $pi}]
+        set columns [nonzero $source_real $source_imaginary $k]
+        set br [lindex $b_real $k]
+        set bi [lindex $b_imaginary $k]
+        set right_zero [expr {$br == 0.0 && $bi == 0.0}]
         for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
-            set position [expr {$r * $size + $k}]
-            set ar [lindex $real $position]
-            set ai [lindex $imaginary $position]
+            set target_real [lindex $real $r]
+            set target_imaginary [lindex $imaginary $r]
+            set ar [lindex $target_real $k]
+            set ai [lindex $target_imaginary $k]
             if {$ar == 0.0 && $ai == 0.0} {
                 continue
             }
             set fr [expr {($ar * $pr + $ai * $pi) / $denominator}]
             set fi [expr {($ai * $pr - $ar * $pi) / $denominator}]
-            for {set c $k} {$c < $size} {incr c} {
-                set source [expr {$k * $size + $c}]
-                set target [expr {$r * $size + $c}]
-                set sr [lindex $real $source]
-                set si [lindex $imaginary $source]
-                lset real $target [expr {[lindex $real $target] - $fr * $sr + $fi * $si}]
-                lset imaginary $target [expr {[lindex $imaginary $target] - $fr * $si - $fi * $sr}]
+
+            # Take the row out of the matrix, so that it is changed in place
+            lset real $r {}
+            lset imaginary $r {}
+            foreach c $columns {
+                set sr [lindex $source_real $c]
+                set si [lindex $source_imaginary $c]
+                lset target_real $c [expr {[lindex $target_real $c] - $fr * $sr + $fi * $si}]
+                lset target_imaginary $c [expr {[lindex $target_imaginary $c] - $fr * $si - $fi * $sr}]
             }
-            set sr [lindex $b_real $k]
-            set si [lindex $b_imaginary $k]
-            lset b_real $r [expr {[lindex $b_real $r] - $fr * $sr + $fi * $si}]
-            lset b_imaginary $r [expr {[lindex $b_imaginary $r] - $fr * $si - $fi * $sr}]
+            lset real $r $target_real
+            lset imaginary $r $target_imaginary
+            if {!$right_zero} {
+                lset b_real $r [expr {[lindex $b_real $r] - $fr * $br + $fi * $bi}]
+                lset b_imaginary $r [expr {[lindex $b_imaginary $r] - $fr * $bi - $fi * $br}]
+            }
         }
     }
 
@@ -554,25 +652,125 @@ proc vicsize::engine::solve {size conductance capacitance omega right {transpose
     set x_real [lrepeat $size 0.0]
     set x_imaginary [lrepeat $size 0.0]
     for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
+        set row_real [lindex $real $r]
+        set row_imaginary [lindex $imaginary $r]
         set sum_real [lindex $b_real $r]
         set sum_imaginary [lindex $b_imaginary $r]
-        for {set c [expr {$r + 1}]} {$c < $size} {incr c} {
-            set position [expr {$r * $size + $c}]
-            set ar [lindex $real $position]
-            set ai [lindex $imaginary $position]
+        foreach c [nonzero $row_real $row_imaginary [expr {$r + 1}]] {
+            set ar [lindex $row_real $c]
+            set ai [lindex $row_imaginary $c]
             set xr [lindex $x_real $c]
             set xi [lindex $x_imaginary $c]
             set sum_real [expr {$sum_real - $ar * $xr + $ai * $xi}]
             set sum_imaginary [expr {$sum_imaginary - $ar * $xi - $ai * $xr}]
         }
-        set position [expr {$r * $size + $r}]
-        set pr [lindex $real $position]
-        set pi [lindex $imaginary $position]
+        set pr [lindex $row_real $r]
+        set pi [lindex $row_imaginary $r]
         set denominator [expr {$pr * $pr + $pi * $pi}]
         lset x_real $r [expr {($sum_real * $pr + $sum_imaginary * $pi) / $denominator}]
         lset x_imaginary $r [expr {($sum_imaginary * $pr - $sum_real * $pi) / $denominator}]
     }
-    return [list $x_real $x_imaginary]
+    return [list $x_real $x_imaginary $pivots]
+}
+
+# Write the elimination of one pattern and pivot order out as a proc over
+# scalar variables, so that a frequency costs only its arithmetic. The
+# steps and their order of operations are those of eliminate. Entries that
+# the pattern holds zero are left out. The proc checks each pivot against
+# the others of its column and answers an empty list when another would
+# be picked, so that eliminate decides.
+proc vicsize::engine::compile {pattern right_pattern pivots} {
+    variable program_count
+    set size [llength $pattern]
+    set lines {}
+
+    # Load the rows, the imaginary part scaled by omega
+    for {set p 0} {$p < $size} {incr p} {
+        set held($p) [lindex $pattern $p]
+        lappend lines "lassign \[lindex \$conductance $p\] [join [lmap c [lsearch -all $pattern *] {string cat r${p}_$c}]]"
+        lappend lines "lassign \[lindex \$capacitance $p\] [join [lmap c [lsearch -all $pattern *] {string cat i${p}_$c}]]"
+        foreach c $held($p) {
+            lappend lines "set i${p}_$c \[expr {\$omega * \$i${p}_$c}\]"
+        }
+        set right_held($p) [expr {$p in $right_pattern}]
+        lappend lines "set w$p 0.0"
+    }
+    lappend lines "lassign \$right [join [lmap c [lsearch -all $pattern *] {string cat u$c}]]"
+
+    set order [lsearch -all $pattern *]
+    for {set k 0} {$k < $size} {incr k} {
+
+        # Check the pivot against the other rows of the column
+        set chosen [lindex $order [lindex $pivots $k]]
+        set candidates {}
+        for {set position $k} {$position < $size} {incr position} {
+            set q [lindex $order $position]
+            if {$k in $held($q)} {
+                lappend candidates $q $position
+                lappend lines "set m$q \[expr {(\$r${q}_$k < 0.0 ? -\$r${q}_$k : \$r${q}_$k)\
+                    + (\$i${q}_$k < 0.0 ? -\$i${q}_$k : \$i${q}_$k)}\]"
+            }
+        }
+        lappend lines "if {!(\$m$chosen > 0.0)} {return {}}"
+        foreach {q position} $candidates {
+            if {$q == $chosen} {
+                continue
+            }
+            set test [expr {$position < [lindex $pivots $k] ? ">" : ">="}]
+            lappend lines "if {!(\$m$chosen $test \$m$q)} {return {}}"
+        }
+        set swap [lindex $order $k]
+        lset order $k $chosen
+        lset order [lindex $pivots $k] $swap
+
+        # Eliminate the other rows of the column
+        set p $chosen
+        lappend lines "set d \[expr {\$r${p}_$k * \$r${p}_$k + \$i${p}_$k * \$i${p}_$k}\]"
+        foreach {q position} $candidates {
+            if {$q == $chosen} {
+                continue
+            }
+            lappend lines "set fr \[expr {(\$r${q}_$k * \$r${p}_$k + \$i${q}_$k * \$i${p}_$k) / \$d}\]"
+            lappend lines "set fi \[expr {(\$i${q}_$k * \$r${p}_$k - \$r${q}_$k * \$i${p}_$k) / \$d}\]"
+            foreach c $held($p) {
+                if {$c <= $k} {
+                    continue
+                }
+                lappend lines "set r${q}_$c \[expr {\$r${q}_$c - \$fr * \$r${p}_$c + \$fi * \$i${p}_$c}\]"
+                lappend lines "set i${q}_$c \[expr {\$i${q}_$c - \$fr * \$i${p}_$c - \$fi * \$r${p}_$c}\]"
+                if {$c ni $held($q)} {
+                    lappend held($q) $c
+                }
+            }
+            if {$right_held($p)} {
+                lappend lines "set u$q \[expr {\$u$q - \$fr * \$u$p + \$fi * \$w$p}\]"
+                lappend lines "set w$q \[expr {\$w$q - \$fr * \$w$p - \$fi * \$u$p}\]"
+                set right_held($q) 1
+            }
+        }
+    }
+
+    # Substitute back
+    for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
+        set p [lindex $order $r]
+        lappend lines "set sr \$u$p" "set si \$w$p"
+        foreach c [lsort -integer $held($p)] {
+            if {$c <= $r} {
+                continue
+            }
+            lappend lines "set sr \[expr {\$sr - \$r${p}_$c * \$x$c + \$i${p}_$c * \$y$c}\]"
+            lappend lines "set si \[expr {\$si - \$r${p}_$c * \$y$c - \$i${p}_$c * \$x$c}\]"
+        }
+        lappend lines "set d \[expr {\$r${p}_$r * \$r${p}_$r + \$i${p}_$r * \$i${p}_$r}\]"
+        lappend lines "set x$r \[expr {(\$sr * \$r${p}_$r + \$si * \$i${p}_$r) / \$d}\]"
+        lappend lines "set y$r \[expr {(\$si * \$r${p}_$r - \$sr * \$i${p}_$r) / \$d}\]"
+    }
+    set columns [lsearch -all $pattern *]
+    lappend lines "return \[list \[list [join [lmap c $columns {string cat \$x$c}]]\]\
+        \[list [join [lmap c $columns {string cat \$y$c}]]\]\]"
+    set name [namespace current]::program[incr program_count]
+    proc $name {conductance capacitance omega right} [join $lines \n]
+    return $name
 }
 
 # Forward response of every net to the photocurrent at one frequency
@@ -591,6 +789,17 @@ proc vicsize::engine::adjoint {network matrices frequency} {
     set right [lrepeat $size 0.0]
     lset right [dict get $network index OUT] 1.0
     return [solve $size $conductance $capacitance [expr {2.0 * $pi * $frequency}] $right 1]
+}
+
+# Forward response at one frequency of a prepared system, kept for the
+# evaluation being run because the sweeps come back to the same points
+proc vicsize::engine::response {system right frequency} {
+    variable pi
+    variable responses
+    if {![info exists responses($frequency)]} {
+        set responses($frequency) [respond $system [expr {2.0 * $pi * $frequency}] $right]
+    }
+    return $responses($frequency)
 }
 
 # Read one net of a solution as a complex pair
@@ -665,21 +874,26 @@ proc vicsize::engine::evaluate {setup conditions iph} {
     variable noise_start
     variable photodiode
     variable pi
+    variable responses
     set op [operating_point $setup $conditions $iph]
     set network [network $setup $conditions $op]
     set matrices [matrices $network]
+    set system [prepare $matrices]
+    set right [lrepeat [lindex $matrices 0] 0.0]
+    lset right [dict get $network index IN] 1.0
+    array unset responses
 
     # Transimpedance over the sweep
     set grid [grid $sweep_start $sweep_stop $sweep_points]
-    set zt_of [list apply {{network matrices frequency} {
+    set zt_of [list apply {{network system right frequency} {
         expr {sqrt([vicsize::engine::abs2 [vicsize::engine::net_value $network \
-            [vicsize::engine::forward $network $matrices $frequency] OUT]])}
-    }} $network $matrices]
-    set in_of [list apply {{network matrices frequency} {
+            [vicsize::engine::response $system $right $frequency] OUT]])}
+    }} $network $system $right]
+    set in_of [list apply {{network system right frequency} {
         expr {sqrt([vicsize::engine::abs2 [vicsize::engine::net_value $network \
-            [vicsize::engine::forward $network $matrices $frequency] IN]])}
-    }} $network $matrices]
-    set reference [forward $network $matrices $reference_frequency]
+            [vicsize::engine::response $system $right $frequency] IN]])}
+    }} $network $system $right]
+    set reference [response $system $right $reference_frequency]
     set zt0 [expr {sqrt([abs2 [net_value $network $reference OUT]])}]
     set in0 [expr {sqrt([abs2 [net_value $network $reference IN]])}]
     set peak $zt0
@@ -690,7 +904,7 @@ proc vicsize::engine::evaluate {setup conditions iph} {
     set input_pole [corner_frequency $in_of $in0 $grid]
 
     # Input impedance of the cell at the -3 dB frequency, photodiode removed
-    lassign [net_value $network [forward $network $matrices $bandwidth] IN] vr vi
+    lassign [net_value $network [response $system $right $bandwidth] IN] vr vi
     set omega [expr {2.0 * $pi * $bandwidth}]
     set ir [expr {1.0 + $omega * $photodiode * $vi}]
     set ii [expr {-$omega * $photodiode * $vr}]
@@ -700,7 +914,7 @@ proc vicsize::engine::evaluate {setup conditions iph} {
     set re [dict get $op devices Q1 re]
     set emitter_resistance {}
     foreach frequency [list $reference_frequency 3.5e9] {
-        set solution [forward $network $matrices $frequency]
+        set solution [response $system $right $frequency]
         lassign [net_value $network $solution IN] vr vi
         lassign [net_value $network $solution Q1.e] er ei
         set cr [expr {($vr - $er) / $re}]
@@ -714,6 +928,7 @@ proc vicsize::engine::evaluate {setup conditions iph} {
     dict for {name density} $shares {
         set total [expr {$total + $density}]
     }
+    array unset responses
 
     return [dict create op $op network $network iph $iph \
         zt_dbohm [expr {20.0 * log10($zt0)}] bw_ghz [expr {$bandwidth / 1e9}] \
@@ -730,29 +945,84 @@ proc vicsize::engine::evaluate {setup conditions iph} {
 # on a log-spaced grid
 proc vicsize::engine::noise_shares {network matrices start stop} {
     variable sweep_points
-    set shares [dict create]
+    variable pi
+    set system [prepare $matrices 1]
+    set index [dict get $network index]
+    set right [lrepeat [lindex $matrices 0] 0.0]
+    lset right [dict get $index OUT] 1.0
+    set input [dict get $index IN]
+
+    # Number the devices in the order of their first source, and find the
+    # position of every source's nets, -1 at AC ground
+    set names {}
+    set sources {}
+    foreach source [dict get $network noise] {
+        lassign $source name plus minus white flicker
+        set slot [lsearch -exact $names $name]
+        if {$slot < 0} {
+            set slot [llength $names]
+            lappend names $name
+        }
+        set ends [lmap net [list $plus $minus] {
+            expr {[dict exists $index $net] ? [dict get $index $net] : -1}
+        }]
+        lappend sources $slot {*}$ends $white $flicker
+    }
+
+    set shares {}
     set previous_frequency ""
     foreach frequency [grid $start $stop $sweep_points] {
-        set solution [adjoint $network $matrices $frequency]
-        set gain [abs2 [net_value $network $solution IN]]
-        set densities [dict create]
-        foreach source [dict get $network noise] {
-            lassign $source name plus minus white flicker
-            lassign [net_value $network $solution $plus] ar ai
-            lassign [net_value $network $solution $minus] br bi
+        lassign [respond $system [expr {2.0 * $pi * $frequency}] $right] real imaginary
+        set vr [lindex $real $input]
+        set vi [lindex $imaginary $input]
+        set gain [expr {$vr * $vr + $vi * $vi}]
+        set densities {}
+        foreach {slot plus minus white flicker} $sources {
+            if {$plus < 0} {
+                set ar 0.0
+                set ai 0.0
+            } else {
+                set ar [lindex $real $plus]
+                set ai [lindex $imaginary $plus]
+            }
+            if {$minus < 0} {
+                set br 0.0
+                set bi 0.0
+            } else {
+                set br [lindex $real $minus]
+                set bi [lindex $imaginary $minus]
+            }
             set transfer [expr {(($ar - $br) ** 2 + ($ai - $bi) ** 2) / $gain}]
-            add densities $name [expr {$white * (1.0 + $flicker / $frequency) * $transfer}]
+            set density [expr {$white * (1.0 + $flicker / $frequency) * $transfer}]
+            if {$slot < [llength $densities]} {
+                lset densities $slot [expr {[lindex $densities $slot] + $density}]
+            } else {
+                lappend densities $density
+            }
         }
         if {$previous_frequency ne ""} {
             set width [expr {$frequency - $previous_frequency}]
-            dict for {name density} $densities {
-                add shares $name [expr {0.5 * $width * ($density + [dict get $previous $name])}]
+            set slot 0
+            foreach density $densities earlier $previous {
+                set share [expr {0.5 * $width * ($density + $earlier)}]
+                if {$slot < [llength $shares]} {
+                    lset shares $slot [expr {[lindex $shares $slot] + $share}]
+                } else {
+                    lappend shares $share
+                }
+                incr slot
             }
         }
         set previous $densities
         set previous_frequency $frequency
     }
-    return [dict map {name integral} $shares {expr {$integral / ($stop - $start) * 1e24}}]
+    set result [dict create]
+    foreach name $names integral $shares {
+        if {$integral ne ""} {
+            dict set result $name [expr {$integral / ($stop - $start) * 1e24}]
+        }
+    }
+    return $result
 }
 
 # Closed-form stage figures after the reference paper's equations, with
