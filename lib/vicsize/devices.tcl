@@ -6,6 +6,10 @@ namespace eval vicsize::devices {
     variable cache
     array set cache {}
 
+    # Weights of all axes but the last, by table and values
+    variable partial
+    array set partial {}
+
     # Both heads of an rppd body (Ohm um), the kit card's rzspec at each end
     variable rppd_heads 70.0
 
@@ -17,8 +21,10 @@ namespace eval vicsize::devices {
 proc vicsize::devices::use {folder} {
     variable tables_dir
     variable cache
+    variable partial
     if {[file normalize $folder] ne [file normalize $tables_dir]} {
         array unset cache
+        array unset partial
     }
     set tables_dir $folder
 }
@@ -81,26 +87,58 @@ proc vicsize::devices::index {table} {
     foreach column [dict get $table columns] {
         dict set positions $column [lsearch -exact [dict get $table columns] $column]
     }
-    set reciprocal [lmap axis $axes {expr {$axis eq "l_um"}}]
+
+    # Take the logarithm of the currents once, for interpolation in it
+    set logarithms [dict create]
+    foreach column {id_w ic} {
+        if {[dict exists $positions $column]} {
+            set at [dict get $positions $column]
+            dict set logarithms $column [lmap row $rows {
+                set value [lindex $row $at]
+                expr {log($value > 1e-30 ? $value : 1e-30)}
+            }]
+        }
+    }
+    set layout [lmap axis $axes stride_axis $strides values $grids {
+        list $axis $stride_axis $values [expr {[llength $values] - 1}] [lindex $values 0] [lindex $values end] \
+            [expr {$axis eq "l_um"}]
+    }]
     return [dict create path [dict get $table path] header [dict get $table header] axes $axes \
-        axis_values [dict get $table axis_values] strides $strides rows $rows positions $positions \
-        grids $grids reciprocal $reciprocal]
+        axis_values [dict get $table axis_values] strides $strides rows $rows positions $positions layout $layout \
+        logarithms $logarithms]
 }
 
 # Weight the grid points around a point: a flat list of row position and
 # weight, the first axis varying slowest
 proc vicsize::devices::weights {table point} {
-    set weights {0 1.0}
-    foreach axis [dict get $table axes] stride [dict get $table strides] values [dict get $table grids] \
-            reciprocal [dict get $table reciprocal] {
-        set value [dict get $point $axis]
-        set last [expr {[llength $values] - 1}]
-        set low [lindex $values 0]
-        set high [lindex $values end]
+    return [weights_at $table [lmap axis [dict get $table axes] {dict get $point $axis}]]
+}
+
+# Weight the grid points around the values of every axis in order. The
+# weights of all axes but the last are kept by table and values, because
+# a search moves one or two voltages and holds the rest.
+proc vicsize::devices::weights_at {table values} {
+    variable partial
+    set key "[dict get $table path] [lrange $values 0 end-1]"
+    if {![info exists partial($key)]} {
+        if {[array size partial] > 20000} {
+            array unset partial
+        }
+        set partial($key) [extend $table {0 1.0} [lrange [dict get $table layout] 0 end-1] \
+            [lrange $values 0 end-1]]
+    }
+    return [extend $table $partial($key) [lrange [dict get $table layout] end end] [lrange $values end end]]
+}
+
+# Carry weights over further axes, each laid out as its name, stride,
+# grid, last index, ends and whether it is interpolated in 1/value
+proc vicsize::devices::extend {table weights layout values} {
+    foreach axis_layout $layout value $values {
+        lassign $axis_layout axis stride grid last low high reciprocal
         if {$value < $low - 1e-9 || $value > $high + 1e-9} {
             error "the point $axis = $value lies outside the grid of [dict get $table path] ($low to $high)"
         }
-        set index [lsearch -sorted -real -bisect $values $value]
+        set index [lsearch -sorted -real -bisect $grid $value]
         if {$index < 0} {
             set index 0
         }
@@ -111,8 +149,8 @@ proc vicsize::devices::weights {table point} {
                 lappend next [expr {$position + $offset}] [expr {$weight * 1.0}]
             }
         } else {
-            set left [lindex $values $index]
-            set right [lindex $values $index+1]
+            set left [lindex $grid $index]
+            set right [lindex $grid $index+1]
             if {$reciprocal} {
                 set fraction [expr {(1.0 / $value - 1.0 / $left) / (1.0 / $right - 1.0 / $left)}]
             } else {
@@ -120,12 +158,13 @@ proc vicsize::devices::weights {table point} {
             }
             set remainder [expr {1.0 - $fraction}]
             set offset [expr {$stride * $index}]
+            set offset_right [expr {$offset + $stride}]
             foreach {position weight} $weights {
                 if {$remainder > 0.0} {
                     lappend next [expr {$position + $offset}] [expr {$weight * $remainder}]
                 }
                 if {$fraction > 0.0} {
-                    lappend next [expr {$position + $offset + $stride}] [expr {$weight * $fraction}]
+                    lappend next [expr {$position + $offset_right}] [expr {$weight * $fraction}]
                 }
             }
         }
@@ -139,56 +178,63 @@ proc vicsize::devices::weights {table point} {
 # VGS and VBE below strong inversion. Length is interpolated in 1/L,
 # in which the current and gm are nearly linear.
 proc vicsize::devices::interpolate {table point columns {logs {}}} {
-    set weights [weights $table $point]
+    return [interpolate_at $table [lmap axis [dict get $table axes] {dict get $point $axis}] $columns $logs]
+}
+
+# Interpolate at the values of every axis in order
+proc vicsize::devices::interpolate_at {table values columns {logs {}}} {
+    set weights [weights_at $table $values]
     set rows [dict get $table rows]
     set positions [dict get $table positions]
-    set result {}
 
-    # Sum a few columns one by one
-    if {[llength $columns] <= 4} {
-        foreach column $columns {
-            set at [dict get $positions $column]
-            set sum 0.0
-            if {$column in $logs} {
+    # Sum whole rows for many columns, each column in the order of the weights
+    if {[llength $columns] > 4} {
+        lassign $weights position weight
+        set sums [lmap value [lindex $rows $position] {expr {0.0 + $weight * $value}}]
+        foreach {position weight} [lrange $weights 2 end] {
+            set sums [lmap sum $sums value [lindex $rows $position] {expr {$sum + $weight * $value}}]
+        }
+    }
+
+    set result {}
+    foreach column $columns {
+        set at [dict get $positions $column]
+        set sum 0.0
+        if {$column in $logs} {
+            if {[dict exists $table logarithms $column]} {
+                set logarithms [dict get $table logarithms $column]
+                foreach {position weight} $weights {
+                    set sum [expr {$sum + $weight * [lindex $logarithms $position]}]
+                }
+            } else {
                 foreach {position weight} $weights {
                     set value [lindex $rows $position $at]
                     set sum [expr {$sum + $weight * log($value > 1e-30 ? $value : 1e-30)}]
                 }
-                lappend result $column [expr {exp($sum)}]
-            } else {
-                foreach {position weight} $weights {
-                    set sum [expr {$sum + $weight * [lindex $rows $position $at]}]
-                }
-                lappend result $column $sum
-            }
-        }
-        return $result
-    }
-
-    # Sum whole rows for many columns, each column in the order of the weights
-    lassign $weights position weight
-    set sums [lmap value [lindex $rows $position] {expr {0.0 + $weight * $value}}]
-    foreach {position weight} [lrange $weights 2 end] {
-        set sums [lmap sum $sums value [lindex $rows $position] {expr {$sum + $weight * $value}}]
-    }
-    foreach column $columns {
-        set at [dict get $positions $column]
-        if {$column in $logs} {
-            set sum 0.0
-            foreach {position weight} $weights {
-                set value [lindex $rows $position $at]
-                set sum [expr {$sum + $weight * log($value > 1e-30 ? $value : 1e-30)}]
             }
             lappend result $column [expr {exp($sum)}]
-        } else {
+        } elseif {[info exists sums]} {
             lappend result $column [lindex $sums $at]
+        } else {
+            foreach {position weight} $weights {
+                set sum [expr {$sum + $weight * [lindex $rows $position $at]}]
+            }
+            lappend result $column $sum
         }
     }
     return $result
 }
 
-# Check a MOS size and clamp its bias into the tables: the table point,
-# the current scale for a VDS below the grid, the clamped names and the
+# Stop a caller whose table has other axes than it passes values for
+proc vicsize::devices::axes {table expected} {
+    if {[dict get $table axes] ne $expected} {
+        error "table [dict get $table path] has the axes [dict get $table axes], not $expected"
+    }
+    return $table
+}
+
+# Check a MOS size and clamp its bias into the tables: the table point
+# (l_um, vsb_v, vgs_v, vds_v), the current scale for a VDS below the grid, the clamped names and the
 # clamped VGS, VDS and VSB
 proc vicsize::devices::mos_point {model size vgs vds vsb} {
     set wf [dict get $size wf]
@@ -218,7 +264,7 @@ proc vicsize::devices::mos_point {model size vgs vds vsb} {
         set vsb [expr {min(max($vsb, 0.0), 0.4)}]
         lappend clamped vsb
     }
-    return [list [list l_um $length vsb_v $vsb vgs_v $vgs vds_v $vds] $scale $clamped $vgs $vds $vsb]
+    return [list [list $length $vsb $vgs $vds] $scale $clamped $vgs $vds $vsb]
 }
 
 # Blend the two finger-width tables of a MOS at a point: per column the
@@ -231,7 +277,8 @@ proc vicsize::devices::mos_blend {corner model wf point columns} {
         if {$weight <= 0.0} {
             continue
         }
-        set row [interpolate [table ${model}_wf$table_wf $corner] $point $columns id_w]
+        set table [axes [table ${model}_wf$table_wf $corner] {l_um vsb_v vgs_v vds_v}]
+        set row [interpolate_at $table $point $columns id_w]
         if {$first} {
             set values [lmap column $columns {
                 set value [dict get $row $column]
@@ -334,10 +381,10 @@ proc vicsize::devices::mos_resistor {corner model size vgs} {
 # Evaluate the npn at VBE and VCE. Below the grid's VBE the collector
 # current falls exponentially at the edge's gm/IC, so a solver can bracket.
 proc vicsize::devices::npn {corner nx vbe vce} {
-    set table [table npn13G2 $corner]
+    set table [axes [table npn13G2 $corner] {nx vce_v vbe_v}]
     lassign [npn_point $table $vbe $vce] vbe vce excess clamped
     set columns {ic gm_ic beta go ft cpi cmu ccs rb re ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im}
-    set row [interpolate $table [list nx $nx vce_v $vce vbe_v $vbe] $columns ic]
+    set row [interpolate_at $table [list $nx $vce $vbe] $columns ic]
     set ic [expr {[dict get $row ic] * exp([dict get $row gm_ic] * $excess)}]
     dict set row ic $ic
     dict set row gm [expr {[dict get $row gm_ic] * $ic}]
@@ -349,9 +396,9 @@ proc vicsize::devices::npn {corner nx vbe vce} {
 
 # Collector and base current of the npn alone, in the same steps as npn
 proc vicsize::devices::npn_currents {corner nx vbe vce} {
-    set table [table npn13G2 $corner]
+    set table [axes [table npn13G2 $corner] {nx vce_v vbe_v}]
     lassign [npn_point $table $vbe $vce] vbe vce excess
-    set row [interpolate $table [list nx $nx vce_v $vce vbe_v $vbe] {ic gm_ic beta} ic]
+    set row [interpolate_at $table [list $nx $vce $vbe] {ic gm_ic beta} ic]
     set ic [expr {[dict get $row ic] * exp([dict get $row gm_ic] * $excess)}]
     return [list $ic [expr {$ic / [dict get $row beta]}]]
 }
