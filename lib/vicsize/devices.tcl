@@ -115,10 +115,14 @@ proc vicsize::devices::weights {table point} {
 }
 
 # Weight the grid points around the values of every axis in order. The
-# weights of all axes but the last are kept by table and values, because
-# a search moves one or two voltages and holds the rest.
+# weights of all axes but the last are kept by table and the text of the
+# values, because a search moves one or two voltages and holds the rest.
+# The text names a double exactly only at the default tcl_precision of 0.
 proc vicsize::devices::weights_at {table values} {
     variable partial
+    if {$::tcl_precision != 0} {
+        return [extend $table {0 1.0} [dict get $table layout] $values]
+    }
     set key "[dict get $table path] [lrange $values 0 end-1]"
     if {![info exists partial($key)]} {
         if {[array size partial] > 20000} {
@@ -226,16 +230,16 @@ proc vicsize::devices::interpolate_at {table values columns {logs {}}} {
 }
 
 # Stop a caller whose table has other axes than it passes values for
-proc vicsize::devices::axes {table expected} {
+proc vicsize::devices::require_axes {table expected} {
     if {[dict get $table axes] ne $expected} {
         error "table [dict get $table path] has the axes [dict get $table axes], not $expected"
     }
     return $table
 }
 
-# Check a MOS size and clamp its bias into the tables: the table point
-# (l_um, vsb_v, vgs_v, vds_v), the current scale for a VDS below the grid, the clamped names and the
-# clamped VGS, VDS and VSB
+# Check a MOS size and clamp its bias into the tables. Answers the table
+# point (l_um, vsb_v, vgs_v, vds_v), the current scale for a VDS below the
+# grid, the clamped names and the clamped VGS, VDS and VSB.
 proc vicsize::devices::mos_point {model size vgs vds vsb} {
     set wf [dict get $size wf]
     set length [dict get $size l]
@@ -277,7 +281,7 @@ proc vicsize::devices::mos_blend {corner model wf point columns} {
         if {$weight <= 0.0} {
             continue
         }
-        set table [axes [table ${model}_wf$table_wf $corner] {l_um vsb_v vgs_v vds_v}]
+        set table [require_axes [table ${model}_wf$table_wf $corner] {l_um vsb_v vgs_v vds_v}]
         set row [interpolate_at $table $point $columns id_w]
         if {$first} {
             set values [lmap column $columns {
@@ -381,7 +385,7 @@ proc vicsize::devices::mos_resistor {corner model size vgs} {
 # Evaluate the npn at VBE and VCE. Below the grid's VBE the collector
 # current falls exponentially at the edge's gm/IC, so a solver can bracket.
 proc vicsize::devices::npn {corner nx vbe vce} {
-    set table [axes [table npn13G2 $corner] {nx vce_v vbe_v}]
+    set table [require_axes [table npn13G2 $corner] {nx vce_v vbe_v}]
     lassign [npn_point $table $vbe $vce] vbe vce excess clamped
     set columns {ic gm_ic beta go ft cpi cmu ccs rb re ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im}
     set row [interpolate_at $table [list $nx $vce $vbe] $columns ic]
@@ -396,7 +400,7 @@ proc vicsize::devices::npn {corner nx vbe vce} {
 
 # Collector and base current of the npn alone, in the same steps as npn
 proc vicsize::devices::npn_currents {corner nx vbe vce} {
-    set table [axes [table npn13G2 $corner] {nx vce_v vbe_v}]
+    set table [require_axes [table npn13G2 $corner] {nx vce_v vbe_v}]
     lassign [npn_point $table $vbe $vce] vbe vce excess
     set row [interpolate_at $table [list $nx $vce $vbe] {ic gm_ic beta} ic]
     set ic [expr {[dict get $row ic] * exp([dict get $row gm_ic] * $excess)}]

@@ -191,7 +191,13 @@ proc vicsize::engine::npn_currents {state name vbe vce} {
 proc vicsize::engine::operating_point {setup conditions iph} {
     variable memo
     array unset memo
-    set state [dict create corner $conditions sizing [dict get $setup sizing] models {} memo 1]
+    set state [dict create corner $conditions sizing [dict get $setup sizing] models {}]
+
+    # Remember device answers by the text of their voltages, which names a
+    # double exactly only at the default tcl_precision of 0
+    if {$::tcl_precision == 0} {
+        dict set state memo 1
+    }
     foreach {name model role nets} $vicsize::tia::devices {
         dict set state models $name $model
     }
@@ -562,6 +568,7 @@ proc vicsize::engine::respond {system omega right} {
     return [list $x_real $x_imaginary]
 }
 
+# Delete every compiled program
 proc vicsize::engine::forget_programs {} {
     variable programs
     foreach {key names} [array get programs] {
@@ -675,99 +682,103 @@ proc vicsize::engine::eliminate {real imaginary right} {
 
 # Write the elimination of one pattern and pivot order out as a proc over
 # scalar variables, so that a frequency costs only its arithmetic. The
-# steps and their order of operations are those of eliminate. Entries that
-# the pattern holds zero are left out. The proc checks each pivot against
-# the others of its column and answers an empty list when another would
-# be picked, so that eliminate decides.
+# steps and their order of operations are those of eliminate, and entries
+# that the pattern holds at zero are left out. Variable rP_C and iP_C hold
+# the entry of physical row P and column C, uP and wP the right side, xC
+# and yC the solution. The proc checks each pivot against the other rows
+# of its column and answers an empty list when eliminate would pick
+# another.
 proc vicsize::engine::compile {pattern right_pattern pivots} {
     variable program_count
     set size [llength $pattern]
+    set all {}
+    for {set c 0} {$c < $size} {incr c} {
+        lappend all $c
+    }
     set lines {}
 
     # Load the rows, the imaginary part scaled by omega
-    for {set p 0} {$p < $size} {incr p} {
+    foreach p $all {
         set held($p) [lindex $pattern $p]
-        lappend lines "lassign \[lindex \$conductance $p\] [join [lmap c [lsearch -all $pattern *] {string cat r${p}_$c}]]"
-        lappend lines "lassign \[lindex \$capacitance $p\] [join [lmap c [lsearch -all $pattern *] {string cat i${p}_$c}]]"
-        foreach c $held($p) {
-            lappend lines "set i${p}_$c \[expr {\$omega * \$i${p}_$c}\]"
-        }
         set right_held($p) [expr {$p in $right_pattern}]
+        lappend lines "lassign \[lindex \$conductance $p\] [join [lmap c $all {string cat r${p}_$c}]]"
+        lappend lines "lassign \[lindex \$capacitance $p\] [join [lmap c $all {string cat i${p}_$c}]]"
+        foreach c $held($p) {
+            lappend lines [string map [list @P $p @C $c] {set i@P_@C [expr {$omega * $i@P_@C}]}]
+        }
         lappend lines "set w$p 0.0"
     }
-    lappend lines "lassign \$right [join [lmap c [lsearch -all $pattern *] {string cat u$c}]]"
+    lappend lines "lassign \$right [join [lmap c $all {string cat u$c}]]"
 
-    set order [lsearch -all $pattern *]
-    for {set k 0} {$k < $size} {incr k} {
+    set order $all
+    foreach k $all pivot $pivots {
 
         # Check the pivot against the other rows of the column
-        set chosen [lindex $order [lindex $pivots $k]]
-        set candidates {}
+        set p [lindex $order $pivot]
+        set others {}
         for {set position $k} {$position < $size} {incr position} {
             set q [lindex $order $position]
-            if {$k in $held($q)} {
-                lappend candidates $q $position
-                lappend lines "set m$q \[expr {(\$r${q}_$k < 0.0 ? -\$r${q}_$k : \$r${q}_$k)\
-                    + (\$i${q}_$k < 0.0 ? -\$i${q}_$k : \$i${q}_$k)}\]"
-            }
-        }
-        lappend lines "if {!(\$m$chosen > 0.0)} {return {}}"
-        foreach {q position} $candidates {
-            if {$q == $chosen} {
+            if {$k ni $held($q)} {
                 continue
             }
-            set test [expr {$position < [lindex $pivots $k] ? ">" : ">="}]
-            lappend lines "if {!(\$m$chosen $test \$m$q)} {return {}}"
+            lappend lines [string map [list @Q $q @K $k] \
+                {set m@Q [expr {($r@Q_@K < 0.0 ? -$r@Q_@K : $r@Q_@K) + ($i@Q_@K < 0.0 ? -$i@Q_@K : $i@Q_@K)}]}]
+            if {$q != $p} {
+                lappend others $q [expr {$position < $pivot ? ">" : ">="}]
+            }
         }
-        set swap [lindex $order $k]
-        lset order $k $chosen
-        lset order [lindex $pivots $k] $swap
+        lappend lines "if {!(\$m$p > 0.0)} {return {}}"
+        foreach {q test} $others {
+            lappend lines "if {!(\$m$p $test \$m$q)} {return {}}"
+        }
+        lset order $pivot [lindex $order $k]
+        lset order $k $p
 
         # Eliminate the other rows of the column
-        set p $chosen
-        lappend lines "set d \[expr {\$r${p}_$k * \$r${p}_$k + \$i${p}_$k * \$i${p}_$k}\]"
-        foreach {q position} $candidates {
-            if {$q == $chosen} {
-                continue
-            }
-            lappend lines "set fr \[expr {(\$r${q}_$k * \$r${p}_$k + \$i${q}_$k * \$i${p}_$k) / \$d}\]"
-            lappend lines "set fi \[expr {(\$i${q}_$k * \$r${p}_$k - \$r${q}_$k * \$i${p}_$k) / \$d}\]"
+        lappend lines [string map [list @P $p @K $k] {set d [expr {$r@P_@K * $r@P_@K + $i@P_@K * $i@P_@K}]}]
+        foreach {q test} $others {
+            set names [list @P $p @Q $q @K $k]
+            lappend lines [string map $names {set fr [expr {($r@Q_@K * $r@P_@K + $i@Q_@K * $i@P_@K) / $d}]}]
+            lappend lines [string map $names {set fi [expr {($i@Q_@K * $r@P_@K - $r@Q_@K * $i@P_@K) / $d}]}]
             foreach c $held($p) {
                 if {$c <= $k} {
                     continue
                 }
-                lappend lines "set r${q}_$c \[expr {\$r${q}_$c - \$fr * \$r${p}_$c + \$fi * \$i${p}_$c}\]"
-                lappend lines "set i${q}_$c \[expr {\$i${q}_$c - \$fr * \$i${p}_$c - \$fi * \$r${p}_$c}\]"
+                lappend names @C $c
+                lappend lines [string map $names {set r@Q_@C [expr {$r@Q_@C - $fr * $r@P_@C + $fi * $i@P_@C}]}]
+                lappend lines [string map $names {set i@Q_@C [expr {$i@Q_@C - $fr * $i@P_@C - $fi * $r@P_@C}]}]
+                set names [lrange $names 0 end-2]
                 if {$c ni $held($q)} {
                     lappend held($q) $c
                 }
             }
             if {$right_held($p)} {
-                lappend lines "set u$q \[expr {\$u$q - \$fr * \$u$p + \$fi * \$w$p}\]"
-                lappend lines "set w$q \[expr {\$w$q - \$fr * \$w$p - \$fi * \$u$p}\]"
+                lappend lines [string map $names {set u@Q [expr {$u@Q - $fr * $u@P + $fi * $w@P}]}]
+                lappend lines [string map $names {set w@Q [expr {$w@Q - $fr * $w@P - $fi * $u@P}]}]
                 set right_held($q) 1
             }
         }
     }
 
     # Substitute back
-    for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
+    foreach r [lreverse $all] {
         set p [lindex $order $r]
         lappend lines "set sr \$u$p" "set si \$w$p"
         foreach c [lsort -integer $held($p)] {
             if {$c <= $r} {
                 continue
             }
-            lappend lines "set sr \[expr {\$sr - \$r${p}_$c * \$x$c + \$i${p}_$c * \$y$c}\]"
-            lappend lines "set si \[expr {\$si - \$r${p}_$c * \$y$c - \$i${p}_$c * \$x$c}\]"
+            set names [list @P $p @C $c]
+            lappend lines [string map $names {set sr [expr {$sr - $r@P_@C * $x@C + $i@P_@C * $y@C}]}]
+            lappend lines [string map $names {set si [expr {$si - $r@P_@C * $y@C - $i@P_@C * $x@C}]}]
         }
-        lappend lines "set d \[expr {\$r${p}_$r * \$r${p}_$r + \$i${p}_$r * \$i${p}_$r}\]"
-        lappend lines "set x$r \[expr {(\$sr * \$r${p}_$r + \$si * \$i${p}_$r) / \$d}\]"
-        lappend lines "set y$r \[expr {(\$si * \$r${p}_$r - \$sr * \$i${p}_$r) / \$d}\]"
+        set names [list @P $p @R $r]
+        lappend lines [string map $names {set d [expr {$r@P_@R * $r@P_@R + $i@P_@R * $i@P_@R}]}]
+        lappend lines [string map $names {set x@R [expr {($sr * $r@P_@R + $si * $i@P_@R) / $d}]}]
+        lappend lines [string map $names {set y@R [expr {($si * $r@P_@R - $sr * $i@P_@R) / $d}]}]
     }
-    set columns [lsearch -all $pattern *]
-    lappend lines "return \[list \[list [join [lmap c $columns {string cat \$x$c}]]\]\
-        \[list [join [lmap c $columns {string cat \$y$c}]]\]\]"
+    lappend lines "return \[list \[list [join [lmap c $all {string cat \$x$c}]]\]\
+        \[list [join [lmap c $all {string cat \$y$c}]]\]\]"
     set name [namespace current]::program[incr program_count]
     proc $name {conductance capacitance omega right} [join $lines \n]
     return $name
@@ -792,10 +803,15 @@ proc vicsize::engine::adjoint {network matrices frequency} {
 }
 
 # Forward response at one frequency of a prepared system, kept for the
-# evaluation being run because the sweeps come back to the same points
+# evaluation being run because the sweeps come back to the same points.
+# The text of a frequency names it exactly only at the default
+# tcl_precision of 0.
 proc vicsize::engine::response {system right frequency} {
     variable pi
     variable responses
+    if {$::tcl_precision != 0} {
+        return [respond $system [expr {2.0 * $pi * $frequency}] $right]
+    }
     if {![info exists responses($frequency)]} {
         set responses($frequency) [respond $system [expr {2.0 * $pi * $frequency}] $right]
     }
