@@ -125,7 +125,7 @@ proc vicsize::devices::weights_at {table values} {
     }
     set key "[dict get $table path] [lrange $values 0 end-1]"
     if {![info exists partial($key)]} {
-        if {[array size partial] > 20000} {
+        if {[array size partial] > 4096} {
             array unset partial
         }
         set partial($key) [extend $table {0 1.0} [lrange [dict get $table layout] 0 end-1] \
