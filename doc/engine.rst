@@ -187,6 +187,135 @@ The bias filters carry about 1.7 % of the DC transimpedance below 1 MHz. They se
 
 The same run gives 481.1 Ohm at tt and 464.6 Ohm at ff_cold from the ac bench on that netlist, so the transient's eye is 1.12 and 1.13 times 100 uA times the bench transimpedance. In that run the prediction takes about 22 ms a corner once both evaluations are done.
 
+Worst-corner solve
+------------------
+
+``make size`` runs the solve, which chooses the TIA sizing. You can also run it directly:
+
+::
+
+   bin/vicsize size tia [-out build/sizing/tia.sizing.tcl] [-wiring design/tia.wiring.tcl] [-count 400] [-seed 1]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-out``
+     - ``build/sizing/tia.sizing.tcl``
+     - sizing file to write
+   * - ``-wiring``
+     - ``design/tia.wiring.tcl``
+     - wiring table of the last extraction
+   * - ``-config``
+     - ``signoff/rx.toml``
+     - corners and rows
+   * - ``-crossings``
+     - ``signoff/rx-crossings.toml``
+     - range crossings at which the best candidates are ranked
+   * - ``-tables``
+     - ``build/lut``
+     - folder of the lookup tables
+   * - ``-count``
+     - 400
+     - candidates the walk proposes
+   * - ``-seed``
+     - 1
+     - seed of the walk
+
+The netlist and the layout are drawn from the committed ``design/tia.sizing.tcl``. A ``rebuilt`` entry of ``signoff/rx.toml`` holds it equal to ``build/sizing/tia.sizing.tcl``, so after a change to the engine, the tables or the wiring table you rerun ``make size`` and commit the new file with the wiring table that goes with it.
+
+Design variables
+~~~~~~~~~~~~~~~~
+
+The variables are taken on the layout's grid of finger counts and lengths. Every mirror pair keeps one length, so that the tables, not an ideal ratio, give each current at its own drain voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Sets
+     - Grid
+   * - ``nx``
+     - emitters of Q1
+     - 1 to 3
+   * - ``m1``
+     - fingers of M1 (2 um), so Ic1 is about m1/2 x IBIAS
+     - 12 to 24
+   * - ``l1``
+     - length of M1, M1R, MB, MN7 and MBB
+     - 0.4 to 1 um
+   * - ``i4d``
+     - I4D = I3 - Ic1, as the fingers of M3 beyond those that carry Ic1
+     - 1 to 12
+   * - ``l3``
+     - length of M3 and MP0
+     - 0.2 to 0.6 um
+   * - ``m4d``, ``m4``
+     - fingers of M4D and M4, so k = m4/m4d
+     - 1 to 6, 2 to 14
+   * - ``m5``, ``l5``
+     - fingers (1.5 um) and length of M5, so I5
+     - 10 to 40, 0.2 to 0.5 um
+   * - ``m7``, ``l7``
+     - fingers (2 um) and length of M7
+     - 6 to 24, 0.13 to 0.25 um
+   * - ``m8``, ``l8``
+     - fingers (2 um) and length of M8
+     - 3 to 10, 0.13 to 0.25 um
+   * - ``r8``, ``c8``
+     - length of R8 (1 um wide) and of C8 (one 2 um finger)
+     - 1.5 to 8 um, 0.5 to 5 um
+   * - ``rb``, ``r7``
+     - lengths of RB and R7 (0.5 um wide), so the levels of B and G7
+     - 5 to 12 um, 24 to 63 um
+
+The mirror-gate filters, MC and CB keep the sizes of the first hand sizing.
+
+Score
+~~~~~
+
+Each candidate is evaluated at every corner of ``signoff/rx.toml`` at 0 and 100 uA, and the worse level of each figure is kept, as the benches keep it. The rows and their limits are read from ``signoff/rx.limits.toml``: transimpedance, bandwidth, noise, supply current and eye opening. The Monte Carlo row is left to ``signoff run``. Each figure is held with the engine's own error on the side that flatters the candidate, as the accuracy test measured it, as margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Margin
+     - Measured error it covers
+   * - transimpedance
+     - 1 %
+     - the engine reads -0.1 % to -4.0 % under ngspice, so never high
+   * - bandwidth
+     - 1 %
+     - +0.5 % against the extracted netlist at tt; -2.4 % to -7.5 % on the schematic
+   * - noise
+     - 8 %
+     - -2.8 % on the schematic, and 5 % to 8 % under the extracted bench, which counts wire resistance and the channel noise of the MOS capacitors
+   * - supply current
+     - 1 %
+     - +1.2 % to +1.3 %, so never low
+   * - eye opening
+     - 5 %
+     - -0.3 % against a PRBS7 transient without noise; the noise part is compared only with a closed form
+   * - peaking
+     - 0.3 dB
+     - -0.04 dB to -0.27 dB
+
+The operating constraints are IN at least 30 mV over M1's vdsat at every corner and level (DR3), I7 at 100 uA at least half its quiescent value at ss_hot (DR1), M3, M4, M5 and M7 at or above their vdsat at both levels, every MOS filter capacitor at 85 % or more of its capacitance at full VDD, and the peaking row (its limit of 1 dB, with the margin above). M1's current against its finger ratio to M1R times IBIAS is printed at every corner and crossing, and it is not held (see the out-of-reach attempts below).
+
+A candidate scores as a pair: the summed shortfall of every violated constraint and every row that the margins above leave unmet, each as a fraction of its limit, and then the worst margin of any row. Less shortfall ranks first, and at equal shortfall the larger worst margin. The corners are taken in the order ss_hot, ff_cold, tt, sf, fs, and a candidate stops as soon as its score is worse than the walk's bound, because a further corner can only lower it. A candidate whose operating point has no solution ranks last, while any other failure, such as a garbled table, stops the solve.
+
+The solve reads the wiring of the signal nets IN, V1, X, OUT and G8 only, each rounded to 4 fF. The bias nets carry filter capacitors of picofarads, so their wiring moves no figure, while the router changes it by several femtofarads from one sizing to the next. A layout change of a femtofarad or two on a signal net then leaves the walk unchanged, so that size, draw, extract and size again settle on one sizing. Note that the rounding can move V1's capacitance by up to 2 fF of its 45 fF to 50 fF, which is more than the 1 % bandwidth margin covers.
+
+Search
+~~~~~~
+
+The walk starts from the first hand sizing's point, which is coded in ``lib/vicsize/size.tcl``, so the committed file never feeds the solve. Each of the ``-count`` candidates moves one variable by one grid step, or two variables with a chance of 0.3, drawn by Tcl's ``rand()`` after ``srand`` with the seed. A move is kept when it scores no worse than the current point by more than a threshold, which falls from 0.04 to zero over the count, and the best point so far is kept aside. A candidate already seen is not evaluated again. The four best points then go to the crossings of ``signoff/rx-crossings.toml``, where every binding row is judged without the margins, and a point that misses fewer of them there ranks first. The same seed, count, tables and wiring table give the same file byte for byte.
+
+When a row or constraint stays unmet, the solve still writes the best point, lists every unmet row with its best value and corner, and exits with status 3. ``make size`` records the status in ``build/sizing/status`` and goes on, so ``signoff run`` ends OPEN on the pending rows. Any other status, such as a garbled or missing table, stops ``make size`` and writes no file.
+
 Accuracy
 --------
 

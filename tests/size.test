@@ -165,6 +165,16 @@ test unmet-1.3 {a violated constraint is named with its corner} -body {
     vicsize::size::unmet $rows $results
 } -result {{constraint at ff_cold: IN over M1 vdsat at 0 uA}}
 
+step "wiring rounded to the solve's step"
+
+test settled-1.1 {each signal net rounds to the nearest 4 fF, either side of a step} -body {
+    vicsize::size::settled {V1 1.9 X 2.1 OUT 5.9 IN 6.1 G8 16.24}
+} -result {IN 8.0 V1 0.0 X 4.0 OUT 4.0 G8 16.0}
+
+test settled-1.2 {the bias nets are left out} -body {
+    dict keys [vicsize::size::settled {NB 100.5 PB3 73.2 V1 16.3 G7 80.6}]
+} -result {V1}
+
 step "design space and the written sizing file"
 
 test space-1.1 {every start value lies on its grid} -body {

@@ -1,6 +1,6 @@
 # vicsize
 
-vicsize sizes broadband amplifiers for IHP SG13G2 and proves itself on the front end of a 5 Gb/s optical receiver: a photodiode transimpedance amplifier (TIA), laid out and signed off, and a limiting-amplifier gain cell. In this release the device lookup tables are built for every corner, and the TIA runs from a hand sizing through an emitted xschem schematic, ngspice testbenches and a Magic layout to sign-off. The sizing engine and the LA cell come in later releases, and `signoff/pending` lists every part that is not built or not met yet.
+vicsize sizes broadband amplifiers for IHP SG13G2 and proves itself on the front end of a 5 Gb/s optical receiver: a photodiode transimpedance amplifier (TIA), laid out and signed off, and a limiting-amplifier gain cell. In this release the device lookup tables are built for every corner, the sizing engine's worst-corner solve writes the TIA sizing, and the TIA runs from that sizing through an emitted xschem schematic, ngspice testbenches and a Magic layout to sign-off. The LA cell comes in a later release, and `signoff/pending` lists every part that is not built or not met yet.
 
 ## Setting up
 
@@ -33,7 +33,7 @@ make test   # the same, then the tcltest suites, then print signoff/pending
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Characterise | `make char` | the PDK's models, the corners of `signoff/rx-crossings.toml` | one lookup table per device and corner in `build/lut/` |
-| Size | `make size` | | the hand sizing in `design/tia.sizing.tcl` stands until the engine's solve writes it |
+| Size | `make size` | the tables, `design/tia.wiring.tcl`, `signoff/rx.limits.toml` | `build/sizing/tia.sizing.tcl`, the sizing with the largest worst-case margin, and a report of every corner, row, constraint and crossing; status 3, recorded in `build/sizing/status`, names unmet rows and the build goes on |
 | Predict | `bin/vicsize predict tia` | `design/tia.sizing.tcl`, `design/tia.wiring.tcl`, the tables | the engine's figures, DC levels and device values at every corner and both photocurrent levels, on standard output |
 | Emit | `make netlist` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `xschem/tia.sch`, `xschem/tia.sym`, `build/netlist/tia.spice` |
 | Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef`, held equal to the committed `lef/tia.lef` |
