@@ -3,7 +3,7 @@ Design review findings
 
 The architecture was reviewed before any design work, by working concrete cases through it at the worst corner with the kit's models. Each row below is one case that broke the plan, with its severity, the fix now in the architecture and the test or run that covers it. When you change the sizing, a bench, a fault or the layout, find the rows that touch it and check that their covering test still runs and passes. A cover marked as built runs in this release (the TIA spine, from the repository build to sign-off in CI). A cover that is not built yet names the step that builds it, and its row stays open until then.
 
-Rows DR1 to DR12 come from the review of the architecture, and rows DR13 to DR21 from its later findings on the first build, the TIA spine at commit 2f0f56a, and on the changed architecture. The measured and calculated figures in the failing-case and fix columns are quoted from the review (Design review of the architecture, and its section Findings after the first build), where they came from hand calculations, short single-device ngspice runs and studies of the spine. Limits, targets and sizes are the architecture's. A figure in the last column names the commit and the command that made it.
+Rows DR1 to DR12 come from the review of the architecture, and rows DR13 to DR22 from its later findings on the first build, the TIA spine at commit 2f0f56a, and on the changed architecture. The measured and calculated figures in the failing-case and fix columns are quoted from the review (Design review of the architecture, and its section Findings after the first build), where they came from hand calculations, short single-device ngspice runs and studies of the spine. Limits, targets and sizes are the architecture's. A figure in the last column names the commit and the command that made it.
 
 Findings
 --------
@@ -21,12 +21,12 @@ Findings
      - A DC photocurrent of 100 uA lowers Ic1, so M4 takes k x 100 uA more and M7 and M8 lose it. At Zt = 684 Ohm and a gm/ID of 8 to 10 in M8, M7 loses 56 % to 78 % of its current, and it cuts off at 128 uA to 178 uA of DC input. With Nx = 1 the input pole at ss_hot drops from 6.5 to 4.6 GHz on '1' bits.
      - high
      - The engine holds every branch at or above half its quiescent current at 100 uA and ss_hot (I7 at least 2 k alpha x 100 uA). The ac and noise benches run at 0 and 100 uA DC and print the worse figure.
-     - Built in part. benches/tia_ac.spice and benches/tia_noise.spice run at 0 and 100 uA at every corner of ``signoff run``. benches/tia_op.spice runs the operating point at 0, 100 and 150 uA and prints V(X), V(OUT) and I(M7) at each level, and I7(100 uA)/I7(0 uA) as ``i7_ratio_100``. I(M7) is the sum of the drain currents of M7's fingers, which ``vicsize fingers`` finds by their nets, so it reads the same device on the schematic and on the extracted netlist (tests/benches.test rows op-1.x and op-2.1, tests/fingers.test). At commit ad9118a, ``signoff sim signoff/rx.toml op`` on the extracted netlist gives ``i7_ratio_100`` from 0.595 (fs) to 0.633 (sf), 0.629 at ss_hot, and I(M7) at 150 uA from 167 uA (fs) to 198 uA (sf), 182 uA at ss_hot, so M7 keeps more than half its current at 100 uA and does not cut off at 150 uA. The engine's hold of I7 at half its quiescent value at ss_hot comes with the worst-corner solve (``vicsize:engine:tia`` in signoff/pending).
+     - Built in part. benches/tia_ac.spice and benches/tia_noise.spice run at 0 and 100 uA at every corner of ``signoff run``. benches/tia_op.spice runs the operating point at 0, 100 and 150 uA and prints V(X), V(OUT) and I(M7) at each level, and I7(100 uA)/I7(0 uA) as ``i7_ratio_100``. I(M7) is the sum of the drain currents of M7's fingers, which ``vicsize fingers`` finds by their nets, so it reads the same device on the schematic and on the extracted netlist (tests/benches.test rows op-1.x and op-2.1, tests/fingers.test). At commit ad9118a, ``signoff sim signoff/rx.toml op`` on the extracted netlist gives ``i7_ratio_100`` from 0.595 (fs) to 0.633 (sf), 0.629 at ss_hot, and I(M7) at 150 uA from 167 uA (fs) to 198 uA (sf), 182 uA at ss_hot, so M7 keeps more than half its current at 100 uA and does not cut off at 150 uA. The worst-corner solve holds I7 at 100 uA at or above half its quiescent value at ss_hot (``vicsize size tia``, 0.63 for the committed sizing at commit 6dae920).
    * - DR2
      - A half_input_bias patch that halves M1 alone moves I3 - Ic1 by half of Ic1, starves M7 and kills the output. A bandwidth measurement that finds no crossing then voids the run, and signoff counts a crash as a fault that was not caught.
      - high
      - The patch halves Q1's emitter current and lowers M3 by the same current, so only the input pole moves. Every bench prints a figure for a dead output.
-     - Built in part. Every bench prints a figure for a dead output, and the -3 dB frequency falls back to the sweep start with a note (tests/benches.test). The half_input_bias fault entry is not built yet and is added with the Size step.
+     - Built in part. Every bench prints a figure for a dead output, and the -3 dB frequency falls back to the sweep start with a note (tests/benches.test). tests/faults/half_input_bias.patch halves M1's fingers (20 to 10) and takes the same ten fingers out of M3 (25 to 15) in the committed sizing. Its row, bandwidth, does not pass on the clean design, so the fault cannot be caught yet and is not a ``[[fault]]`` entry (``vicsize:fault:half_input_bias`` in signoff/pending).
    * - DR3
      - With IN at 0.15 V, M1 is below its PSP Vdsat, which is at least 0.148 V at 125 C in any inversion and 0.19 V for an M1 of 8 pA/sqrt(Hz) at ss_hot. M1 then carries only 0.62 to 0.85 of its ratio to M1R (0.64 at L = 0.13 um). Ic1 is no longer a ratio of IBIAS, and the engine fails its own 10 % gm check on a clean copy.
      - high
@@ -56,12 +56,12 @@ Findings
      - A 40 mV eye from 100 uA needs 400 Ohm with no ISI or noise. ISI of 1.5 % to 2.3 % and 2 x 2.4 to 2.9 sigma of 1.26 uA rms noise raise that to about 440 Ohm (52.9 dBOhm). A candidate at 51 to 52 dBOhm passes the transimpedance row yet opens only 29 mV to 34 mV, and the engine had no eye model.
      - high
      - The engine predicts the eye at every corner and both photocurrent levels and holds it at 40 mV with margin (about 53 dBOhm).
-     - Built in part. ``vicsize::eye::predict`` gives the eye of a corner from its evaluations at 0 and 100 uA, and tests/eye.test holds its noiseless eye within 15 % of a PRBS7 transient in ngspice on the schematic at tt and ff_cold. At commit 4f3a163 (``tclsh tests/all.tcl tests/eye.test``) the engine gives 53.72 and 52.44 mV against 53.88 and 52.56 mV, and 49.45 and 48.23 mV with noise. A tcltest in which the engine rejects a 51.5 dBOhm candidate comes with the Size step. The comparison of the engine's eye with the eye bench within 15 % comes with the Size and Emit steps.
+     - Built in part. ``vicsize::eye::predict`` gives the eye of a corner from its evaluations at 0 and 100 uA, and tests/eye.test holds its noiseless eye within 15 % of a PRBS7 transient in ngspice on the schematic at tt and ff_cold (at commit 4f3a163, 53.72 and 52.44 mV against 53.88 and 52.56 mV). The solve holds the eye at 40 mV with a 5 % margin at every corner. tests/size.test eye-1.x evaluates a 51.5 dBOhm candidate at tt, which passes the transimpedance row with a 36.8 mV eye, and the solve ranks it below the start point in both orders. The comparison with the eye bench within 15 % comes with the Emit step.
    * - DR9
      - With an infeasible specification the engine exited without writing a file. ``make test`` stopped before ``signoff run`` and CI went red for a row that was only pending, or the build fell back to an old sizing file.
      - medium
      - The engine writes the complete best candidate, names each unmet row and exits with a distinct status. The build and signoff go on to an OPEN verdict.
-     - Not built yet. A tcltest with the noise limit at 10 pA/sqrt(Hz), in which the engine names the noise row and its best value and the netlists still build, comes with the Size step.
+     - Built. ``vicsize size tia`` writes the best candidate, lists every unmet row with its best value and corner, and exits with status 3, which ``make size`` records in build/sizing/status and passes over. tests/size.test infeasible-1.x runs it against a copy of the limits with the noise row at 10 pA/sqrt(Hz): status 3, the noise row named with its best value, the file written in full, and the netlist emitted, netlisted by xschem and compared with it. The committed sizing itself ends with status 3 (bandwidth, noise, eye and M5's saturation at ss_hot), and ``signoff run`` goes on to OPEN.
    * - DR10
      - The LA cell cannot drive a copy of itself. A gain of 12 dB needs the pair's gm at four times the load's. With the whole pair current in the load, the output common mode lands at 0.3 V to 0.47 V, while the next pair and its tail need 0.66 V.
      - medium
@@ -91,7 +91,7 @@ Findings
      - The supply-current limit at ff_cold bounds the noise at ss_hot. With 55 uA of IBIAS against 45 uA, the TIA draws about 1.32 times more at ff_cold than at ss_hot, and a design at 1.6 mA in the fast cold corner has only about 1.2 mA to spend on noise in the slow hot one. The best of about 160 schematic candidates with compact wiring stand-ins reached 3.85 GHz and 19.55 pA/sqrt(Hz) at ss_hot, with 1.58 mA and 3.9 dB of peaking at ff_cold. Its noise shares at ss_hot, in (pA)^2/Hz, are 93 for R8, 76 for M3, 44 each for M1 and M5, 43 for M8 and 27 for Q1.
      - high
      - The engine searches I4D = I3 - Ic1 as a variable of its own, k and I5 together under the 100 uA starvation constraint, R8 with a capacitance C8 at G8 (so that a smaller R8 keeps the same inductance) and an optional rppd in the source of M3, which takes about 30 (pA)^2/Hz off the ss_hot noise for about 110 mV of M3 headroom. Each limit is held with the engine's own measured error as margin.
-     - Not built yet. The engine's variables and its printed worst-corner margin come with the Size step. Three attempts are recorded before any row is declared unreachable.
+     - Built in part. The solve's variables include I4D as its own variable (the fingers of M3 beyond those that carry Ic1), k as M4 over M4D, I5, R8 and C8, the split of Q1 and M1, and the lengths of M1, M3 and M5. Each limit is held with the engine's measured error as margin, and the report prints the worst-case margin of every row. M3 degeneration is not built. The three recorded attempts and their figures are in the Sizing engine guide (Out of reach), and the bandwidth row stays open with 2.60 GHz at ss_hot in the engine.
    * - DR16
      - ``vicsize::table::mos_width`` can answer on the off-state branch at the cold corners. Asked for 10 uA at a gm/ID of 10 from the ss_cold table of sg13_lv_pmos with 1 um fingers, at L = 0.2 um, VDS = 0.5 V and VSB = 0.2 V, it answers VGS = 0.010 V and W = 3.2e9 um. The solve steps VGS upward and takes the first gm/ID crossing, and below a VGS of 0.12 V the cold tables hold gm/ID values of 0.03 to 10 from the leakage floor of the model. Four of five cold cases tried failed in the same way.
      - high
@@ -111,7 +111,7 @@ Findings
      - A generator that writes a committed file, such as a sizing engine writing design/tia.sizing.tcl or an emitter writing xschem/, makes a rebuilt check compare the file with itself. If the sizing changes on a fresh clone, nothing notices and the changed sizing is signed off, and a sizing fault's patch may stop applying to it. If the Makefile ignores the engine's exit status so that an unmet row does not stop the build, a crash on a garbled table is hidden as well and the previous sizing goes to sign-off.
      - high
      - Every generator, ``make size`` and the emitter included, writes into build/, while the netlist and layout are built from the committed copies. ``[[rebuilt]]`` entries compare the committed sizing, wiring table and schematics with the fresh output, and the only non-zero engine status that the Makefile lets through is the unmet status 3.
-     - Built in part. ``make wiring`` writes the wiring table into build/wiring/, and a ``[[rebuilt]]`` entry in signoff/rx.toml compares the committed design/tia.wiring.tcl with it. The sizing file moves into build/ with the engine step and the emitted schematics with the emitter step, each with its ``[[rebuilt]]`` entry. Until then ``make netlist`` writes the committed xschem/tia.sch and xschem/tia.sym. The engine step also brings a tcltest that feeds ``make size`` a garbled table and expects it to stop.
+     - Built. ``make size`` writes build/sizing/tia.sizing.tcl and ``make wiring`` writes build/wiring/tia.wiring.tcl, and ``[[rebuilt]]`` entries in signoff/rx.toml compare the committed design/tia.sizing.tcl and design/tia.wiring.tcl with them. The netlist and the layout are drawn from the committed sizing, and the sizing faults patch it. ``make size`` passes over status 3 only, and tests/size.test garbled-1.x feeds it a garbled table, which stops it with the table named and leaves no sizing file. The emitted schematics move into build/ with the emitter step; until then ``make netlist`` writes the committed xschem/tia.sch and xschem/tia.sym.
    * - DR20
      - signoff/rx-crossings.toml includes signoff/rx.toml and so ran under the same run name. ``make crossings`` emptied the run folder that CI and the datasheet read, and a miss at a crossing could only be listed under the ``rx:spec:`` key of its row. That key either hides a CI regression of the row, or fails CI because the row passes in the CI run.
      - medium
@@ -121,7 +121,13 @@ Findings
      - As planned, one CI run could search for a sizing about 21 times: in ``make size``, six times in the accuracy test (two blocks at three points each), twelve times more in the two engine faults that repeat that test, and again in the infeasible and eye tests. At an assumed two minutes a search, that takes 42 of the 60 minutes before the Monte Carlo, eye and fault runs.
      - medium
      - CI searches once, in ``make size``. The accuracy test and the engine faults only evaluate sizings that are committed in tests/cases/, and the tests of the search use a small, fixed number of candidates.
-     - Not built yet. This comes with the Size step, and each closing note then gives the time of every CI stage on 2 cores.
+     - Built. The solve runs once in CI, in ``make size`` (400 candidates). The accuracy test and the engine faults evaluate the sizings committed in tests/cases/, and tests/size.test runs the solve with 1 and 3 candidates. The closing note of each issue gives the time of every CI stage on 2 cores.
+   * - DR22
+     - At -40 C and 1.08 V the Q1 base cannot sit high enough for M1. IN falls to 95 mV (ss) and 101 mV (ff) against M1's vdsat of 176 and 188 mV, and M1 carries 275 and 347 uA instead of nine times IBIAS. The gain and bandwidth rows still pass there. At tt the same point's M1 carries 409 uA against 450 uA, 9 % under its ratio.
+     - high
+     - The engine evaluates the crossings of signoff/rx-crossings.toml as well as the five corners, prints their figures, and ranks a candidate that misses a binding row at a crossing below one that does not. M1's ratio error at the five corners is held within 5 %, and at the cold 1.08 V crossings it is printed.
+     - Built in part. The solve takes its four best points to the seven crossings, judges every binding row there without margins, ranks by the count of misses, and prints each crossing's figures with M1's ratio error (``bin/vicsize size tia``). For the committed sizing at commit 6dae920 the crossings miss the eye row at ss_cold_low and ff_cold_low (33.6 and 33.2 mV), bandwidth and noise at ff_hot_low, bandwidth at ss_hot_fast_passives and supply current at ff_cold_high (1.746 mA), and M1 runs 20.7 % to 23.6 % under its ratio at the cold 1.08 V crossings with IN 51 to 56 mV under its vdsat. M1's ratio error at the five corners is 4.4 % to 8.6 % and is not held (``vicsize:engine:tia`` in signoff/pending). ``make crossings`` has not been run.
+
 
 How a row changes
 -----------------

@@ -316,6 +316,60 @@ The walk starts from the first hand sizing's point, which is coded in ``lib/vics
 
 When a row or constraint stays unmet, the solve still writes the best point, lists every unmet row with its best value and corner, and exits with status 3. ``make size`` records the status in ``build/sizing/status`` and goes on, so ``signoff run`` ends OPEN on the pending rows. Any other status, such as a garbled or missing table, stops ``make size`` and writes no file.
 
+Committed sizing
+~~~~~~~~~~~~~~~~
+
+``design/tia.sizing.tcl`` is the solve's output at seed 2 and 400 candidates with the wiring table of its own layout (``bin/vicsize size tia``, commit 6dae920, 330 candidates evaluated in 5 min 19 s on one core). Its header gives the predicted figures at every corner. Against the first hand sizing it spends more current in M1 (20 fingers), M3 (25 fingers at 0.25 um) and M5 (26 fingers at 0.3 um), uses three emitters in Q1 and a shorter RB, and so meets the IN margin at every corner (58 mV at ff_cold against 18 mV before). With the engine's margins taken off it misses the noise row by 1.2 % and the eye row by 0.9 %, and it gives up bandwidth. The solve exits with status 3 on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, worst corner
+     - Hand sizing
+     - Solve's sizing
+   * - bandwidth at ss_hot (GHz)
+     - 2.806
+     - 2.595
+   * - noise at ss_hot (pA/sqrt(Hz))
+     - 18.53
+     - 18.74
+   * - supply current at ff_cold (mA)
+     - 1.518
+     - 1.657
+   * - eye opening at ff_cold (mV)
+     - not predicted
+     - 41.7
+   * - IN over M1's vdsat at ff_cold (mV)
+     - 18
+     - 58
+
+The hand sizing's figures are from ``bin/vicsize predict tia`` at commit 6867cc8 with its own wiring table.
+
+Two passes settle: the first pass (wiring of the hand sizing's layout) and the second (wiring of the first pass's layout) differ in Q1, M1, M3 and RB, and the third pass, run with the second's layout, gives the committed file, whose own layout rounds to the same signal-net wiring (IN 8, V1 16, X 20, OUT 12 and G8 12 fF), so a further pass repeats it.
+
+Out of reach
+~~~~~~~~~~~~
+
+The bandwidth row is not met at ss_hot. Three attempts, each run with the engine and the committed tables, were made before the row was left open:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Best bandwidth at ss_hot
+   * - The solve over the whole design space, which includes R8 with C8 and the split of Q1 and M1, at seeds 1, 2 and 3
+     - ``bin/vicsize size tia -count 400 -seed N`` with the hand sizing's wiring table, commit 9d952b9
+     - 2.55, 2.55 and 2.58 GHz, with noise held at the limit less the engine's error
+   * - A sweep of the gain chain (I4D, M4D, M4, R8, M8) around the start point at ss_hot, with the saturation constraints not held
+     - a scratch script over ``vicsize::size::corner``, 162 points
+     - 3.05 GHz at 18.1 pA/sqrt(Hz), with M5 and M7 under their vdsat and 1.8 dB of peaking
+   * - The solve with the wiring of IN, V1, X and OUT at the layout's targets (8, 8, 12 and 10 fF)
+     - ``bin/vicsize size tia -wiring W`` with a copy of the wiring table, commit 6dae920
+     - 2.64 GHz
+
+Source degeneration of M3 is not built. The design review's estimate of about -30 (pA)^2/Hz at ss_hot lowers 18.7 to about 17.9 pA/sqrt(Hz), and along the sweep's trade of bandwidth against noise (about 0.4 GHz for each pA/sqrt(Hz)) that buys about 0.35 GHz, which still leaves the row short of 3.54 GHz.
+
 Accuracy
 --------
 
