@@ -385,7 +385,7 @@ test fail-2.5 {a missing netlist fails and names it} -body {
 # the three sizings
 test sizing-1.1 {the nominal sizing holds the values of the hand sizing} -body {
     set nominal [vicsize::tia::read_sizing [file join $cases accuracy_nominal.sizing.tcl]]
-    set hand [vicsize::tia::read_sizing [file join $root design tia.sizing.tcl]]
+    set hand [vicsize::tia::read_sizing [file join $cases hand.sizing.tcl]]
     set misses {}
     dict for {name size} $hand {
         if {[dict get $nominal $name] ne $size} {

@@ -222,7 +222,8 @@ proc vicsize::size::corner {setup conditions} {
         foreach capacitor [inverted $setup $conditions $evaluation] {
             lassign $capacitor device fraction
             if {$fraction < $inversion} {
-                lappend violations "$device at [format %.2f $fraction] of its inversion capacitance" \
+                lappend violations "$device at [format %.2f $fraction] of its inversion capacitance\
+                    at [format %.0f [expr {$iph * 1e6}]] uA" \
                     [expr {($inversion - $fraction) / $inversion}]
             }
         }
