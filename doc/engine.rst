@@ -283,25 +283,27 @@ Each candidate is evaluated at every corner of ``signoff/rx.toml`` at 0 and 100 
 
    * - Figure
      - Margin
-     - Measured error it covers
+     - Measured error on the flattering side
    * - transimpedance
      - 1 %
-     - the engine reads -0.1 % to -4.0 % under ngspice, so never high
+     - none: the engine reads 0.1 % to 6.6 % under ngspice, on the schematic and the extracted netlist
    * - bandwidth
      - 1 %
-     - +0.5 % against the extracted netlist at tt; -2.4 % to -7.5 % on the schematic
+     - +0.06 %; the schematic reads 2.4 % to 7.5 % low, the extracted netlist -0.4 % at ss_hot and +0.1 % at tt
    * - noise
      - 8 %
-     - -2.8 % on the schematic, and 5 % to 8 % under the extracted bench, which counts wire resistance and the channel noise of the MOS capacitors
+     - 6.3 % under the extracted noise bench at tt, 4.8 % at ss_hot, which count wire resistance and the channel noise of the MOS capacitors; 2.8 % on the schematic
    * - supply current
      - 1 %
-     - +1.2 % to +1.3 %, so never low
+     - none: the engine reads 1.2 % to 1.3 % high
    * - eye opening
      - 5 %
-     - -0.3 % against a PRBS7 transient without noise; the noise part is compared only with a closed form
+     - none: the noiseless eye reads 3.1 % to 3.4 % under a PRBS7 transient; the noise part is compared only with a closed form
    * - peaking
      - 0.3 dB
-     - -0.04 dB to -0.27 dB
+     - 0.27 dB under ngspice
+
+``tests/accuracy.test`` (margin-1.x) holds each margin at or above the error that it measures on the flattering side, over every comparison of that figure, and ``tests/eye.test`` (transient-2.x) does the same for the eye. The figures above are from ``tclsh tests/all.tcl tests/accuracy.test tests/eye.test`` on the committed sizing and its extraction.
 
 The operating constraints are IN at least 30 mV over M1's vdsat at every corner and level (DR3), I7 at 100 uA at least half its quiescent value at ss_hot (DR1), M3, M4, M5 and M7 at or above their vdsat at both levels, every MOS filter capacitor at 85 % or more of its capacitance at full VDD, and the peaking row (its limit of 1 dB, with the margin above). M1's current against its finger ratio to M1R times IBIAS is printed at every corner and crossing, and it is not held (see the out-of-reach attempts below).
 

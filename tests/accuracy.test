@@ -30,6 +30,43 @@ proc is_finite {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
+# Keep the signed error of each figure that the solve holds with a margin,
+# so that the margins can be checked against what was measured
+set measured_errors [dict create]
+proc record {name error} {
+    global measured_errors
+    foreach {pattern key} {
+        {^(extracted )?transimpedance} zt_dbohm
+        {^(extracted )?f-3dB} bw_ghz
+        {^(extracted )?averaged noise} irn_pa
+        {^supply current} idd_ma
+        {^peaking at} peaking_db
+    } {
+        if {[regexp $pattern $name]} {
+            dict lappend measured_errors $key $error
+            return
+        }
+    }
+}
+
+# Give the largest error on the side that flatters a design: a figure with
+# a lower limit read high, or one with an upper limit read low. An error on
+# the other side counts as zero.
+proc flattering {errors sense} {
+    if {[llength $errors] == 0} {
+        error "no error was measured"
+    }
+    set worst 0.0
+    foreach error $errors {
+        if {![is_finite $error]} {
+            error "the error '$error' is not a finite number"
+        }
+        set side [expr {$sense eq "min" ? $error : -$error}]
+        set worst [expr {max($worst, $side)}]
+    }
+    return $worst
+}
+
 # Compare one engine figure with ngspice. Print the row, and return a miss
 # text when the error is past the bound. A figure that is missing, not a
 # finite number or a zero reference is refused.
@@ -43,6 +80,7 @@ proc compare {name engine reference bound {source ngspice}} {
         error "$name: the $source figure is zero, so no error can be taken"
     }
     set error [expr {($engine - $reference) / double($reference)}]
+    record $name $error
     set verdict [expr {abs($error) <= $bound ? "ok" : "MISS"}]
     step [format "%s %s: engine %.5g, %s %.5g, error %+.1f %% (bound %.0f %%)" \
         $verdict $name $engine $source $reference [expr {100.0 * $error}] [expr {100.0 * $bound}]]
@@ -59,6 +97,7 @@ proc compare_db {name engine reference bound} {
         }
     }
     set difference [expr {$engine - $reference}]
+    record $name $difference
     set verdict [expr {abs($difference) <= $bound ? "ok" : "MISS"}]
     step [format "%s %s: engine %.3f dB, ngspice %.3f dB, difference %+.3f dB (bound %.1f dB)" \
         $verdict $name $engine $reference $difference $bound]
@@ -114,6 +153,22 @@ test compare-1.13 {a zero ngspice figure is refused} -body {
 test compare-1.14 {a figure missing from a result is refused with its name} -body {
     figure {0 {zt_dbohm 53}} ngspice 0 bw_ghz
 } -returnCodes error -result {the ngspice result has no bw_ghz at 0}
+
+test flattering-1.1 {a lower-limit figure: the largest error read high, in both orders} -body {
+    list [flattering {-0.05 0.02 0.01} min] [flattering {0.01 0.02 -0.05} min]
+} -result {0.02 0.02}
+
+test flattering-1.2 {an upper-limit figure: the largest error read low, in both orders} -body {
+    list [flattering {-0.05 0.02 -0.03} max] [flattering {-0.03 0.02 -0.05} max]
+} -result {0.05 0.05}
+
+test flattering-1.3 {errors only on the safe side count as zero} -body {
+    list [flattering {-0.01 -0.04} min] [flattering {0.01 0.04} max]
+} -result {0.0 0.0}
+
+test flattering-1.4 {no measured error, or a garbled one, is refused} -body {
+    list [catch {flattering {} min}] [catch {flattering {0.01 nan} min}]
+} -result {1 1}
 
 # Run ngspice and the engine at the three points
 set points {low nominal high}
@@ -271,6 +326,53 @@ test accuracy-10.1 {transimpedance and f-3dB of the extracted netlist within 30 
         [dict get $bench bw_ghz] [dict get $bounds extracted]]
     set misses
 } -result {}
+
+# The same at ss_hot, where the bandwidth and noise rows bind, and the noise
+# bench at tt and ss_hot, which counts wire resistance and the channel noise
+# of the MOS capacitors that the engine leaves out
+test accuracy-10.2 {extracted transimpedance, f-3dB and noise at tt and ss_hot} -body {
+    set wired [vicsize::engine::setup design/tia.sizing.tcl design/tia.wiring.tcl signoff/rx.toml]
+    set netlist [file join $root build extracted tia.spice]
+    set misses {}
+    foreach corner {ss_hot tt} {
+        set result [lindex [vicsize::engine::predict $wired $corner] 1]
+        set worse [dict get $result worse]
+        if {$corner eq "ss_hot"} {
+            step "running the ac bench on build/extracted/tia.spice at ss_hot"
+            set bench [reference::ac_bench $netlist ss_hot [file join $work extracted_ac_ss_hot]]
+            lappend misses {*}[compare "extracted transimpedance (Ohm) at ss_hot" \
+                [expr {pow(10, [lindex [dict get $worse zt_dbohm] 0] / 20.0)}] \
+                [expr {pow(10, [dict get $bench zt_dbohm] / 20.0)}] [dict get $bounds extracted]]
+            lappend misses {*}[compare "extracted f-3dB at ss_hot" [lindex [dict get $worse bw_ghz] 0] \
+                [dict get $bench bw_ghz] [dict get $bounds extracted]]
+        }
+        step "running the noise bench on build/extracted/tia.spice at $corner"
+        set noise [reference::noise_bench $netlist $corner [file join $work extracted_noise_$corner]]
+        lappend misses {*}[compare "extracted averaged noise at $corner" [lindex [dict get $worse irn_pa] 0] \
+            [dict get $noise irn_pa] [dict get $bounds noise]]
+    }
+    set misses
+} -result {}
+
+# The solve holds each row with the engine's error as margin; every margin
+# must cover the error measured above on the side that flatters a design
+package require vicsize::size
+foreach {key sense margin} [list zt_dbohm min [dict get $vicsize::size::errors zt_dbohm] \
+        bw_ghz min [dict get $vicsize::size::errors bw_ghz] \
+        irn_pa max [dict get $vicsize::size::errors irn_pa] \
+        idd_ma max [dict get $vicsize::size::errors idd_ma] \
+        peaking_db max $vicsize::size::peaking_error] {
+    test margin-1.[incr margin_case] "the solve's margin on $key covers the measured error" -body {
+        if {![dict exists $measured_errors $key]} {
+            error "no error of $key was measured"
+        }
+        set worst [flattering [dict get $measured_errors $key] $sense]
+        set unit [expr {$key eq "peaking_db" ? "dB" : "as a fraction"}]
+        step [format "margin of %s: %.4g %s against a measured flattering error of %.4g over %d comparisons" \
+            $key $margin $unit $worst [llength [dict get $measured_errors $key]]]
+        expr {$worst <= $margin}
+    } -result 1
+}
 
 # One point worked out here: the nominal sizing at tt and 0 uA, from the table
 # values that the engine used (its device report, in mS, uS, fF and Ohm).

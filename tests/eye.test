@@ -581,6 +581,16 @@ foreach {case name} {1 tt 2 ff_cold} {
         compare "noiseless opening at $name" [dict get $figures noiseless_mv] \
             [expr {[dict get $measured opening] * 1e3}] 0.15
     } -result {}
+
+    # The solve holds the eye row with a margin that must cover this error
+    # when the engine reads the eye wider than the transient
+    test transient-2.$case "the solve's eye margin covers the engine's error at $name" -body {
+        package require vicsize::size
+        set error [expr {[dict get $figures noiseless_mv] / ([dict get $measured opening] * 1e3) - 1.0}]
+        set margin [dict get $vicsize::size::errors opening_mv]
+        step [format "%s: eye margin of the solve %.3f against an error of %+.4f" $name $margin $error]
+        expr {$error <= $margin}
+    } -result 1
 }
 
 cleanupTests

@@ -590,6 +590,18 @@ proc reference::measure {sizing corner_name workdir} {
 # Run the ac bench of benches/ on any TIA netlist (the extracted one too)
 # at one corner, and read the worse zt_dbohm and bw_ghz that it prints
 proc reference::ac_bench {netlist corner_name folder} {
+    return [bench $netlist $corner_name $folder tia_ac.spice {zt_dbohm bw_ghz}]
+}
+
+# Run the noise bench of the project on a netlist at one corner and read
+# the averaged input-referred noise
+proc reference::noise_bench {netlist corner_name folder} {
+    return [bench $netlist $corner_name $folder tia_noise.spice {irn_pa}]
+}
+
+# Run one bench deck of benches/ on a netlist and read the named figures,
+# each printed exactly once
+proc reference::bench {netlist corner_name folder deck names} {
     variable root
     if {![file readable $netlist]} {
         error "$netlist cannot be read"
@@ -599,7 +611,7 @@ proc reference::ac_bench {netlist corner_name folder} {
     file delete -force $folder
     file mkdir $folder
     spiceinit $corner $folder
-    set bench [file join $root benches tia_ac.spice]
+    set bench [file join $root benches $deck]
     set lines [split [read_text $bench] \n]
     set body [lmap line [lrange $lines 1 end] {
         if {[regexp {^(\s*\.include\s+)(\S+)\s*$} $line -> head name] && [file pathtype $name] eq "relative"} {
@@ -613,14 +625,14 @@ proc reference::ac_bench {netlist corner_name folder} {
     set log [ngspice $folder]
     set result [dict create]
     foreach line [split [read_text $log] \n] {
-        if {[regexp {^(zt_dbohm|bw_ghz) = (\S+)$} [string trim $line] -> name value]} {
+        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] && $name in $names} {
             if {[dict exists $result $name]} {
                 error "$log prints $name twice"
             }
             dict set result $name [number $log $line $value]
         }
     }
-    foreach name {zt_dbohm bw_ghz} {
+    foreach name $names {
         if {![dict exists $result $name]} {
             error "$log prints no $name"
         }
