@@ -34,7 +34,7 @@ Every corner is evaluated at 0 and 100 uA of DC photocurrent. A missing or garbl
 Report
 ------
 
-The report has three parts. The figures table gives, for each corner and level, the figures of the ac, noise and op benches, and a ``*`` marks the worse level of each figure as the benches pick it: the lower transimpedance, bandwidth and IN margin, and the higher peaking, input impedance, noise and supply current.
+The report has four parts. The figures table gives, for each corner and level, the figures of the ac, noise and op benches, and a ``*`` marks the worse level of each figure as the benches pick it: the lower transimpedance, bandwidth and IN margin, and the higher peaking, input impedance, noise and supply current.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ The report has three parts. The figures table gives, for each corner and level, 
    * - ``margin_mv``
      - DC level of IN over the vdsat of M1
 
-The stage table prints the closed-form figures of the equations below, and the device tables give every device's current, gm, gmb, gds, capacitances and averaged noise share, with the DC levels and branch currents of each level.
+The stage table prints the closed-form figures of the equations below, and the device tables give every device's current, gm, gmb, gds, capacitances and averaged noise share, with the DC levels and branch currents of each level. The last part gives each corner's predicted eye (see Eye opening), judged against the eye-opening row of the configuration.
 
 Device models
 -------------

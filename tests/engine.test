@@ -221,4 +221,12 @@ test predict-2.1 {predict prints both levels at tt and marks one worse level per
     list $status [llength $rows] [regexp -all {\*} [join $rows]]
 } -result {0 2 7}
 
+test predict-2.2 {predict ends with the eye of the corner, judged against the eye row} -body {
+    set lines [split [string trim $out] \n]
+    set first [lsearch -exact $lines "## Eye opening"]
+    set row [lindex $lines [expr {$first + 2}]]
+    list [expr {$first > 0}] [regexp {limit 40 mV} [lindex $lines [expr {$first + 1}]]] \
+        [regexp {^tt\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+.*\s(met|MISSED)$} $row]
+} -result {1 1 1}
+
 cleanupTests
