@@ -41,8 +41,8 @@ namespace eval vicsize::size {
         CF7 {nf 5 wf 10 l 7}
     }
 
-    # Engine error on the side that flatters a candidate, as measured by the
-    # accuracy test against ngspice, held as margin on each row
+    # Engine error on the side that flatters a candidate, as the accuracy
+    # and eye tests measure it against ngspice, held as margin on each row
     variable errors {
         zt_dbohm   0.01
         bw_ghz     0.01
