@@ -53,7 +53,7 @@ One edit of `design/tia.sizing.tcl` re-sizes both the schematic and the layout. 
 | VDD | supply | 1.2 V |
 | VSS | supply | ground, also the substrate |
 
-The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizing.tcl`, which `make size` writes into `build/sizing/` and you commit with the wiring table of its layout (`doc/engine.rst`). The testbenches are plain ngspice decks in `benches/`:
+The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizing.tcl`, which `make size` writes into `build/sizing/` and you commit with the wiring table of its layout (Sizing engine guide, section Worst-corner solve). The testbenches are plain ngspice decks in `benches/`:
 
 | Bench | Prints |
 |---|---|
