@@ -91,7 +91,7 @@ Findings
      - The supply-current limit at ff_cold bounds the noise at ss_hot. With 55 uA of IBIAS against 45 uA, the TIA draws about 1.32 times more at ff_cold than at ss_hot, and a design at 1.6 mA in the fast cold corner has only about 1.2 mA to spend on noise in the slow hot one. The best of about 160 schematic candidates with compact wiring stand-ins reached 3.85 GHz and 19.55 pA/sqrt(Hz) at ss_hot, with 1.58 mA and 3.9 dB of peaking at ff_cold. Its noise shares at ss_hot, in (pA)^2/Hz, are 93 for R8, 76 for M3, 44 each for M1 and M5, 43 for M8 and 27 for Q1.
      - high
      - The engine searches I4D = I3 - Ic1 as a variable of its own, k and I5 together under the 100 uA starvation constraint, R8 with a capacitance C8 at G8 (so that a smaller R8 keeps the same inductance) and an optional rppd in the source of M3, which takes about 30 (pA)^2/Hz off the ss_hot noise for about 110 mV of M3 headroom. Each limit is held with the engine's own measured error as margin.
-     - Built in part. The solve's variables include I4D as its own variable (the fingers of M3 beyond those that carry Ic1), k as M4 over M4D, I5, R8 and C8, the split of Q1 and M1, and the lengths of M1, M3 and M5. Each limit is held with the engine's measured error as margin, and the report prints the worst-case margin of every row. M3 degeneration is not built. The three recorded attempts and their figures are in the Sizing engine guide (Out of reach), and the bandwidth row stays open with 2.60 GHz at ss_hot in the engine.
+     - Built in part. The solve's variables include I4D as its own variable (the fingers of M3 beyond those that carry Ic1), k as M4 over M4D, I5, R8 and C8, the split of Q1 and M1, and the lengths of M1, M3 and M5. Each limit is held with the engine's measured error as margin, and the report prints the worst-case margin of every row. The recorded attempts, M3 degeneration in ngspice among them (about -28 (pA)^2/Hz and +0.25 GHz at equal noise at a 100 mV drop), and their figures are in the Sizing engine guide (Out of reach). The bandwidth row stays open with 2.60 GHz at ss_hot in the engine and 2.58 GHz after extraction.
    * - DR16
      - ``vicsize::table::mos_width`` can answer on the off-state branch at the cold corners. Asked for 10 uA at a gm/ID of 10 from the ss_cold table of sg13_lv_pmos with 1 um fingers, at L = 0.2 um, VDS = 0.5 V and VSB = 0.2 V, it answers VGS = 0.010 V and W = 3.2e9 um. The solve steps VGS upward and takes the first gm/ID crossing, and below a VGS of 0.12 V the cold tables hold gm/ID values of 0.03 to 10 from the leakage floor of the model. Four of five cold cases tried failed in the same way.
      - high

@@ -352,7 +352,7 @@ Two passes settle: the first pass (wiring of the hand sizing's layout) and the s
 Out of reach
 ~~~~~~~~~~~~
 
-The bandwidth row is not met at ss_hot. Three attempts, each run with the engine and the committed tables, were made before the row was left open:
+The bandwidth row is not met at ss_hot. Three attempts with the engine and the committed tables, and a fourth in ngspice, were made before the row was left open:
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +370,35 @@ The bandwidth row is not met at ss_hot. Three attempts, each run with the engine
      - ``bin/vicsize size tia -wiring W`` with a copy of the wiring table, commit 6dae920
      - 2.64 GHz
 
-Source degeneration of M3 is not built. The design review's estimate of about -30 (pA)^2/Hz at ss_hot lowers 18.7 to about 17.9 pA/sqrt(Hz), and along the sweep's trade of bandwidth against noise (about 0.4 GHz for each pA/sqrt(Hz)) that buys about 0.35 GHz, which still leaves the row short of 3.54 GHz.
+Source degeneration of M3 was tried as a fourth attempt, in ngspice on a copy of the schematic netlist of the committed sizing, not in the topology. An rppd went between VDD and M3's source, and M3 got its own reference leg (a copy of MB into a copy of MP0 with its own rppd, trimmed so that I3 stays within 0.5 % of 510 uA at ss_hot), with RF3 fed from it. The ac and noise benches ran through ``reference::bench``, and the wiring of ``design/tia.wiring.tcl`` was added as lumped capacitors to ground. The scripts are scratch scripts and are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drop on M3's source at ss_hot
+     - Noise saved at equal sizing
+     - Best bandwidth at ss_hot at equal noise, with the wiring
+     - What it costs
+   * - none
+     - 0
+     - 2.61 GHz at 18.87 pA/sqrt(Hz)
+     -
+   * - 50 mV
+     - -24.3 (pA)^2/Hz
+     - 2.79 GHz (M5 28 fingers, M7 22)
+     - supply current at ff_cold 1.691 mA, M3 27 mV under vdsat at 100 uA
+   * - 100 mV
+     - -27.6 (pA)^2/Hz
+     - 2.81 to 2.86 GHz (M5 or M8 and R8 raised)
+     - supply current at ff_cold 1.699 mA, or 1.56 dB of peaking at ff_cold; M3 78 mV under vdsat at 100 uA
+   * - 150 mV
+     - -13.9 (pA)^2/Hz
+     - 2.75 GHz
+     - M3 under vdsat at both levels
+
+The saving matches the design review's estimate of about -30 (pA)^2/Hz, and spent on bandwidth at equal noise it buys about 0.2 to 0.25 GHz at ss_hot, a quarter of the gap to 3.5 GHz, while it spends the supply current or the peaking row at ff_cold. Widening M3 instead lowers the bandwidth, because the larger I4D raises V1 and takes M3 out of saturation at 100 uA. M3 degeneration is therefore not built into the topology.
+
+Closing the row needs a faster V1 node. At ss_hot and 0 uA the V1 pole is 2.37 GHz, with g_V1 of 0.76 mS into about 51 fF, of which 16.6 fF is wiring against the layout's target of 8 fF and 17 fF is M3's Cgd and Cdb. Both would have to fall, by a compact layout of the V1 group and by a PMOS mirror of higher current density, before the solve can reach 3.54 GHz.
 
 Accuracy
 --------
