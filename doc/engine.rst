@@ -403,7 +403,7 @@ Closing the row needs a faster V1 node. At ss_hot and 0 uA the V1 pole is 2.37 G
 Accuracy
 --------
 
-``tests/accuracy.test`` evaluates three sizings of ``tests/cases/`` (``accuracy_low``, ``accuracy_nominal`` and ``accuracy_high``, at about 0.7, 1 and 1.3 times the signal currents) at tt on the schematic, with no wiring, and runs the same sizings through ``benches/tia_reference.spice`` in ngspice at both photocurrent levels. The nominal sizing is the committed hand sizing. No search is run. The largest errors at commit 4b54b18 (``tclsh tests/all.tcl tests/accuracy.test``) are:
+``tests/accuracy.test`` evaluates three sizings of ``tests/cases/`` (``accuracy_low``, ``accuracy_nominal`` and ``accuracy_high``, at about 0.7, 1 and 1.3 times the signal currents) at tt on the schematic, with no wiring, and runs the same sizings through ``benches/tia_reference.spice`` in ngspice at both photocurrent levels. The nominal sizing is the first hand sizing, which is also the start point of the solve. No search is run. The largest errors at commit 4b54b18 (``tclsh tests/all.tcl tests/accuracy.test``) are:
 
 .. list-table::
    :header-rows: 1

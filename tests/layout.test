@@ -74,12 +74,12 @@ test npn-1.2 {an emitter count of zero is refused} -body {
 
 step "drawing the TIA in Magic"
 test tia-1.1 {the hand sizing draws a GDS and a LEF} -body {
-    lassign [draw_tia tests/cases/hand.sizing.tcl] status output
+    lassign [draw_tia tests/cases/accuracy_nominal.sizing.tcl] status output
     list $status [file size $work/tia.gds] [file exists $work/tia.lef] [regexp {tia.tcl: cell is} $output]
 } -match regexp -result {0 [1-9][0-9]+ 1 1}
 
 test tia-1.2 {a sizing file without M4 stops Magic with an error naming the file} -body {
-    set text [exec grep -v {^set tia(M4) } tests/cases/hand.sizing.tcl]
+    set text [exec grep -v {^set tia(M4) } tests/cases/accuracy_nominal.sizing.tcl]
     write_text $work/no_m4.sizing.tcl $text
     lassign [draw_tia $work/no_m4.sizing.tcl] status output
     list [expr {$status != 0}] [regexp {no_m4.sizing.tcl has no size for M4} $output] [file exists $work/tia.gds]
@@ -92,12 +92,12 @@ test tia-1.3 {a garbled sizing file stops Magic} -body {
 } -result {1 1 0}
 
 test tia-1.4 {a missing npn pin file stops Magic} -body {
-    lassign [draw_tia tests/cases/hand.sizing.tcl $work/missing.tcl] status output
+    lassign [draw_tia tests/cases/accuracy_nominal.sizing.tcl $work/missing.tcl] status output
     list [expr {$status != 0}] [file exists $work/tia.gds]
 } -result {1 0}
 
 test tia-1.5 {an npn drawn with the wrong emitter count is refused} -body {
-    set text [regsub -line {^set tia\(Q1\) .*$} [exec cat tests/cases/hand.sizing.tcl] "set tia(Q1) \{nx 4\}"]
+    set text [regsub -line {^set tia\(Q1\) .*$} [exec cat tests/cases/accuracy_nominal.sizing.tcl] "set tia(Q1) \{nx 4\}"]
     write_text $work/nx4.sizing.tcl $text
     lassign [draw_tia $work/nx4.sizing.tcl] status output
     list [expr {$status != 0}] [regexp {does not have nx 4} $output]
@@ -105,7 +105,7 @@ test tia-1.5 {an npn drawn with the wrong emitter count is refused} -body {
 
 step "adding EXTBlock"
 test extblock-1.1 {the drawn TIA gets EXTBlock over its three resistors} -body {
-    lassign [draw_tia tests/cases/hand.sizing.tcl] status output
+    lassign [draw_tia tests/cases/accuracy_nominal.sizing.tcl] status output
     lassign [run klayout -zz -r layout/extblock.py -rd gds=$work/tia.gds] status output
     list $status [regexp {over 3 rppd bodies} $output]
 } -result {0 1}

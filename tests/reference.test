@@ -383,17 +383,21 @@ test fail-2.5 {a missing netlist fails and names it} -body {
 } -returnCodes error -match glob -result {*/reference_absent.spice cannot be read}
 
 # the three sizings
-test sizing-1.1 {the nominal sizing holds the values of the hand sizing} -body {
+test sizing-1.1 {the nominal sizing holds the values of the solve's start point, the first hand sizing} -body {
+    package require vicsize::size
     set nominal [vicsize::tia::read_sizing [file join $cases accuracy_nominal.sizing.tcl]]
-    set hand [vicsize::tia::read_sizing [file join $cases hand.sizing.tcl]]
+    set hand [vicsize::size::sizing [vicsize::size::point [vicsize::size::start]]]
     set misses {}
-    dict for {name size} $hand {
-        if {[dict get $nominal $name] ne $size} {
-            lappend misses "$name is [dict get $nominal $name], the hand sizing has $size"
+    dict for {name size} $nominal {
+        dict for {key value} $size {
+            if {![dict exists $hand $name $key] || [dict get $hand $name $key] != $value} {
+                lappend misses "$name is $size, the start point has [dict get $hand $name]"
+                break
+            }
         }
     }
-    set misses
-} -result {}
+    list [dict size $hand] $misses
+} -result [list [expr {[llength $vicsize::tia::devices] / 4}] {}]
 
 set sizings {low nominal high}
 set measured [dict create]

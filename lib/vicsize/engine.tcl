@@ -103,88 +103,69 @@ proc vicsize::engine::root {function low high {tolerance 1e-7} {what "a root"}} 
     error "no solution for $what within 200 steps"
 }
 
-# Evaluate one device of the topology at its terminal voltages
-proc vicsize::engine::device {state name args} {
+# Give an answer that the operating point remembers by its key, or compute
+# it with the script in the caller's frame. The nested searches of the
+# operating point come back to the same levels.
+proc vicsize::engine::remembered {state key script} {
     variable memo
     set remember [dict exists $state memo]
-    if {$remember} {
-        set key "device $name $args"
-        if {[info exists memo($key)]} {
-            return $memo($key)
-        }
+    if {$remember && [info exists memo($key)]} {
+        return $memo($key)
     }
-    set corner [dict get $state corner name]
-    set size [dict get $state sizing $name]
-    set model [dict get $state models $name]
-    switch -- $model {
-        sg13_lv_nmos - sg13_lv_pmos {
-            lassign $args vgs vds vsb
-            set values [vicsize::devices::mos $corner $model $size $vgs $vds $vsb]
-        }
-        npn13G2 {
-            lassign $args vbe vce
-            set values [vicsize::devices::npn $corner [dict get $size nx] $vbe $vce]
-        }
-        default {
-            error "device $name ($model) is no transistor"
-        }
-    }
-    if {$remember} {
-        set memo($key) $values
-    }
-    return $values
-}
-
-# Drain or collector current of one transistor, as device gives it. The
-# operating point remembers every answer, because its nested searches
-# come back to the same levels.
-proc vicsize::engine::current {state name args} {
-    variable memo
-    set remember [dict exists $state memo]
-    if {$remember} {
-        set key "current $name $args"
-        if {[info exists memo($key)]} {
-            return $memo($key)
-        }
-    }
-    set corner [dict get $state corner name]
-    set size [dict get $state sizing $name]
-    set model [dict get $state models $name]
-    switch -- $model {
-        sg13_lv_nmos - sg13_lv_pmos {
-            lassign $args vgs vds vsb
-            set value [vicsize::devices::mos_current $corner $model $size $vgs $vds $vsb]
-        }
-        npn13G2 {
-            lassign $args vbe vce
-            set value [lindex [vicsize::devices::npn_currents $corner [dict get $size nx] $vbe $vce] 0]
-        }
-        default {
-            error "device $name ($model) is no transistor"
-        }
-    }
+    set value [uplevel 1 $script]
     if {$remember} {
         set memo($key) $value
     }
     return $value
+}
+
+# Evaluate one device of the topology at its terminal voltages
+proc vicsize::engine::device {state name args} {
+    remembered $state "device $name $args" {
+        set corner [dict get $state corner name]
+        set size [dict get $state sizing $name]
+        switch -- [dict get $state models $name] {
+            sg13_lv_nmos - sg13_lv_pmos {
+                lassign $args vgs vds vsb
+                vicsize::devices::mos $corner [dict get $state models $name] $size $vgs $vds $vsb
+            }
+            npn13G2 {
+                lassign $args vbe vce
+                vicsize::devices::npn $corner [dict get $size nx] $vbe $vce
+            }
+            default {
+                error "device $name ([dict get $state models $name]) is no transistor"
+            }
+        }
+    }
+}
+
+# Drain or collector current of one transistor, as device gives it
+proc vicsize::engine::current {state name args} {
+    remembered $state "current $name $args" {
+        set corner [dict get $state corner name]
+        set size [dict get $state sizing $name]
+        switch -- [dict get $state models $name] {
+            sg13_lv_nmos - sg13_lv_pmos {
+                lassign $args vgs vds vsb
+                vicsize::devices::mos_current $corner [dict get $state models $name] $size $vgs $vds $vsb
+            }
+            npn13G2 {
+                lassign $args vbe vce
+                lindex [vicsize::devices::npn_currents $corner [dict get $size nx] $vbe $vce] 0
+            }
+            default {
+                error "device $name ([dict get $state models $name]) is no transistor"
+            }
+        }
+    }
 }
 
 # Collector and base current of one npn, as device gives them
 proc vicsize::engine::npn_currents {state name vbe vce} {
-    variable memo
-    set remember [dict exists $state memo]
-    if {$remember} {
-        set key "npn $name $vbe $vce"
-        if {[info exists memo($key)]} {
-            return $memo($key)
-        }
+    remembered $state "npn $name $vbe $vce" {
+        vicsize::devices::npn_currents [dict get $state corner name] [dict get $state sizing $name nx] $vbe $vce
     }
-    set value [vicsize::devices::npn_currents [dict get $state corner name] [dict get $state sizing $name nx] \
-        $vbe $vce]
-    if {$remember} {
-        set memo($key) $value
-    }
-    return $value
 }
 
 # Solve the DC levels and every branch current at one photocurrent

@@ -1,7 +1,8 @@
 # TIA sizing for the accuracy test, nominal point
-# The values of the hand sizing in design/tia.sizing.tcl, held equal to
-# it by tests/reference.test. At tt and 0 uA its M5 and M7 sit under
-# their saturation voltage. MOS sizes are finger count (nf), finger
+# The values of the first hand sizing, which is also the start point of
+# the worst-corner solve, held equal to that start by tests/reference.test.
+# The emitter and layout tests draw it as well. At tt and 0 uA its M5 and
+# M7 sit under their saturation voltage. MOS sizes are finger count (nf), finger
 # width (wf, um) and length (l, um); the npn is its emitter count (nx);
 # rppd sizes are width and length of the body (um).
 
