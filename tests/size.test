@@ -133,17 +133,139 @@ test margin-1.8 {eye just past 40 mV after the error} -body {
 
 step "ranking of scores in both orders"
 
-test better-1.1 {less shortfall ranks first in either order} -body {
-    list [vicsize::size::better {0.0 -0.5} {0.1 0.3}] [vicsize::size::better {0.1 0.3} {0.0 -0.5}]
+test better-1.1 {fewer misses at the corners rank first in either order} -body {
+    list [vicsize::size::better {0 {} -0.5 0.0} {1 {} 0.3 0.0}] [vicsize::size::better {1 {} 0.3 0.0} {0 {} -0.5 0.0}]
 } -result {1 0}
 
-test better-1.2 {equal shortfall: the larger worst margin ranks first in either order} -body {
-    list [vicsize::size::better {0.0 0.02} {0.0 0.01}] [vicsize::size::better {0.0 0.01} {0.0 0.02}]
+test better-1.2 {equal misses: the larger worst margin ranks first in either order} -body {
+    list [vicsize::size::better {0 {} 0.05 0.0} {0 {} 0.03 0.0}] [vicsize::size::better {0 {} 0.03 0.0} {0 {} 0.05 0.0}]
 } -result {1 0}
 
-test better-1.3 {a failed operating point ranks last} -body {
-    list [vicsize::size::better {Inf -Inf} {5.0 -1.0}] [vicsize::size::better {5.0 -1.0} {Inf -Inf}]
+test better-1.3 {an infeasible candidate ranks last, and two of them tie} -body {
+    list [vicsize::size::better {Inf {} -Inf -Inf} {5 {} -1.0 0.0}] [vicsize::size::better {5 {} -1.0 0.0} {Inf {} -Inf -Inf}] \
+        [vicsize::size::better {Inf {} -Inf -Inf} {Inf {} -Inf -Inf}]
+} -result {0 1 0}
+
+test better-1.4 {a miss at a crossing ranks after the corners, before the margin} -body {
+    list [vicsize::size::better {0 1 -0.2 0.0} {1 0 0.3 0.0}] [vicsize::size::better {1 0 0.3 0.0} {0 1 -0.2 0.0}] \
+        [vicsize::size::better {0 0 -0.2 0.0} {0 1 0.3 0.0}] [vicsize::size::better {0 1 0.3 0.0} {0 0 -0.2 0.0}]
+} -result {1 0 1 0}
+
+test better-1.5 {crossings that are not evaluated yet do not rank} -body {
+    list [vicsize::size::better {0 {} 0.05 0.0} {0 3 0.03 0.0}] [vicsize::size::better {0 3 0.03 0.0} {0 {} 0.05 0.0}]
+} -result {1 0}
+
+# The stretch rows decide only between margins within the tie of 1 %
+test better-2.1 {margins 0.9 % apart are tied and the stretch rows decide, in either order} -body {
+    list [vicsize::size::better {0 {} 0.050 0.2} {0 {} 0.059 -0.3}] [vicsize::size::better {0 {} 0.059 -0.3} {0 {} 0.050 0.2}]
+} -result {1 0}
+
+test better-2.2 {margins 1.1 % apart are not tied, so the stretch rows do not decide} -body {
+    list [vicsize::size::better {0 {} 0.050 0.2} {0 {} 0.061 -0.3}] [vicsize::size::better {0 {} 0.061 -0.3} {0 {} 0.050 0.2}]
 } -result {0 1}
+
+test better-2.3 {a stretch row never outranks a miss} -body {
+    list [vicsize::size::better {1 {} 0.50 1.0} {0 {} -0.20 -5.0}] [vicsize::size::better {0 {} -0.20 -5.0} {1 {} 0.50 1.0}]
+} -result {0 1}
+
+step "the solve's own tally of synthetic corners"
+
+# Give synthetic results at every corner of the solve, with one figure changed
+proc synthetic {changes {low_changes {}} {checks {}}} {
+    set figures {zt_dbohm 54 bw_ghz 3.9 irn_pa 17 idd_ma 1.3 opening_mv 50 peaking_db 0.5 zin_ohm 80}
+    set results {}
+    foreach name $vicsize::size::order {
+        set here [dict merge $figures $changes]
+        if {$name eq $vicsize::size::low_corner} {
+            set here [dict merge [dict remove $here opening_mv] $low_changes]
+        }
+        lappend results $name [dict create figures $here checks $checks violations {}]
+    }
+    return $results
+}
+
+test tally-1.1 {a candidate that meets every row scores no miss and its least margin} -body {
+    lassign [vicsize::size::tally $rows [synthetic {}]] unmet crossing worst stretch
+    list $unmet $crossing [format %.3f $worst] [format %.2f $stretch]
+} -result [list 0 {} [format %.3f [vicsize::size::margin [row irn_pa] 17]] 0.20]
+
+test tally-1.2 {a bandwidth miss counts once at each corner} -body {
+    lindex [vicsize::size::tally $rows [synthetic {bw_ghz 3.0}]] 0
+} -result 6
+
+test tally-1.3 {at tt_low only the transimpedance and bandwidth rows are held} -body {
+    list [lindex [vicsize::size::tally $rows [synthetic {} {irn_pa 30 idd_ma 2.5}]] 0] \
+        [lindex [vicsize::size::tally $rows [synthetic {} {zt_dbohm 49}]] 0]
+} -result {0 1}
+
+test tally-1.4 {a violated constraint counts as a miss and sets the worst margin} -body {
+    lassign [vicsize::size::tally $rows [synthetic {} {} {{M5 over vdsat at 0 uA} -0.1 {IN over M1 vdsat at 0 uA} 0.5}]] \
+        unmet crossing worst
+    list $unmet [format %.2f $worst]
+} -result {6 -0.10}
+
+test tally-1.5 {2 dB of peaking with every binding row met outranks 0.5 dB with bandwidth missed, in both orders} -body {
+    set peaked [vicsize::size::tally $rows [synthetic {peaking_db 2.0}]]
+    set short [vicsize::size::tally $rows [synthetic {bw_ghz 3.3 peaking_db 0.5}]]
+    set first [vicsize::size::rank [list [list peaked $peaked] [list short $short]]]
+    set second [vicsize::size::rank [list [list short $short] [list peaked $peaked]]]
+    list [vicsize::size::better $peaked $short] [vicsize::size::better $short $peaked] \
+        [lindex $first 0 0] [lindex $second 0 0]
+} -result {1 0 peaked peaked}
+
+test tally-1.6 {meeting the five corners with one crossing missed outranks a missed corner, in both orders} -body {
+    set crossing [lreplace [vicsize::size::tally $rows [synthetic {}]] 1 1 1]
+    set corner [lreplace [vicsize::size::tally $rows [synthetic {zt_dbohm 49.9}]] 1 1 0]
+    list [lindex [vicsize::size::rank [list [list crossing $crossing] [list corner $corner]]] 0 0] \
+        [lindex [vicsize::size::rank [list [list corner $corner] [list crossing $crossing]]] 0 0]
+} -result {crossing crossing}
+
+test tally-1.7 {peaking breaks a tie of binding margins, in both orders} -body {
+    set flat [vicsize::size::tally $rows [synthetic {peaking_db 0.2}]]
+    set peaked [vicsize::size::tally $rows [synthetic {peaking_db 1.5}]]
+    list [vicsize::size::better $flat $peaked] [vicsize::size::better $peaked $flat]
+} -result {1 0}
+
+test tally-1.8 {a corner with a garbled figure fails} -body {
+    vicsize::size::tally $rows [list tt [dict create figures {zt_dbohm 54} checks {} violations {}]]
+} -returnCodes error -match glob -result {*bw_ghz*}
+
+step "the coarse sample"
+
+test hypercube-1.1 {the sample uses every stratum of every variable once and stays on the grid} -body {
+    expr {srand(5)}
+    set count 14
+    set points [vicsize::size::hypercube $count]
+    set ok 1
+    set position 0
+    foreach {name grid initial} $vicsize::size::space {
+        set size [llength $grid]
+        set column [lmap point $points {lindex $point $position}]
+        foreach index $column {
+            if {$index < 0 || $index >= $size} {
+                set ok 0
+            }
+        }
+
+        # Each of count strata of the grid holds exactly one sample
+        set strata [lsort -integer [lmap index $column {expr {int(($index + 0.5) * $count / $size)}}]]
+        if {$size >= $count && [llength [lsort -unique $strata]] != $count} {
+            set ok 0
+        }
+        incr position
+    }
+    list [llength $points] $ok
+} -result {14 1}
+
+test hypercube-1.2 {the same seed gives the same sample, another seed another} -body {
+    expr {srand(5)}
+    set first [vicsize::size::hypercube 8]
+    expr {srand(5)}
+    set again [vicsize::size::hypercube 8]
+    expr {srand(6)}
+    set other [vicsize::size::hypercube 8]
+    list [expr {$first eq $again}] [expr {$first eq $other}]
+} -result {1 0}
 
 step "unmet rows and constraints are named"
 
@@ -161,9 +283,14 @@ test unmet-1.2 {the other order of corners names the same corner} -body {
 
 test unmet-1.3 {a violated constraint is named with its corner} -body {
     set results [list ff_cold [dict create figures {zt_dbohm 54 bw_ghz 4.5 irn_pa 16 idd_ma 1.5 opening_mv 50} \
-        violations {{IN over M1 vdsat at 0 uA} 0.4}]]
+        violations {{IN over M1 vdsat at 0 uA} -0.4}]]
     vicsize::size::unmet $rows $results
-} -result {{constraint at ff_cold: IN over M1 vdsat at 0 uA}}
+} -result {{constraint at ff_cold: IN over M1 vdsat at 0 uA (-40.0 %)}}
+
+test unmet-1.4 {at tt_low a noise figure past the row is not named, a bandwidth miss is} -body {
+    set results [list tt_low [dict create figures {zt_dbohm 54 bw_ghz 3.2 irn_pa 25 idd_ma 1.3} violations {}]]
+    vicsize::size::unmet $rows $results
+} -result {{bandwidth: best 3.200 at tt_low against min 3.5 with the engine's error}}
 
 step "wiring rounded to the solve's step"
 
@@ -233,24 +360,10 @@ test eye-1.3 {the start candidate's eye passes with margin} -body {
 } -result 1
 
 test eye-1.4 {the solve ranks the low candidate below the start in both orders} -body {
-    set rank {}
-    foreach result [list $low $nominal] {
-        set shortfall 0.0
-        set worst Inf
-        foreach row $rows {
-            if {[dict get $row stretch]} {
-                continue
-            }
-            set margin [vicsize::size::margin $row [dict get $result figures [dict get $row key]]]
-            set worst [expr {min($worst, $margin)}]
-            if {$margin < 0} {
-                set shortfall [expr {$shortfall - $margin}]
-            }
-        }
-        lappend rank [list $shortfall $worst]
-    }
-    list [expr {[lindex $rank 0 0] > 0}] [vicsize::size::better [lindex $rank 1] [lindex $rank 0]] \
-        [vicsize::size::better [lindex $rank 0] [lindex $rank 1]]
+    set low_score [vicsize::size::tally $rows [list tt $low]]
+    set nominal_score [vicsize::size::tally $rows [list tt $nominal]]
+    list [expr {[lindex $low_score 0] > [lindex $nominal_score 0]}] \
+        [vicsize::size::better $nominal_score $low_score] [vicsize::size::better $low_score $nominal_score]
 } -result {1 1 0}
 
 step "vicsize size with a small candidate count, twice"
@@ -280,9 +393,13 @@ test cli-1.4 {a second run writes the same file byte for byte} -body {
 
 test cli-1.5 {the report gives the margin of every row and the crossings} -body {
     set report [lindex $first 1]
-    list [regexp {bandwidth +min 3.5 +[-+][0-9.]+ % at } $report] [regexp -line {^ss_cold_low +[0-9.]+} $report] \
-        [regexp {wrote } $report]
-} -result {1 1 1}
+    list [regexp {bandwidth +min 3.5 +[-+][0-9.]+ % at } $report] [regexp -line {^ss_cold_low[: ] } $report] \
+        [regexp -line {^tt_low +[0-9.]+} $report] [regexp {wrote } $report]
+} -result {1 1 1 1}
+
+test cli-1.7 {the report gives the candidate count and the time per candidate} -body {
+    regexp {# [0-9]+ evaluated: the start, [0-9]+ of a coarse sample of [0-9]+, then [0-9]+ walks of [0-9]+ moves; [0-9.]+ s, [0-9.]+ s a candidate} [lindex $first 1]
+} -result 1
 
 test cli-1.6 {a count that is no number fails before any search} -body {
     lrange [size_run -count many -out [file join $work none.sizing.tcl]] 0 0

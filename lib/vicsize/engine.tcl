@@ -9,6 +9,11 @@ namespace eval vicsize::engine {
     variable load 50e-15
     variable levels {0 100e-6}
     variable reference_frequency 10e6
+
+    # Signal branches that must keep half their quiescent current or more
+    # at the upper photocurrent level
+    variable starvation 0.5
+    variable branches {Ic1 I4D I4 I7}
     variable noise_start 1e6
     variable pi 3.14159265358979
 
@@ -45,14 +50,23 @@ proc vicsize::engine::setup {sizing_path wiring_path config {tables build/lut}} 
         sizing_path $sizing_path wiring_path $wiring_path]
 }
 
-# Name the conditions of one corner: table corner, supply, temperature, IBIAS
+# Name the conditions of one corner: supply, temperature, IBIAS and the
+# corner whose tables it reads, which is its own unless the corner names one
 proc vicsize::engine::conditions {corner} {
     set params [dict get $corner params]
     if {![dict exists $params ibias]} {
         error "corner [dict get $corner name] gives no ibias"
     }
+    set table [expr {[dict exists $corner table] ? [dict get $corner table] : [dict get $corner name]}]
     return [dict create name [dict get $corner name] vdd [dict get $corner vdd] \
-        temp [dict get $corner temp] ibias [dict get $params ibias]]
+        temp [dict get $corner temp] ibias [dict get $params ibias] table $table]
+}
+
+# Stop an evaluation that the tables or the circuit cannot carry. The
+# message begins with "refused:", which the solve and vicsize predict read
+# as a reason, never as a failure of the code.
+proc vicsize::engine::refuse {conditions iph reason} {
+    error "refused: $reason at [dict get $conditions name], [format %.0f [expr {$iph * 1e6}]] uA"
 }
 
 # Find where a function of one variable crosses zero between two bounds.
@@ -122,7 +136,7 @@ proc vicsize::engine::remembered {state key script} {
 # Evaluate one device of the topology at its terminal voltages
 proc vicsize::engine::device {state name args} {
     remembered $state "device $name $args" {
-        set corner [dict get $state corner name]
+        set corner [dict get $state corner table]
         set size [dict get $state sizing $name]
         switch -- [dict get $state models $name] {
             sg13_lv_nmos - sg13_lv_pmos {
@@ -143,7 +157,7 @@ proc vicsize::engine::device {state name args} {
 # Drain or collector current of one transistor, as device gives it
 proc vicsize::engine::current {state name args} {
     remembered $state "current $name $args" {
-        set corner [dict get $state corner name]
+        set corner [dict get $state corner table]
         set size [dict get $state sizing $name]
         switch -- [dict get $state models $name] {
             sg13_lv_nmos - sg13_lv_pmos {
@@ -164,7 +178,7 @@ proc vicsize::engine::current {state name args} {
 # Collector and base current of one npn, as device gives them
 proc vicsize::engine::npn_currents {state name vbe vce} {
     remembered $state "npn $name $vbe $vce" {
-        vicsize::devices::npn_currents [dict get $state corner name] [dict get $state sizing $name nx] $vbe $vce
+        vicsize::devices::npn_currents [dict get $state corner table] [dict get $state sizing $name nx] $vbe $vce
     }
 }
 
@@ -184,7 +198,7 @@ proc vicsize::engine::operating_point {setup conditions iph} {
     }
     set vdd [dict get $conditions vdd]
     set ibias [dict get $conditions ibias]
-    set corner [dict get $conditions name]
+    set corner [dict get $conditions table]
     set nodes [dict create VDD $vdd VSS 0.0]
 
     # Reference diode and the NMOS mirror gate
@@ -230,6 +244,14 @@ proc vicsize::engine::operating_point {setup conditions iph} {
         }} $state $nb $vdd $rb $v1 $iph] 0.6 $vdd 1e-7 "the Q1 base"]
         set in [emitter_level $state $nb $v1 $iph $base]
         set ic1 [lindex [npn_currents $state Q1 [expr {$base - $in}] [expr {$v1 - $in}]] 0]
+
+        # Refuse a Q1 that M3 cannot feed even with V1 at ground, where the
+        # collector node would fall until Q1 saturates
+        set supply [current $state M3 $vsg3 $vdd 0]
+        if {$supply <= $ic1} {
+            refuse $conditions $iph [format "Q1 saturates, because M3 supplies %.1f uA, less than Ic1 of %.1f uA" \
+                [expr {$supply * 1e6}] [expr {$ic1 * 1e6}]]
+        }
         set next [root [list apply {{state vdd vsg3 ic1 v} {
             expr {[vicsize::engine::current $state M3 $vsg3 [expr {$vdd - $v}] 0] - $ic1
                 - [vicsize::engine::current $state M4D $v $v 0]}
@@ -297,12 +319,32 @@ proc vicsize::engine::operating_point {setup conditions iph} {
         }
     }
 
+    # Refuse a device whose solved bias lies past its table
+    foreach {name model role nets} $vicsize::tia::devices {
+        if {$role in {capacitor filter} || $model eq "rppd"} {
+            continue
+        }
+        set clamped [dict get $evaluated $name clamped]
+        if {[llength $clamped]} {
+            lassign $nets d g s b
+            set sign [expr {$model eq "sg13_lv_pmos" ? -1.0 : 1.0}]
+            set values [expr {$model eq "npn13G2"
+                ? [dict create vbe [expr {[dict get $nodes $g] - [dict get $nodes $s]}] \
+                    vce [expr {[dict get $nodes $d] - [dict get $nodes $s]}]]
+                : [dict create vgs [expr {$sign * ([dict get $nodes $g] - [dict get $nodes $s])}] \
+                    vds [expr {$sign * ([dict get $nodes $d] - [dict get $nodes $s])}] \
+                    vsb [expr {$sign * ([dict get $nodes $s] - [dict get $nodes $b])}]]}]
+            refuse $conditions $iph "$name leaves its table at [join [lmap terminal [lsort -unique $clamped] {
+                format "%s %.3f V" $terminal [dict get $values $terminal]}] {, }]"
+        }
+    }
+
     # Supply current, IBIAS included since it hangs from VDD
     set idd [expr {[dict get $evaluated M3 id] + [dict get $evaluated M5 id] + [dict get $evaluated MP0 id]
         + [dict get $evaluated MC id] + ($vdd - $base) / $rb + $ibias}]
     set vdsat1 [dict get $evaluated M1 vdsat]
     return [dict create nodes $nodes devices $evaluated iph $iph idd $idd \
-        in_margin [expr {$in - $vdsat1}] \
+        in_margin [expr {$in - $vdsat1}] vbc [expr {$base - $v1}] \
         currents [dict create Ic1 [dict get $evaluated Q1 ic] I3 [dict get $evaluated M3 id] \
             I4D [dict get $evaluated M4D id] I4 [dict get $evaluated M4 id] I5 [dict get $evaluated M5 id] \
             I7 [dict get $evaluated M7 id] I1 [dict get $evaluated M1 id]]]
@@ -426,7 +468,7 @@ proc vicsize::engine::network {setup conditions op} {
 # White drain-current noise and flicker corner of a MOS at its bias
 proc vicsize::engine::channel_noise {conditions model size values} {
     set kt [expr {$vicsize::devices::boltzmann * ([dict get $conditions temp] + 273.15)}]
-    lassign [vicsize::devices::mos_noise [dict get $conditions name] $model $size $values] gamma corner
+    lassign [vicsize::devices::mos_noise [dict get $conditions table] $model $size $values] gamma corner
     return [list [expr {4.0 * $kt * $gamma * [dict get $values gm]}] $corner]
 }
 
@@ -1099,10 +1141,36 @@ proc vicsize::engine::stages {setup conditions evaluation} {
         noise_third_pa2 [expr {$third * 1e24}]]
 }
 
-# Predict every corner at both photocurrent levels, and mark the worse
-# level of each figure as the benches do
-proc vicsize::engine::predict {setup {only {}}} {
+# Refuse a corner whose upper photocurrent level starves a signal branch
+proc vicsize::engine::starved {conditions per_level} {
+    variable starvation
+    variable branches
+    lassign $per_level quiet_level quiet lit_level lit
+    foreach branch $branches {
+        set before [dict get $quiet op currents $branch]
+        set after [dict get $lit op currents $branch]
+        if {$after < $starvation * $before} {
+            refuse $conditions $lit_level [format "%s is starved, %.1f uA against %.1f uA at %.0f uA" \
+                $branch [expr {$after * 1e6}] [expr {$before * 1e6}] [expr {$quiet_level * 1e6}]]
+        }
+    }
+}
+
+# Evaluate one corner at both photocurrent levels, refusing a starved one
+proc vicsize::engine::corner_levels {setup conditions} {
     variable levels
+    set per_level {}
+    foreach iph $levels {
+        lappend per_level $iph [evaluate $setup $conditions $iph]
+    }
+    starved $conditions $per_level
+    return $per_level
+}
+
+# Predict every corner at both photocurrent levels, and mark the worse
+# level of each figure as the benches do. A refused corner gives its
+# reason in place of figures.
+proc vicsize::engine::predict {setup {only {}}} {
     set results {}
     set found 0
     foreach corner [dict get $setup corners] {
@@ -1111,14 +1179,20 @@ proc vicsize::engine::predict {setup {only {}}} {
             continue
         }
         incr found
-        set per_level {}
-        foreach iph $levels {
-            set evaluation [evaluate $setup $conditions $iph]
+        if {[catch {corner_levels $setup $conditions} per_level options]} {
+            if {![string match "refused: *" $per_level]} {
+                return -options $options $per_level
+            }
+            lappend results [dict get $conditions name] [dict create conditions $conditions refused $per_level]
+            continue
+        }
+        set staged {}
+        foreach {iph evaluation} $per_level {
             dict set evaluation stages [stages $setup $conditions $evaluation]
-            lappend per_level $iph $evaluation
+            lappend staged $iph $evaluation
         }
         lappend results [dict get $conditions name] [dict create conditions $conditions \
-            levels $per_level worse [worse $per_level]]
+            levels $staged worse [worse $staged]]
     }
     if {!$found} {
         error "the corner $only is not listed in the configuration"
@@ -1154,6 +1228,10 @@ proc vicsize::engine::report {setup results} {
     lappend lines [format "%-8s %-6s %9s %8s %10s %8s %10s %8s %7s %9s" corner iph_ua zt_dbohm bw_ghz \
         peaking_db zin_ohm pole_in_ghz irn_pa idd_ma margin_mv]
     foreach {name result} $results {
+        if {[dict exists $result refused]} {
+            lappend lines [format "%-8s %s" $name [dict get $result refused]]
+            continue
+        }
         set worse [dict get $result worse]
         foreach {iph evaluation} [dict get $result levels] {
             set cells {}
@@ -1175,6 +1253,9 @@ proc vicsize::engine::report {setup results} {
     lappend lines [format "%-8s %-6s %7s %7s %8s %8s %8s %7s %7s %7s %8s %9s %9s %9s" corner iph_ua rin_ohm \
         cin_ff in_ghz v1_ghz x_ghz mirror fold rout zt0_dbohm zero_ghz out_ghz stage_pa2]
     foreach {name result} $results {
+        if {[dict exists $result refused]} {
+            continue
+        }
         foreach {iph evaluation} [dict get $result levels] {
             set stage [dict get $evaluation stages]
             lappend lines [format "%-8s %-6.0f %7.1f %7.1f %8.2f %8.2f %8.2f %7.3f %7.3f %7.1f %8.2f %9.2f %9.2f %9s" \
@@ -1188,6 +1269,9 @@ proc vicsize::engine::report {setup results} {
     }
 
     foreach {name result} $results {
+        if {[dict exists $result refused]} {
+            continue
+        }
         foreach {iph evaluation} [dict get $result levels] {
             set op [dict get $evaluation op]
             lappend lines ""
@@ -1198,6 +1282,7 @@ proc vicsize::engine::report {setup results} {
                 format "%s %.1f" $key [expr {$value * 1e6}]}] {, }]"
             lappend lines [format "IN over the vdsat of M1: %.0f mV (%.3f V over %.3f V)" \
                 [expr {[dict get $op in_margin] * 1e3}] [dict get $op nodes IN] [dict get $op devices M1 vdsat]]
+            lappend lines [format "Q1 base-collector forward bias: %.0f mV" [expr {[dict get $op vbc] * 1e3}]]
             lappend lines [format "%-5s %9s %8s %8s %8s %8s %8s %8s %8s %9s" device id_ua gm_ms gmb_ms gds_us \
                 cgs_ff cgd_ff cdb_ff csb_ff noise_pa2]
             set shares [dict get $evaluation shares]

@@ -22,6 +22,10 @@ namespace eval vicsize::eye {
     # its DC value for two whole bits, and must settle within the limit
     variable settle_tolerance 1e-4
     variable memory_limit 64
+
+    # Largest predicted peaking (dB) at which the eye prediction was compared
+    # with a PRBS7 transient in ngspice
+    variable peaking_range 5.0
 }
 
 # Give one period of PRBS7 (x^7 + x^6 + 1) from a nonzero seven-bit seed
@@ -602,6 +606,10 @@ proc vicsize::eye::report {results limit_mv} {
     set lines [list [format "%-8s %10s %12s %8s %7s %8s %6s %6s  %s" corner opening_mv noiseless_mv swing_mv \
         isi_mv sigma_mv phase iph_ua "limit $limit_mv mV"]]
     foreach {name figures} $results {
+        if {[dict exists $figures refused]} {
+            lappend lines [format "%-8s %s" $name [dict get $figures refused]]
+            continue
+        }
         set opening [dict get $figures opening_mv]
         lappend lines [format "%-8s %10.2f %12.2f %8.2f %7.2f %8.3f %6.3f %6.0f  %s" $name $opening \
             [dict get $figures noiseless_mv] [dict get $figures swing_mv] [dict get $figures isi_mv] \

@@ -62,26 +62,42 @@ namespace eval vicsize::size {
         ac.zin_ohm      zin_ohm
     }
 
-    # Operating constraints: IN over M1's vdsat, the share of I7 left at
-    # 100 uA at ss_hot, filter capacitors in inversion, the signal devices
-    # in saturation, and the peaking row. M1's ratio error is printed only.
+    # Operating constraints: IN over M1's vdsat, the signal devices in
+    # saturation, filter capacitors in inversion and Q1's base-collector
+    # forward bias. M1's ratio error is printed only.
     variable in_margin 0.030
-    variable starvation 0.5
-    variable starvation_corner ss_hot
     variable inversion 0.85
     variable saturated {M3 M4 M5 M7}
-    variable peaking_row peaking
+    variable vbc_limit 0.35
+
+    # Peaking the engine reads low, added before the eye model's range is
+    # judged, because the eye prediction was compared only up to that range
     variable peaking_error 0.3
+
+    # Binding margins this close are tied, and the stretch rows break the tie
+    variable tie 0.01
 
     # Signal nets whose wiring the solve reads, and its step (fF)
     variable signal_nets {IN V1 X OUT G8}
     variable wiring_step 4.0
 
-    # Score that a kept move may lose at the start of the walk
+    # Score that a kept move may lose at the start of each walk
     variable threshold 0.04
 
-    # Corners in the order that prunes a poor candidate soonest
-    variable order {ss_hot ff_cold tt sf fs}
+    # Share of the candidates spent on the coarse sample, the walks that
+    # start from its best points, and the finalists taken to the crossings
+    variable coarse_share 0.5
+    variable starts 3
+    variable finalists 6
+
+    # Corners in the order that prunes a poor candidate soonest. tt_low is
+    # tt at the Monte Carlo row's supply, where only the transimpedance and
+    # bandwidth rows that the row counts are held, with every constraint.
+    variable order {ss_hot ff_cold tt sf fs tt_low}
+    variable low_corner tt_low
+    variable low_rows {transimpedance bandwidth}
+    variable low_checks {saturation}
+    variable low_row mc_yield
 }
 
 # Map a point of the design space to a sizing dict
@@ -174,68 +190,80 @@ proc vicsize::size::margin {row value {derate 1}} {
 }
 
 # Evaluate one corner at both photocurrent levels: the worse level of each
-# figure, the predicted eye and the operating constraints
-proc vicsize::size::corner {setup conditions} {
+# figure, the predicted eye where the eye row is held, and the margin of
+# every operating constraint as a fraction (negative when violated). The
+# engine refuses a corner that leaves a table or starves a branch.
+proc vicsize::size::corner {setup conditions {eye 1} {kinds {margin saturation vbc inversion}}} {
     variable in_margin
-    variable starvation
-    variable starvation_corner
     variable inversion
     variable saturated
+    variable vbc_limit
+    variable peaking_error
     set name [dict get $conditions name]
-    set levels {}
-    foreach iph $vicsize::engine::levels {
-        lappend levels $iph [vicsize::engine::evaluate $setup $conditions $iph]
-    }
+    set levels [vicsize::engine::corner_levels $setup $conditions]
     set worse [dict map {figure pair} [vicsize::engine::worse $levels] {lindex $pair 0}]
-    set eye [vicsize::eye::predict $setup $conditions $levels]
-    dict set worse opening_mv [dict get $eye opening_mv]
-
-    # Collect each violated constraint with its shortfall as a fraction
-    set violations {}
-    set quiet [lindex $levels 1]
-    set lit [lindex $levels 3]
-    foreach {iph evaluation} $levels {
-        set margin [dict get $evaluation in_margin_v]
-        if {$margin < $in_margin} {
-            lappend violations "IN over M1 vdsat at [format %.0f [expr {$iph * 1e6}]] uA" \
-                [expr {($in_margin - $margin) / $in_margin}]
+    set prediction {}
+    if {$eye} {
+        # Refuse peaking past the range over which the eye model was compared
+        set peaking [expr {[dict get $worse peaking_db] + $peaking_error}]
+        if {$peaking > $vicsize::eye::peaking_range} {
+            error [format "refused: peaking of %.2f dB with the engine's error lies past the %.2f dB to which\
+                the eye prediction was compared at %s" $peaking $vicsize::eye::peaking_range $name]
         }
-        foreach device $saturated {
-            set values [dict get $evaluation op devices $device]
-            set vds [dict get $values vds]
-            set vdsat [dict get $values vdsat]
-            if {$vds < $vdsat} {
-                lappend violations "$device below vdsat at [format %.0f [expr {$iph * 1e6}]] uA" \
-                    [expr {($vdsat - $vds) / $vdsat}]
+        set prediction [vicsize::eye::predict $setup $conditions $levels]
+        dict set worse opening_mv [dict get $prediction opening_mv]
+    }
+
+    # Give each operating constraint its margin at each level
+    set checks {}
+    set vbc -Inf
+    foreach {iph evaluation} $levels {
+        set level "at [format %.0f [expr {$iph * 1e6}]] uA"
+        set margin [dict get $evaluation in_margin_v]
+        if {"margin" in $kinds} {
+            lappend checks "IN over M1 vdsat $level" [expr {($margin - $in_margin) / $in_margin}]
+        }
+        if {"saturation" in $kinds} {
+            foreach device $saturated {
+                set values [dict get $evaluation op devices $device]
+                lappend checks "$device over vdsat $level" \
+                    [expr {([dict get $values vds] - [dict get $values vdsat]) / [dict get $values vdsat]}]
+            }
+        }
+        set forward [dict get $evaluation op vbc]
+        set vbc [expr {max($vbc, $forward)}]
+        if {"vbc" in $kinds} {
+            lappend checks "Q1 base-collector forward bias $level" [expr {($vbc_limit - $forward) / $vbc_limit}]
+        }
+        if {"inversion" in $kinds} {
+            foreach capacitor [inverted $setup $conditions $evaluation] {
+                lassign $capacitor device fraction
+                lappend checks "$device inversion $level" [expr {($fraction - $inversion) / $inversion}]
             }
         }
     }
+    set violations {}
+    foreach {label margin} $checks {
+        if {$margin < 0} {
+            lappend violations $label $margin
+        }
+    }
+
+    set quiet [lindex $levels 1]
+    set lit [lindex $levels 3]
     set sizing [dict get $setup sizing]
     set ratio [expr {double([dict get $sizing M1 nf]) / [dict get $sizing M1R nf]}]
     set error [expr {[dict get $quiet op currents I1] / ($ratio * [dict get $conditions ibias]) - 1.0}]
     set share [expr {[dict get $lit op currents I7] / [dict get $quiet op currents I7]}]
-    if {$name eq $starvation_corner && $share < $starvation} {
-        lappend violations "I7 at 100 uA [format %.2f $share] of its quiescent value" \
-            [expr {($starvation - $share) / $starvation}]
-    }
-    foreach {iph evaluation} $levels {
-        foreach capacitor [inverted $setup $conditions $evaluation] {
-            lassign $capacitor device fraction
-            if {$fraction < $inversion} {
-                lappend violations "$device at [format %.2f $fraction] of its inversion capacitance\
-                    at [format %.0f [expr {$iph * 1e6}]] uA" \
-                    [expr {($inversion - $fraction) / $inversion}]
-            }
-        }
-    }
-    return [dict create name $name figures $worse eye $eye violations $violations \
-        ratio_error $error i7_share $share levels $levels]
+    return [dict create name $name figures $worse eye $prediction checks $checks violations $violations \
+        ratio_error $error i7_share $share vbc $vbc levels $levels]
 }
 
 # Give each MOS filter capacitor's capacitance over its value at full VDD
 proc vicsize::size::inverted {setup conditions evaluation} {
     set nodes [dict get $evaluation op nodes]
     set vdd [dict get $conditions vdd]
+    set corner [dict get $conditions table]
     set result {}
     foreach {name model role nets} $vicsize::tia::devices {
         if {$role ne "capacitor"} {
@@ -244,7 +272,6 @@ proc vicsize::size::inverted {setup conditions evaluation} {
         lassign $nets d g s b
         set vgs [expr {abs([dict get $nodes $g] - [dict get $nodes $s])}]
         set size [dict get $setup sizing $name]
-        set corner [dict get $conditions name]
         set c [vicsize::devices::mos_capacitor $corner $model $size $vgs]
         set full [vicsize::devices::mos_capacitor $corner $model $size $vdd]
         lappend result [list $name [expr {$c / $full}]]
@@ -252,103 +279,156 @@ proc vicsize::size::inverted {setup conditions evaluation} {
     return $result
 }
 
-# Score a candidate over the corners. The score is a pair: the summed
-# shortfall of the operating constraints and of the rows, and the worst
-# margin. Corners stop early once the candidate is worse than a bound,
-# because a further corner can only lower it.
+# Name the binding rows held at a corner: all of them, or at tt_low the
+# rows that the Monte Carlo row counts
+proc vicsize::size::held {rows name} {
+    variable low_corner
+    variable low_rows
+    set held {}
+    foreach row $rows {
+        if {[dict get $row stretch]} {
+            continue
+        }
+        if {$name eq $low_corner && [dict get $row name] ni $low_rows} {
+            continue
+        }
+        lappend held $row
+    }
+    return $held
+}
+
+# Score a candidate over the corners. The score is a list: the count of
+# binding rows and constraints unmet at the corners, the count of binding
+# rows missed at the crossings (empty until they are evaluated), the worst
+# margin of any held row or constraint, and the worst margin of the
+# predicted stretch rows. Corners stop early once the candidate cannot
+# beat a bound, because a further corner only adds misses and lowers the
+# margins.
 proc vicsize::size::score {setup rows corners {bound {}}} {
     variable order
+    variable low_corner
+    variable low_checks
     set results {}
-    set shortfall 0.0
-    set worst Inf
     set complete 1
     foreach name $order {
         set conditions [vicsize::engine::conditions [dict get $corners $name]]
-        set result [constrain_peaking $rows [corner $setup $conditions]]
-        lappend results $name $result
-        foreach {label amount} [dict get $result violations] {
-            set shortfall [expr {$shortfall + $amount}]
+        if {$name eq $low_corner} {
+            lappend results $name [corner $setup $conditions 0 $low_checks]
+        } else {
+            lappend results $name [corner $setup $conditions]
         }
-        foreach row $rows {
-            if {[dict get $row stretch]} {
-                continue
-            }
-            set value [dict get $result figures [dict get $row key]]
-            set margin [margin $row $value]
-            set worst [expr {min($worst, $margin)}]
-            if {$margin < 0} {
-                set shortfall [expr {$shortfall - $margin}]
-            }
-        }
-        if {$bound ne "" && ![better [list $shortfall $worst] $bound]} {
+        set score [tally $rows $results]
+        if {$bound ne "" && ![better $score $bound]} {
             set complete 0
             break
         }
     }
-    return [dict create score [list $shortfall $worst] results $results complete $complete]
+    return [dict create score $score results $results complete $complete]
 }
 
-# Hold the peaking row as a constraint, with the engine's peaking error
-# added, because ringing closes the eye and the group delay spreads
-proc vicsize::size::constrain_peaking {rows result} {
-    variable peaking_row
-    variable peaking_error
-    foreach row $rows {
-        if {[dict get $row name] ne $peaking_row} {
+# Tally the score of the corners evaluated so far
+proc vicsize::size::tally {rows results} {
+    variable low_corner
+    set unmet 0
+    set worst Inf
+    set stretch Inf
+    foreach {name result} $results {
+        foreach row [held $rows $name] {
+            set margin [margin $row [dict get $result figures [dict get $row key]]]
+            set worst [expr {min($worst, $margin)}]
+            if {$margin < 0} {
+                incr unmet
+            }
+        }
+        foreach {label margin} [dict get $result checks] {
+            set worst [expr {min($worst, $margin)}]
+            if {$margin < 0} {
+                incr unmet
+            }
+        }
+        if {$name eq $low_corner} {
             continue
         }
-        set peaking [expr {[dict get $result figures peaking_db] + $peaking_error}]
-        set limit [dict get $row limit]
-        if {$peaking > $limit} {
-            dict lappend result violations "peaking [format %.2f [dict get $result figures peaking_db]] dB" \
-                [expr {($peaking - $limit) / $limit}]
+        foreach row $rows {
+            set key [dict get $row key]
+            if {[dict get $row stretch] && [dict exists $result figures $key]} {
+                set stretch [expr {min($stretch, [margin $row [dict get $result figures $key] 0])}]
+            }
         }
     }
-    return $result
+    return [list $unmet "" $worst $stretch]
 }
 
-# Order two scores: less shortfall first, then the larger worst margin
+# Order two scores: fewer misses at the corners, then fewer misses at the
+# crossings where both are known, then the larger worst margin. Margins
+# within the tie are ordered by the stretch rows first.
 proc vicsize::size::better {score other} {
-    lassign $score shortfall worst
-    lassign $other other_shortfall other_worst
-    if {abs($shortfall - $other_shortfall) > 1e-9} {
-        return [expr {$shortfall < $other_shortfall}]
+    variable tie
+    lassign $score unmet crossing worst stretch
+    lassign $other other_unmet other_crossing other_worst other_stretch
+    if {$unmet != $other_unmet} {
+        return [expr {$unmet < $other_unmet}]
+    }
+    if {$unmet == Inf} {
+        return 0
+    }
+    if {$crossing ne "" && $other_crossing ne "" && $crossing != $other_crossing} {
+        return [expr {$crossing < $other_crossing}]
+    }
+    if {abs($worst - $other_worst) > $tie} {
+        return [expr {$worst > $other_worst}]
+    }
+    if {$stretch != $other_stretch} {
+        return [expr {$stretch > $other_stretch}]
     }
     return [expr {$worst > $other_worst}]
 }
 
-# Evaluate a point, telling a candidate whose operating point has no
-# solution from a failure of the tables or the code, which stops the solve
+# Sort entries whose second element is a score, best first
+proc vicsize::size::rank {entries} {
+    return [lsort -command [list apply {{a b} {
+        if {[vicsize::size::better [lindex $a 1] [lindex $b 1]]} { return -1 }
+        if {[vicsize::size::better [lindex $b 1] [lindex $a 1]]} { return 1 }
+        return 0
+    }}] $entries]
+}
+
+# Tell a refused or unsolvable operating point, which makes a candidate
+# infeasible, from a failure of the tables or the code
+proc vicsize::size::infeasible {message} {
+    return [regexp {^(refused: |no solution for |the input stage did not settle)} $message]
+}
+
+# Evaluate a point; an infeasible candidate scores last with its reason
 proc vicsize::size::trial {setup sizing rows corners bound} {
     dict set setup sizing $sizing
     if {[catch {score $setup $rows $corners $bound} result options]} {
-        if {[regexp {^(no solution for|the input stage did not settle)} $result]} {
-            return [dict create score {Inf -Inf} results {} complete 0 failure $result]
+        if {[infeasible $result]} {
+            return [dict create score {Inf {} -Inf -Inf} results {} complete 0 failure $result]
         }
         return -options $options $result
     }
     return $result
 }
 
-# Evaluate the binding rows at every crossing, without the error margins
+# Evaluate the binding rows at every crossing, without the error margins.
+# A refused crossing misses every binding row.
 proc vicsize::size::crossings {setup rows crossings} {
     set report {}
     set misses 0
+    set binding [held $rows ""]
     dict for {name corner} $crossings {
         set conditions [vicsize::engine::conditions $corner]
-        if {[catch {corner $setup $conditions} result]} {
-            if {![regexp {^(no solution for|the input stage did not settle)} $result]} {
-                error $result
+        if {[catch {corner $setup $conditions} result options]} {
+            if {![infeasible $result]} {
+                return -options $options $result
             }
             lappend report $name [dict create failure $result misses {all}]
-            incr misses 5
+            incr misses [llength $binding]
             continue
         }
         set missed {}
-        foreach row $rows {
-            if {[dict get $row stretch]} {
-                continue
-            }
+        foreach row $binding {
             set value [dict get $result figures [dict get $row key]]
             if {[margin $row $value 0] < 0} {
                 lappend missed [dict get $row name]
@@ -361,31 +441,46 @@ proc vicsize::size::crossings {setup rows crossings} {
     return [list $misses $report]
 }
 
-# Search the design space from the start point: a seeded walk that moves
-# one or two variables by one grid step. A move is kept when it scores no
-# worse than the current point by more than a threshold, which shrinks to
-# zero over the count, so the walk can leave a local best early on.
-proc vicsize::size::search {setup rows corners count seed {progress {}}} {
+# Draw a Latin hypercube sample of the grid indices: each variable's grid
+# is cut into as many strata as samples, and every stratum is used once
+proc vicsize::size::hypercube {count} {
+    variable space
+    set columns {}
+    foreach {name grid start} $space {
+        set strata {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend strata [list [expr {rand()}] $i]
+        }
+        set column {}
+        foreach pair [lsort -real -index 0 $strata] {
+            set position [expr {([lindex $pair 1] + rand()) / $count}]
+            lappend column [expr {min(int($position * [llength $grid]), [llength $grid] - 1)}]
+        }
+        lappend columns $column
+    }
+    set points {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend points [lmap column $columns {lindex $column $i}]
+    }
+    return $points
+}
+
+# Walk from a start: a move changes one or two variables by one grid step
+# and is kept when it scores no worse than the current point by more than
+# a threshold, which shrinks to zero over the walk's count, so that the
+# walk can leave a local best early on
+proc vicsize::size::walk {setup rows corners start start_score count seen_name ranked_name progress} {
     variable space
     variable threshold
-    set names [lmap {name grid start} $space {set name}]
-    set sizes [lmap {name grid start} $space {llength $grid}]
-    set current [start]
-
-    # Evaluate the start in full without catching, so a bad table stops here
-    set setup_start $setup
-    dict set setup_start sizing [sizing [point $current]]
-    set current_score [dict get [score $setup_start $rows $corners] score]
-    set best $current
-    set best_score $current_score
-    set seen [dict create $current $current_score]
-    set ranked [list [list $current $current_score]]
-    expr {srand($seed)}
+    upvar 1 $seen_name seen $ranked_name ranked
+    set sizes [lmap {name grid initial} $space {llength $grid}]
+    set current $start
+    set current_score $start_score
     for {set candidate 1} {$candidate <= $count} {incr candidate} {
         set next $current
         set moves [expr {rand() < 0.3 ? 2 : 1}]
         for {set move 0} {$move < $moves} {incr move} {
-            set which [expr {int(rand() * [llength $names])}]
+            set which [expr {int(rand() * [llength $sizes])}]
             set step [expr {rand() < 0.5 ? -1 : 1}]
             set index [expr {[lindex $next $which] + $step}]
             if {$index >= 0 && $index < [lindex $sizes $which]} {
@@ -396,31 +491,71 @@ proc vicsize::size::search {setup rows corners count seed {progress {}}} {
             continue
         }
         set allowance [expr {$threshold * (1.0 - double($candidate) / $count)}]
-        lassign $current_score shortfall worst
-        set bound [list [expr {$shortfall + $allowance}] [expr {$worst - $allowance}]]
+        lassign $current_score unmet crossing worst stretch
+        set bound [list $unmet "" [expr {$worst - $allowance}] [expr {$stretch - $allowance}]]
         set result [trial $setup [sizing [point $next]] $rows $corners $bound]
-        set result_score [dict get $result score]
-        dict set seen $next $result_score
+        dict set seen $next [dict get $result score]
         if {![dict get $result complete]} {
             continue
         }
-        lappend ranked [list $next $result_score]
+        lappend ranked [list $next [dict get $result score]]
+        {*}$progress walk [dict size $seen] [dict get $result score]
         set current $next
-        set current_score $result_score
-        if {[better $result_score $best_score]} {
-            set best $next
-            set best_score $result_score
-            if {$progress ne ""} {
-                {*}$progress $candidate $best_score [point $best]
-            }
+        set current_score [dict get $result score]
+    }
+}
+
+# Search the design space: the start point in full, a coarse Latin
+# hypercube sample of the whole space, then a walk from each of its best
+# few points. Answers every complete candidate ranked, and the counts.
+proc vicsize::size::search {setup rows corners count seed {progress {}}} {
+    variable coarse_share
+    variable starts
+    if {$progress eq ""} {
+        set progress [list apply {args {}}]
+    }
+    set begin [clock milliseconds]
+
+    # Evaluate the start in full, so a bad table stops the solve here
+    set current [start]
+    set result [trial $setup [sizing [point $current]] $rows $corners {}]
+    set start_score [dict get $result score]
+    set seen [dict create $current $start_score]
+    set ranked [list [list $current $start_score]]
+    if {[dict exists $result failure]} {
+        {*}$progress refused 1 [dict get $result failure]
+    } else {
+        {*}$progress start 1 $start_score
+    }
+
+    # Sample the space, keeping the best few points in full
+    expr {srand($seed)}
+    set coarse [expr {max(1, int(round($count * $coarse_share)))}]
+    foreach point [hypercube $coarse] {
+        if {[dict exists $seen $point]} {
+            continue
+        }
+        set best [rank $ranked]
+        set bound [expr {[llength $best] >= $starts ? [lindex $best [expr {$starts - 1}] 1] : ""}]
+        set result [trial $setup [sizing [point $point]] $rows $corners $bound]
+        dict set seen $point [dict get $result score]
+        if {[dict get $result complete]} {
+            lappend ranked [list $point [dict get $result score]]
+            {*}$progress coarse [dict size $seen] [dict get $result score]
         }
     }
-    set ranked [lsort -command [list apply {{a b} {
-        if {[vicsize::size::better [lindex $a 1] [lindex $b 1]]} { return -1 }
-        if {[vicsize::size::better [lindex $b 1] [lindex $a 1]]} { return 1 }
-        return 0
-    }}] $ranked]
-    return [dict create ranked $ranked tried [dict size $seen]]
+    set sampled [dict size $seen]
+
+    # Walk from the best points of the sample
+    set walks [lrange [rank $ranked] 0 [expr {$starts - 1}]]
+    set per_walk [expr {($count - $coarse) / max(1, [llength $walks])}]
+    foreach entry $walks {
+        lassign $entry point score
+        walk $setup $rows $corners $point $score $per_walk seen ranked $progress
+    }
+    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    return [dict create ranked [rank $ranked] tried [dict size $seen] sampled $sampled \
+        coarse $coarse walks [llength $walks] per_walk $per_walk seconds $seconds]
 }
 
 package provide vicsize::size 0.1
@@ -445,18 +580,36 @@ proc vicsize::size::settled {wiring} {
 # Run the solve: search, rank the best candidates at the crossings, and
 # return the report, the sizing file's text and the unmet rows
 proc vicsize::size::run {wiring config crossings_config tables count seed {progress {}}} {
-    variable space
+    variable order
+    variable low_corner
+    variable low_row
+    variable finalists
+    set read [vicsize::corners::read $config]
     set setup [dict create sizing [sizing [point [start]]] \
         wiring [settled [vicsize::wiring::read $wiring]] \
-        corners [dict get [vicsize::corners::read $config] corners] \
-        sizing_path "" wiring_path $wiring]
+        corners [dict get $read corners] sizing_path "" wiring_path $wiring]
     vicsize::devices::use $tables
     set rows [rows $config]
     set corners [dict create]
     foreach corner [dict get $setup corners] {
         dict set corners [dict get $corner name] $corner
     }
-    variable order
+
+    # Add tt at the Monte Carlo row's supply, read from tt's tables
+    set supply ""
+    foreach spec [dict get $read specs] {
+        if {[dict get $spec name] eq $low_row && [dict exists $spec at vdd]} {
+            set supply [dict get $spec at vdd]
+        }
+    }
+    if {$supply eq "" || ![dict exists $corners tt]} {
+        error "$config gives no tt corner or no supply for the $low_row row"
+    }
+    set low [dict get $corners tt]
+    dict set low name $low_corner
+    dict set low vdd $supply
+    dict set low table tt
+    dict set corners $low_corner $low
     foreach name $order {
         if {![dict exists $corners $name]} {
             error "$config lists no corner $name"
@@ -469,29 +622,33 @@ proc vicsize::size::run {wiring config crossings_config tables count seed {progr
         }
     }
 
-    # Search, then take the best few to the crossings
+    # Search, then rank the best few again with their misses at the crossings
     set search [search $setup $rows $corners $count $seed $progress]
-    set finalists {}
-    foreach entry [lrange [dict get $search ranked] 0 3] {
+    set ranked [dict get $search ranked]
+    if {[llength $ranked] == 0 || [lindex $ranked 0 1 0] == Inf} {
+        error "no candidate of [dict get $search tried] has an operating point that the engine accepts at every corner"
+    }
+    set finals {}
+    foreach entry [lrange $ranked 0 [expr {$finalists - 1}]] {
         lassign $entry indices score
+        if {[lindex $score 0] == Inf} {
+            continue
+        }
         set candidate $setup
         dict set candidate sizing [sizing [point $indices]]
         lassign [crossings $candidate $rows $crossings] misses report
-        lappend finalists [list $indices $score $misses $report]
+        lset score 1 $misses
+        lappend finals [list $indices $score $report]
     }
-    set finalists [lsort -command [list apply {{a b} {
-        if {[lindex $a 2] != [lindex $b 2]} { return [expr {[lindex $a 2] < [lindex $b 2] ? -1 : 1}] }
-        if {[vicsize::size::better [lindex $a 1] [lindex $b 1]]} { return -1 }
-        if {[vicsize::size::better [lindex $b 1] [lindex $a 1]]} { return 1 }
-        return 0
-    }}] $finalists]
-    lassign [lindex $finalists 0] indices score misses crossing_report
+    lassign [lindex [rank $finals] 0] indices score crossing_report
 
     # Evaluate the chosen candidate in full for the report
     dict set setup sizing [sizing [point $indices]]
     set full [score $setup $rows $corners]
     set unmet [unmet $rows [dict get $full results]]
     set lines [summary $rows [dict get $full results] $crossing_report $unmet]
+    set tried [dict get $search tried]
+    set seconds [dict get $search seconds]
     set header [list "# TIA sizing" \
         "# Generated by vicsize size tia (seed $seed, $count candidates, wiring [file tail $wiring])." \
         "# Do not edit: make size writes build/sizing/tia.sizing.tcl and the committed" \
@@ -500,25 +657,34 @@ proc vicsize::size::run {wiring config crossings_config tables count seed {progr
         lappend header [string trimright "# $line"]
     }
     set text [join [concat $header [list ""] [body [dict get $setup sizing]]] \n]
-    set report [concat [list "# vicsize size tia: seed $seed, $count candidates,\
-        [dict get $search tried] evaluated"] [list ""] $lines]
-    return [dict create report [join $report \n] sizing "$text\n" unmet $unmet point [point $indices]]
+    set report [list "# vicsize size tia: seed $seed, $count candidates" \
+        [format "# %d evaluated: the start, %d of a coarse sample of %d, then %d walks of %d moves;\
+            %.1f s, %.2f s a candidate" $tried [expr {[dict get $search sampled] - 1}] [dict get $search coarse] \
+            [dict get $search walks] [dict get $search per_walk] $seconds [expr {$seconds / max($tried, 1)}]] \
+        [format "# chosen: %d unmet at the corners, %d binding-row misses at the crossings, worst margin %+.1f %%" \
+            [lindex $score 0] [lindex $score 1] [expr {[lindex $score 2] * 100}]] ""]
+    set report [concat $report $lines]
+    return [dict create report [join $report \n] sizing "$text\n" unmet $unmet point [point $indices] \
+        score $score tried $tried seconds $seconds]
 }
 
 # Name every binding row or constraint that the candidate misses at a corner
 proc vicsize::size::unmet {rows results} {
     set unmet {}
-    foreach row $rows {
-        if {[dict get $row stretch]} {
-            continue
-        }
+    foreach row [held $rows ""] {
         set worst ""
         foreach {name result} $results {
+            if {$row ni [held $rows $name]} {
+                continue
+            }
             set value [dict get $result figures [dict get $row key]]
             set margin [margin $row $value]
             if {$worst eq "" || $margin < [lindex $worst 0]} {
                 set worst [list $margin $value $name]
             }
+        }
+        if {$worst eq ""} {
+            continue
         }
         lassign $worst margin value name
         if {$margin < 0} {
@@ -527,8 +693,8 @@ proc vicsize::size::unmet {rows results} {
         }
     }
     foreach {name result} $results {
-        foreach {label amount} [dict get $result violations] {
-            lappend unmet "constraint at $name: $label"
+        foreach {label margin} [dict get $result violations] {
+            lappend unmet [format "constraint at %s: %s (%+.1f %%)" $name $label [expr {$margin * 100}]]
         }
     }
     return $unmet
@@ -536,7 +702,6 @@ proc vicsize::size::unmet {rows results} {
 
 # Write the figures per corner, the margin of every row and the crossings
 proc vicsize::size::summary {rows results crossing_report unmet} {
-    set keys {zt_dbohm bw_ghz irn_pa idd_ma opening_mv peaking_db zin_ohm in_margin_v}
     set format "%-22s %9s %8s %8s %8s %10s %10s %8s %9s"
     set lines [list [format $format corner zt_dbohm bw_ghz irn_pa idd_ma opening_mv peaking_db \
         zin_ohm margin_mv]]
@@ -548,7 +713,13 @@ proc vicsize::size::summary {rows results crossing_report unmet} {
     foreach row $rows {
         set worst ""
         foreach {name result} $results {
-            set margin [margin $row [dict get $result figures [dict get $row key]]]
+            if {![dict get $row stretch] && $row ni [held $rows $name]} {
+                continue
+            }
+            if {![dict exists $result figures [dict get $row key]]} {
+                continue
+            }
+            set margin [margin $row [dict get $result figures [dict get $row key]] [expr {![dict get $row stretch]}]]
             if {$worst eq "" || $margin < [lindex $worst 0]} {
                 set worst [list $margin $name]
             }
@@ -558,22 +729,32 @@ proc vicsize::size::summary {rows results crossing_report unmet} {
             [expr {[dict get $row stretch] ? " (stretch)" : ""}]]
     }
     lappend lines ""
-    lappend lines "Operating constraints per corner (M1 ratio error, I7 left at 100 uA):"
+    lappend lines "Operating constraints per corner (M1 ratio error, I7 left at 100 uA, Q1's largest\
+        base-collector forward bias, the least constraint margin):"
     foreach {name result} $results {
+        set least ""
+        foreach {label margin} [dict get $result checks] {
+            if {$least eq "" || $margin < [lindex $least 1]} {
+                set least [list $label $margin]
+            }
+        }
         set violations [dict get $result violations]
-        lappend lines [format "  %-8s ratio %+5.1f %%, I7 %.2f, %s" $name [expr {[dict get $result ratio_error] * 100}] \
-            [dict get $result i7_share] [expr {[llength $violations] ? "violated: [join [dict keys $violations] {; }]" : "met"}]]
+        lappend lines [format "  %-8s ratio %+5.1f %%, I7 %.2f, vbc %3.0f mV, least %+.1f %% (%s), %s" $name \
+            [expr {[dict get $result ratio_error] * 100}] [dict get $result i7_share] \
+            [expr {[dict get $result vbc] * 1e3}] [expr {[lindex $least 1] * 100}] [lindex $least 0] \
+            [expr {[llength $violations] ? "violated: [join [dict keys $violations] {; }]" : "met"}]]
     }
     lappend lines ""
     lappend lines "Crossings, without the engine's error:"
     lappend lines [format $format crossing zt_dbohm bw_ghz irn_pa idd_ma opening_mv peaking_db zin_ohm margin_mv]
     foreach {name result} $crossing_report {
         if {[dict exists $result failure]} {
-            lappend lines "$name: no operating point ([dict get $result failure])"
+            lappend lines "$name: [dict get $result failure]"
             continue
         }
         set line [figure_line $format $name [dict get $result figures]]
-        append line [format "  M1 ratio %+.1f %%" [expr {[dict get $result ratio_error] * 100}]]
+        append line [format "  M1 ratio %+.1f %%, vbc %.0f mV" [expr {[dict get $result ratio_error] * 100}] \
+            [expr {[dict get $result vbc] * 1e3}]]
         if {[llength [dict get $result misses]]} {
             append line "  misses [join [dict get $result misses] {, }]"
         }
@@ -591,11 +772,14 @@ proc vicsize::size::summary {rows results crossing_report unmet} {
     return $lines
 }
 
+# Write one corner's figures; a figure that is not predicted there prints as -
 proc vicsize::size::figure_line {format name figures} {
-    return [format $format $name [format %.2f [dict get $figures zt_dbohm]] [format %.3f [dict get $figures bw_ghz]] \
-        [format %.2f [dict get $figures irn_pa]] [format %.3f [dict get $figures idd_ma]] \
-        [format %.1f [dict get $figures opening_mv]] [format %.2f [dict get $figures peaking_db]] \
-        [format %.1f [dict get $figures zin_ohm]] [format %.0f [expr {[dict get $figures in_margin_v] * 1e3}]]]
+    set cells {}
+    foreach {key pattern scale} {zt_dbohm %.2f 1 bw_ghz %.3f 1 irn_pa %.2f 1 idd_ma %.3f 1 opening_mv %.1f 1
+            peaking_db %.2f 1 zin_ohm %.1f 1 in_margin_v %.0f 1e3} {
+        lappend cells [expr {[dict exists $figures $key] ? [format $pattern [expr {[dict get $figures $key] * $scale}]] : "-"}]
+    }
+    return [format $format $name {*}$cells]
 }
 
 # Write the size lines in the groups of the topology

@@ -1,0 +1,107 @@
+# Engine refusal tests
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require vicsize::size
+
+set work [file join $root build tests refusal]
+set cases [file join $root tests cases]
+file delete -force $work
+file mkdir $work
+
+proc step {text} {
+    puts "refusal.test: $text"
+    flush stdout
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Run vicsize predict and return its status and standard output
+proc predict {args} {
+    global root work
+    set out [file join $work predict.out]
+    set status 0
+    if {[catch {exec tclsh [file join $root bin vicsize] predict tia {*}$args >$out 2>@1} message options]} {
+        set status 1
+    }
+    return [list $status [read_text $out]]
+}
+
+# Give the figure lines of a predict report, one per corner and level
+proc figure_lines {report} {
+    set lines [split $report \n]
+    set start [lsearch $lines "## Figures*"]
+    set end [lsearch $lines "## Stage equations"]
+    return [lrange $lines [expr {$start + 2}] [expr {$end - 2}]]
+}
+
+# Corners and rows of the solve, with tt at 1.08 V added as the solve adds it
+set setup [vicsize::engine::setup design/tia.sizing.tcl design/tia.wiring.tcl signoff/rx.toml]
+set rows [vicsize::size::rows signoff/rx.toml]
+set corners [dict create]
+foreach corner [dict get $setup corners] {
+    dict set corners [dict get $corner name] $corner
+}
+set low [dict get $corners tt]
+dict set low name tt_low
+dict set low vdd 1.08
+dict set low table tt
+dict set corners tt_low $low
+
+# Try a sizing file in the solve and answer its result
+proc trial {path} {
+    global setup rows corners
+    return [vicsize::size::trial $setup [vicsize::tia::read_sizing $path] $rows $corners {}]
+}
+
+foreach {case file reason} {
+    1 refuse_q1_saturated.sizing.tcl {Q1 saturates, because M3 supplies * uA, less than Ic1 of * uA}
+} {
+    set path [file join $cases $file]
+    step "predicting $file"
+    lassign [predict -sizing $path] status report
+
+    test predict-$case.1 "vicsize predict gives the reason for $file at every corner" -body {
+        set lines [figure_lines $report]
+        set refused [lmap line $lines {string match "* refused: $reason at *" $line}]
+        list $status [llength $lines] [lsort -unique $refused]
+    } -result {0 5 1}
+
+    test predict-$case.2 "no figure is printed for $file" -body {
+        regexp -line {^\S+ +(0|100) +[0-9.]+} [join [figure_lines $report] \n]
+    } -result 0
+
+    test solve-$case.1 "the solve scores $file last and keeps the reason" -body {
+        set result [trial $path]
+        list [lindex [dict get $result score] 0] [dict get $result complete] \
+            [string match "refused: $reason at *" [dict get $result failure]]
+    } -result {Inf 0 1}
+}
+
+test solve-9.1 {a garbled table is no refusal: it stops the solve with its name} -body {
+    set tables [file join $work lut]
+    file mkdir $tables
+    foreach path [glob build/lut/*.tbl] {
+        file link -symbolic [file join $tables [file tail $path]] [file normalize $path]
+    }
+    file delete [file join $tables npn13G2_ss_hot.tbl]
+    set channel [open [file join $tables npn13G2_ss_hot.tbl] w]
+    puts $channel "# vicsize lookup table\ngarbled"
+    close $channel
+    vicsize::devices::use $tables
+    try {
+        trial [file join $root design tia.sizing.tcl]
+    } finally {
+        vicsize::devices::use build/lut
+    }
+} -returnCodes error -match glob -result {*npn13G2_ss_hot*}
+
+cleanupTests
