@@ -70,4 +70,4 @@ The ac and noise benches run at 0 and 100 uA of DC photocurrent and print the wo
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own tclsh. A case listed in `tests/misses` may fail without failing the run, and it is printed as a miss. To run some files alone with the same rule, name them, as in `tclsh tests/all.tcl tests/accuracy.test`. Inputs that the project writes are in `tests/cases/`.
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own tclsh. A case listed in `tests/misses` may fail on its result without failing the run, and it is printed as a miss. A listed case that raises an error fails the run, and so does a listed case that passes. To run some files alone with the same rule, name them, as in `tclsh tests/all.tcl tests/accuracy.test`. Inputs that the project writes are in `tests/cases/`.
