@@ -221,7 +221,7 @@ test linear-1.6 {node levels and supply current of the dividers and photocurrent
     set misses
 } -result {}
 
-test linear-1.7 {the kit MOS diodes carry the reference current and 20 uA} -body {
+test linear-1.9 {the kit MOS diodes carry the reference current and 20 uA} -body {
     set misses {}
     foreach level {0 100u} {
         set devices [dict get $linear levels $level devices]
