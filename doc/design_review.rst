@@ -31,7 +31,7 @@ Findings
      - With IN at 0.15 V, M1 is below its PSP Vdsat, which is at least 0.148 V at 125 C in any inversion and 0.19 V for an M1 of 8 pA/sqrt(Hz) at ss_hot. M1 then carries only 0.62 to 0.85 of its ratio to M1R (0.64 at L = 0.13 um). Ic1 is no longer a ratio of IBIAS, and the engine fails its own 10 % gm check on a clean copy.
      - high
      - The IN target is Vdsat plus 30 mV at every corner (0.2 V to 0.27 V). M1R runs at M1's drain voltage, or the engine reads each mirror's current from the tables at its real VDS. Mirror currents are checked in the accuracy test at 10 %.
-     - Built in part. The engine takes every mirror's current from the tables at its own drain voltage, and ``vicsize predict tia`` prints the margin of IN over the vdsat of M1 at every corner and level. tests/accuracy.test holds Ic1, I4 and I7 within 10 % of ngspice at three sizings (rows accuracy-3.x). At commit 4b54b18 the largest error is +8.3 % on I4 at the low point and 0 uA, because the engine's I3 is about 1.7 % high and I4D = I3 - Ic1 carries that error several times over. The engine predicts the committed sizing's margin at 24 mV at ff_cold, against the 30 mV that the solve must hold, so ``vicsize:op:in_margin`` stays open until the solve lands.
+     - Built in part. The engine takes every mirror's current from the tables at its own drain voltage, and ``vicsize predict tia`` prints the margin of IN over the vdsat of M1 at every corner and level. tests/accuracy.test holds Ic1, I4 and I7 within 10 % of ngspice at three sizings (rows accuracy-3.x). At commit 4b54b18 the largest error is +8.3 % on I4 at the low point and 0 uA, because the engine's I3 is about 1.7 % high and I4D = I3 - Ic1 carries that error several times over. The worst-corner solve (``vicsize size tia`` in lib/vicsize/size.tcl, run by ``make size``) holds IN at least 30 mV over the vdsat of M1 at every corner and both levels, and at commit fb9a18c ``bin/vicsize predict tia`` gives the committed sizing 58 mV at ff_cold, its least. The op bench does not print M1's vdsat yet, so the margin is not measured after extraction and ``vicsize:op:in_margin`` stays open.
    * - DR4
      - At -40 C and 1.08 V, VBE is 0.88 V to 0.89 V. The Q1 base then needs about 1.05 V, which leaves 30 mV for its bias leg. No corner, crossing or Monte Carlo run covered cold at low supply.
      - high
@@ -51,7 +51,7 @@ Findings
      - The noise budget does not close. At ss_hot the hand sum is 463 (pA)^2/Hz (21.5 pA/sqrt(Hz)) against 400. A MOS resistor for a second zero at V1 takes 142 of it and R8 about 62, and mirror filters of 0.25 pF contribute four times their 1 pF share.
      - high
      - V1 has no zero. Mirror filters are at least 1 pF with corners at or below 100 kHz. The engine prints each device's share and holds the schematic total to 18 pA/sqrt(Hz).
-     - Built in part. The hand sizing has no zero at V1, and tests/filters.test holds the corner of each of the four mirror filters at or below 100 kHz at the five corners (DR17). ``vicsize predict tia`` prints every device's averaged noise share, with MOS drain noise from the noise tables. tests/accuracy.test compares the total within 20 % and the three largest shares within 30 % with ngspice's own per-device contributions at three sizings (accuracy-7.x and 8.x). At commit 4b54b18 the totals are within 2.8 % and the top shares within 7.3 %. Holding the schematic total to 18 pA/sqrt(Hz) at ss_hot is the solve's, which is not built yet.
+     - Built in part. The topology in lib/vicsize/tia.tcl has no zero at V1, and tests/filters.test holds the corner of each of the four mirror filters at or below 100 kHz at the five corners (DR17). ``vicsize predict tia`` prints every device's averaged noise share, with MOS drain noise from the noise tables. tests/accuracy.test compares the total within 20 % and the three largest shares within 30 % with ngspice's own per-device contributions at three sizings (accuracy-7.x and 8.x). At commit 4b54b18 the totals are within 2.8 % and the top shares within 7.3 %. The worst-corner solve (``vicsize size tia``) holds the engine's noise at every corner within the 20 pA/sqrt(Hz) of the noise row less the engine's 8 % error, which is 18.5 pA/sqrt(Hz), and does not hold the schematic total to 18 pA/sqrt(Hz). At commit fb9a18c the committed sizing gives 18.78 pA/sqrt(Hz) on the schematic at ss_hot (``signoff sim signoff/rx.toml noise --schematic --corner ss_hot``) and 18.72 pA/sqrt(Hz) in the engine at ss_hot and 0 uA (``bin/vicsize predict tia``), so it misses both 18 pA/sqrt(Hz) and the solve's own margin.
    * - DR8
      - A 40 mV eye from 100 uA needs 400 Ohm with no ISI or noise. ISI of 1.5 % to 2.3 % and 2 x 2.4 to 2.9 sigma of 1.26 uA rms noise raise that to about 440 Ohm (52.9 dBOhm). A candidate at 51 to 52 dBOhm passes the transimpedance row yet opens only 29 mV to 34 mV, and the engine had no eye model.
      - high
@@ -81,7 +81,7 @@ Findings
      - The noise row is met only because the bandwidth falls short. At ss_hot the extracted TIA averages 19.66 pA/sqrt(Hz) from 1 MHz up to its own -3 dB frequency of 2.51 GHz. With the band edge of the noise bench held at 3.5 GHz, the same netlist averages 22.0 pA/sqrt(Hz), which is over the limit.
      - high
      - The bandwidth and noise rows are closed as one problem, with the engine keeping the noise within its limit when it is averaged up to the f-3dB that the engine itself predicts, at every corner. While the bandwidth row is open, its pending reason names the noise averaged up to 3.5 GHz.
-     - Built in part. In signoff/pending, the reason given for the open bandwidth row names the noise averaged up to 3.5 GHz. The engine averages the noise up to its own predicted f-3dB, and tests/accuracy.test compares that with ngspice's average up to ngspice's f-3dB at three sizings. Holding it within the limit at every corner is the solve's, which is not built yet.
+     - Built in part. In signoff/pending, the reason given for the open bandwidth row names the noise averaged up to 3.5 GHz. The engine averages the noise up to its own predicted f-3dB, and tests/accuracy.test compares that with ngspice's average up to ngspice's f-3dB at three sizings. The worst-corner solve (``vicsize size tia``) holds that noise within the limit less the engine's 8 % error at every corner, together with the bandwidth row. At commit fb9a18c ``bin/vicsize predict tia`` gives the committed sizing 18.72 pA/sqrt(Hz) at ss_hot and 0 uA, over the 18.5 pA/sqrt(Hz) that the margin allows, with the bandwidth row open at 2.57 GHz, so the two rows are not closed together yet.
    * - DR14
      - At ss_hot the layout wiring takes about 1.1 GHz of bandwidth. The stacked-row floorplan loads V1 with 18.7 fF, X with 29.7 fF and OUT with 19.3 fF, and about 10 fF of the X figure is coupling to OUT inside the straps of M7. Removing only the extracted capacitance of V1 gains 0.43 GHz, and shorting every wiring resistance gains a further 0.28 GHz (0.17 GHz from the supplies and 0.12 GHz from bias lines of up to 27 kOhm).
      - high

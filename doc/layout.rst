@@ -228,13 +228,13 @@ At most corners ngspice prints ``WARNING: V(i1,c) voltage is greater than specif
 Sizing on the compact floorplan
 -------------------------------
 
-Two hand sizings were signed off on this floorplan with ``make signoff``: the sizing in ``design/tia.sizing.tcl`` (commit 306e6d5) and a schematic study's point that changes M3, M4D, M4, M5, M7, M8 and R8 (the same commit with those seven lines changed, not committed).
+Two hand sizings were run through ``make signoff`` on this floorplan: the hand sizing that ``design/tia.sizing.tcl`` held at commit 306e6d5 and a schematic study's point that changes M3, M4D, M4, M5, M7, M8 and R8 (the same commit with those seven lines changed, not committed). Neither passed sign-off, because every run ended with ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at ss_hot, or worst corner
-     - Committed sizing
+     - Hand sizing
      - Study point
    * - Bandwidth, ss_hot (GHz)
      - 2.801
@@ -261,7 +261,7 @@ Two hand sizings were signed off on this floorplan with ``make signoff``: the si
      - 5576
      - 5729
 
-The study point has the larger bandwidth but misses the noise row by 0.47 pA/sqrt(Hz) at ss_hot, so the committed sizing is kept. The noise averaged up to 3.5 GHz is over the limit for both, which means that no hand change along this line closes the bandwidth and noise rows together. That is left to the sizing engine.
+The study point has the larger bandwidth but misses the noise row by 0.47 pA/sqrt(Hz) at ss_hot, so the hand sizing was kept. The noise averaged up to 3.5 GHz is over the limit for both, which means that no hand change along this line closes the bandwidth and noise rows together. That is left to the sizing engine.
 
 Checks
 ------
