@@ -45,25 +45,27 @@ proc one_pole {tau zt0 sign} {
 }
 
 # An evaluation as the engine gives it, with only what the eye reads
-proc evaluation {level out network irn} {
-    return [dict create iph $level op [dict create nodes [dict create OUT $out]] network $network irn_pa $irn]
+proc evaluation {level out network irn {peaking 0.0}} {
+    return [dict create iph $level op [dict create nodes [dict create OUT $out]] network $network irn_pa $irn \
+        peaking_db $peaking]
 }
 
-# Compare a predicted figure with the transient's. Print the row, and
-# return a miss text when the error is past the bound.
-proc compare {name engine reference bound} {
-    foreach {what value} [list engine $engine transient $reference] {
+# Compare a predicted figure with ngspice's, a transient's unless another
+# source is named. Print the row, and return a miss text when the error is
+# past the bound.
+proc compare {name engine reference bound {source transient}} {
+    foreach {what value} [list engine $engine $source $reference] {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "$name: the $what figure '$value' is not a finite number"
         }
     }
     if {$reference == 0} {
-        error "$name: the transient figure is zero, so no error can be taken"
+        error "$name: the $source figure is zero, so no error can be taken"
     }
     set error [expr {($engine - $reference) / double($reference)}]
     set verdict [expr {abs($error) <= $bound ? "ok" : "MISS"}]
-    step [format "%s %s: engine %.3f mV, transient %.3f mV, error %+.1f %% (bound %.0f %%)" \
-        $verdict $name $engine $reference [expr {100.0 * $error}] [expr {100.0 * $bound}]]
+    step [format "%s %s: engine %.3f mV, %s %.3f mV, error %+.1f %% (bound %.0f %%)" \
+        $verdict $name $engine $source $reference [expr {100.0 * $error}] [expr {100.0 * $bound}]]
     if {$verdict eq "MISS"} {
         return [list [format "%s off by %+.1f %%" $name [expr {100.0 * $error}]]]
     }
@@ -394,6 +396,9 @@ foreach {case per_level message} [list \
     10 [list 0 [dict remove $good_dark network] 100e-6 $good_lit] {the evaluation at 0 uA has no small-signal network} \
     11 [list 0 $good_dark 100e-6 [altered $good_lit network index [dict remove [dict get $one index] OUT]]] \
         {the small-signal network has no net OUT} \
+    16 [list 0 $good_dark 100e-6 [dict remove $good_lit peaking_db]] {the evaluation at 100 uA has no peaking_db} \
+    17 [list 0 [altered $good_dark peaking_db 3dB] 100e-6 $good_lit] \
+        {the evaluation at 0 uA gives peaking_db as '3dB', not a finite number} \
 ] {
     test garbled-1.$case "a broken set of evaluations is refused: $message" -body {
         vicsize::eye::figures $per_level
@@ -418,6 +423,33 @@ test garbled-1.14 {a response that settles one bit past the limit is refused} -b
 test garbled-1.15 {a missing sizing file stops the prediction with its name} -body {
     vicsize::engine::setup $work/absent.sizing.tcl "" signoff/rx.toml
 } -returnCodes error -result "sizing file $work/absent.sizing.tcl cannot be read"
+
+step "the peaking range"
+
+# Unequal peakings just past and just under the limit, in both orders of
+# the levels, and the limit itself at both levels
+set limit_db $vicsize::eye::peaking_limit
+set past [expr {$limit_db + 0.01}]
+set under [expr {$limit_db - 0.01}]
+foreach {case dark_peaking lit_peaking refused_level} [list \
+    1 $past $under 0 \
+    2 $under $past 100 \
+    3 $under 0.0 {} \
+    4 0.0 $under {} \
+    5 $limit_db $limit_db {} \
+] {
+    set expected [expr {$refused_level eq "" ? "accepted" : "refused"}]
+    test range-1.$case [format "peaking of %.2f dB at 0 uA and %.2f dB at 100 uA against %.2f dB is %s" \
+            $dark_peaking $lit_peaking $limit_db $expected] -body {
+        set status [catch {vicsize::eye::figures [list 0 [evaluation 0 0.70 $one 20 $dark_peaking] \
+            100e-6 [evaluation 100e-6 0.65 $one 20 $lit_peaking]]} result]
+        if {$status} {
+            set result
+        } else {
+            expr {abs([dict get $result noiseless_mv] - [dict get $one_pole_figures noiseless_mv]) < 1e-9}
+        }
+    } -result [expr {$refused_level eq "" ? 1 : [format "refused: the predicted peaking of %.3f dB at %s uA is past %.2f dB, the largest at which the eye prediction was compared with ngspice" $past $refused_level $limit_db]}]
+}
 
 step "the limit and the report"
 
@@ -472,36 +504,87 @@ set netlist [file join $root build netlist tia.spice]
 set sizing [file join $root design tia.sizing.tcl]
 step [exec tclsh bin/vicsize compare tia -sizing $sizing -netlist $netlist]
 
-set setup [vicsize::engine::setup $sizing "" signoff/rx.toml]
-set predicted {}
-foreach corner [dict get $setup corners] {
-    set conditions [vicsize::engine::conditions $corner]
-    set name [dict get $conditions name]
-    if {$name ni {tt ff_cold}} {
-        continue
+# Give the larger engine peaking of the two levels
+proc worse_peaking {per_level} {
+    set peaking -Inf
+    foreach {level evaluation} $per_level {
+        set peaking [expr {max($peaking, [dict get $evaluation peaking_db])}]
     }
-    step "evaluating the engine at $name, both levels"
-    set per_level {}
-    foreach level {0 100e-6} {
-        lappend per_level $level [vicsize::engine::evaluate $setup $conditions $level]
-    }
-
-    # Time the eye alone, since the caller already holds the evaluations
-    set calls 5
-    set start [clock microseconds]
-    for {set call 0} {$call < $calls} {incr call} {
-        set figures [vicsize::eye::predict $setup $conditions $per_level]
-    }
-    step [format "the eye prediction at %s took %.1f ms a call over %d calls" \
-        $name [expr {([clock microseconds] - $start) / 1e3 / $calls}] $calls]
-    lappend predicted $name $figures
-}
-foreach line [split [vicsize::eye::report $predicted [vicsize::eye::limit signoff/rx.limits.toml]] \n] {
-    step $line
+    return $peaking
 }
 
-# Write the transient deck of one corner, with its PWL photocurrent
-proc write_transient {corner_name folder} {
+# Evaluate a sizing at tt and ff_cold and predict its eye, timing the eye
+# alone, since the caller already holds the evaluations
+proc predict_corners {sizing} {
+    set setup [vicsize::engine::setup $sizing "" signoff/rx.toml]
+    set predicted {}
+    foreach corner [dict get $setup corners] {
+        set conditions [vicsize::engine::conditions $corner]
+        set name [dict get $conditions name]
+        if {$name ni {tt ff_cold}} {
+            continue
+        }
+        step "evaluating the engine on [file tail $sizing] at $name, both levels"
+        set per_level {}
+        foreach level {0 100e-6} {
+            lappend per_level $level [vicsize::engine::evaluate $setup $conditions $level]
+        }
+        set calls 5
+        set start [clock microseconds]
+        for {set call 0} {$call < $calls} {incr call} {
+            set figures [vicsize::eye::predict $setup $conditions $per_level]
+        }
+        step [format "the eye prediction at %s took %.1f ms a call over %d calls, engine peaking %.3f dB" \
+            $name [expr {([clock microseconds] - $start) / 1e3 / $calls}] $calls [worse_peaking $per_level]]
+        lappend predicted $name [dict create figures $figures peaking [worse_peaking $per_level] per_level $per_level]
+    }
+    set rows [dict map {name corner} $predicted {dict get $corner figures}]
+    foreach line [split [vicsize::eye::report $rows [vicsize::eye::limit signoff/rx.limits.toml]] \n] {
+        step $line
+    }
+    return $predicted
+}
+
+set predicted [dict create committed [predict_corners $sizing]]
+
+step "the high-peaking sizing at tt and ff_cold"
+
+# Emit and netlist the high-peaking sizing as make netlist does
+set peaking_sizing [file join $cases eye_peaking.sizing.tcl]
+set peaking_folder [file join $work peaking]
+file mkdir [file join $peaking_folder xschem] [file join $peaking_folder netlist]
+exec tclsh bin/vicsize emit tia -sizing $peaking_sizing -out [file join $peaking_folder xschem]
+exec -ignorestderr xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl {set undo_type memory; set top_is_subckt 1} \
+    -o [file join $peaking_folder netlist] -N tia.spice [file join $peaking_folder xschem tia.sch] \
+    > [file join $peaking_folder xschem.log] 2>@1
+set peaking_netlist [file join $peaking_folder netlist tia.spice]
+step [exec tclsh bin/vicsize compare tia -sizing $peaking_sizing -netlist $peaking_netlist]
+
+# Predict with the peaking limit lifted, because this comparison is what
+# sets the limit
+set kept_limit $vicsize::eye::peaking_limit
+set vicsize::eye::peaking_limit Inf
+try {
+    dict set predicted peaking [predict_corners $peaking_sizing]
+} finally {
+    set vicsize::eye::peaking_limit $kept_limit
+}
+
+test peaking-1.1 {the high-peaking sizing peaks by 5 dB or more at ff_cold in the engine} -body {
+    expr {[dict get $predicted peaking ff_cold peaking] >= 5.0}
+} -result 1
+
+test peaking-1.2 {the engine refuses the high-peaking sizing at ff_cold with the limit in place} -body {
+    set figures [dict get $predicted peaking ff_cold]
+    set peaking [dict get $figures peaking]
+    set status [catch {vicsize::eye::figures [dict get $figures per_level]} message]
+    step [format "ff_cold: the high-peaking sizing at %.4f dB against the limit of %.2f dB: %s" \
+        $peaking $vicsize::eye::peaking_limit $message]
+    list $status [expr {$peaking > $vicsize::eye::peaking_limit}] [string match "refused: *" $message]
+} -result {1 1 1}
+
+# Write the transient deck of one corner on a netlist, with its PWL photocurrent
+proc write_transient {corner_name folder netlist} {
     global root cases
     set corner [reference::corner $corner_name]
     file delete -force $folder
@@ -510,7 +593,7 @@ proc write_transient {corner_name folder} {
     set lines [split [reference::read_text [file join $cases eye_transient.spice]] \n]
     reference::write_text [file join $folder deck.spice] [join [list [lindex $lines 0] \
         "* Written by tests/eye.test from tests/cases/eye_transient.spice for corner $corner_name" \
-        [reference::header $corner] ".include [file join $root build netlist tia.spice]" {*}[lrange $lines 1 end]] \n]
+        [reference::header $corner] ".include $netlist" {*}[lrange $lines 1 end]] \n]
 
     # Bit k holds its level from k bit times, after a linear edge
     set pattern [vicsize::eye::prbs7]
@@ -555,42 +638,199 @@ foreach {case a b expected} {1 1.151 1.0 1 2 0.849 1.0 1 3 1.149 1.0 0 4 0.851 1
     } -result $expected
 }
 
-foreach {case name} {1 tt 2 ff_cold} {
-    step "running the PRBS7 transient at $name"
-    set folder [file join $work transient_$name]
-    write_transient $name $folder
+
+test deck-1.2 {the noise deck places the fixture and the photocurrent source as the ac bench does} -body {
+    set fixture {}
+    foreach path [list [file join $cases eye_noise.spice] [file join $root benches tia_ac.spice]] {
+        lappend fixture [lsearch -all -inline -regexp [split [reference::read_text $path] \n] {^(V|I|C|x)\S* |^\.param }]
+    }
+    list [llength [lindex $fixture 0]] [expr {[lindex $fixture 0] eq [lindex $fixture 1]}]
+} -result {8 1}
+
+# Compare one run's transient eye with the engine's, and keep the peaking
+# of each comparison that holds
+set compared {}
+foreach {case label name} {1 committed tt 2 committed ff_cold 3 peaking tt 4 peaking ff_cold} {
+    set source [expr {$label eq "committed" ? $netlist : $peaking_netlist}]
+    set title [expr {$label eq "committed" ? $name : "$name on the high-peaking sizing"}]
+    set described [expr {$label eq "committed" ? "the committed sizing" : "the high-peaking sizing"}]
+    step "running the PRBS7 transient of $described at $name"
+    set folder [file join $work transient_${label}_$name]
+    write_transient $name $folder $source
     set start [clock seconds]
     reference::ngspice $folder
     check_log $folder
     step "the transient at $name ran in [expr {[clock seconds] - $start}] s: cd $folder && ngspice -b deck.spice"
     lassign [vicsize::eye::read_waveform [file join $folder out.txt]] times values
     set measured [vicsize::eye::measure $times $values [vicsize::eye::prbs7] 20]
-    set figures [dict get $predicted $name]
-    step [format "%s: transient opening %.3f mV at phase %.4f, engine noiseless %.3f mV at phase %.4f" $name \
-        [expr {[dict get $measured opening] * 1e3}] [dict get $measured phase] \
-        [dict get $figures noiseless_mv] [dict get $figures phase]]
+    set figures [dict get $predicted $label $name figures]
+    set peaking [dict get $predicted $label $name peaking]
+    step [format "%s: transient opening %.3f mV at phase %.4f, engine noiseless %.3f mV at phase %.4f, engine peaking %.3f dB" \
+        $title [expr {[dict get $measured opening] * 1e3}] [dict get $measured phase] \
+        [dict get $figures noiseless_mv] [dict get $figures phase] $peaking]
 
     # Relate the eye to the ac bench's transimpedance on the same netlist
-    set bench [reference::ac_bench $netlist $name [file join $work ac_$name]]
+    set bench [reference::ac_bench $source $name [file join $work ac_${label}_$name]]
     set zt [expr {pow(10.0, [dict get $bench zt_dbohm] / 20.0)}]
     step [format "%s: the ac bench gives %.1f Ohm, so the transient's eye is %.3f and the engine's %.3f times 100 uA times it" \
-        $name $zt [expr {[dict get $measured opening] / (100e-6 * $zt)}] \
+        $title $zt [expr {[dict get $measured opening] / (100e-6 * $zt)}] \
         [expr {[dict get $figures noiseless_mv] * 1e-3 / (100e-6 * $zt)}]]
 
-    test transient-1.$case "the engine's noiseless opening at $name is the transient's within 15 %" -body {
-        compare "noiseless opening at $name" [dict get $figures noiseless_mv] \
-            [expr {[dict get $measured opening] * 1e3}] 0.15
+    set miss [compare "noiseless opening at $title" [dict get $figures noiseless_mv] \
+        [expr {[dict get $measured opening] * 1e3}] 0.15]
+    if {[llength $miss] == 0} {
+        lappend compared [list $described $name $peaking]
+    }
+    test transient-1.$case "the engine's noiseless opening at $title is the transient's within 15 %" -body {
+        set miss
     } -result {}
 
     # The solve holds the eye row with a margin that must cover this error
     # when the engine reads the eye wider than the transient
-    test transient-2.$case "the solve's eye margin covers the engine's error at $name" -body {
+    test transient-2.$case "the solve's eye margin covers the engine's error at $title" -body {
         package require vicsize::size
         set error [expr {[dict get $figures noiseless_mv] / ([dict get $measured opening] * 1e3) - 1.0}]
         set margin [dict get $vicsize::size::errors opening_mv]
-        step [format "%s: eye margin of the solve %.3f against an error of %+.4f" $name $margin $error]
+        step [format "%s: eye margin of the solve %.3f against an error of %+.4f" $title $margin $error]
         expr {$error <= $margin}
     } -result 1
 }
+
+test range-2.1 {the peaking limit is at or under the largest peaking whose eye held within 15 % in this run} -body {
+    set largest -Inf
+    set where none
+    foreach record $compared {
+        lassign $record described name peaking
+        if {$peaking > $largest} {
+            set largest $peaking
+            set where "$described at $name"
+        }
+    }
+    step [format "the largest peaking compared within 15 %% is %.3f dB (%s), the limit %.2f dB" \
+        $largest $where $vicsize::eye::peaking_limit]
+    expr {$vicsize::eye::peaking_limit <= $largest}
+} -result 1
+
+step "the noise sigma at tt against ngspice's integrated output noise"
+
+# Integrate the output noise spectrum of an ascii raw file to its rms, as
+# ngspice does, as a power of the frequency over each interval
+proc integrated_noise {path} {
+    lassign [reference::read_raw $path] names columns
+    foreach name {frequency onoise_spectrum} {
+        if {[lsearch -exact $names $name] < 0} {
+            error "$path has no vector $name"
+        }
+    }
+    set frequency [lindex $columns [lsearch -exact $names frequency]]
+    set density [lindex $columns [lsearch -exact $names onoise_spectrum]]
+    set sum 0.0
+    for {set k 1} {$k < [llength $frequency]} {incr k} {
+        set sum [expr {$sum + [reference::interval [lindex $frequency $k-1] [expr {[lindex $density $k-1]**2}] \
+            [lindex $frequency $k] [expr {[lindex $density $k]**2}]]}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Read the integrated output noise that a noise deck printed, one line a level
+proc noise_totals {folder levels} {
+    set log [file join $folder run.log]
+    set totals [dict create]
+    foreach line [split [reference::read_text $log] \n] {
+        if {[regexp {^total (\S+) (\S+)$} [string trim $line] -> level value]} {
+            if {[dict exists $totals $level]} {
+                error "$log prints the total of level $level twice"
+            }
+            dict set totals $level [reference::number $log $line $value]
+        }
+    }
+    foreach level $levels {
+        if {![dict exists $totals $level]} {
+            error "$log prints no total of level $level"
+        }
+    }
+    return $totals
+}
+
+set boltzmann 1.380649e-23
+set rc_folder [file join $work noise_rc]
+file delete -force $rc_folder
+file mkdir $rc_folder
+file copy [file join $cases eye_noise_rc.spice] [file join $rc_folder deck.spice]
+step "running the one-pole RC noise deck: cd $rc_folder && ngspice -b deck.spice"
+reference::ngspice $rc_folder
+check_log $rc_folder
+
+# The band from 1 MHz to 50 GHz holds (2/pi)(atan(f2/fp) - atan(f1/fp)) of kT/C
+test noise-2.1 {the integrated RC spectrum is kT/C over the band within 1 %, and ngspice's total within 0.1 %} -body {
+    set pole [expr {1.0 / (2.0 * $pi * 1e3 * 1e-12)}]
+    set hand [expr {sqrt($boltzmann * 300.15 / 1e-12 * 2.0 / $pi * (atan(50e9 / $pole) - atan(1e6 / $pole)))}]
+    set rms [integrated_noise [file join $rc_folder noise_rc.raw]]
+    set total [dict get [noise_totals $rc_folder rc] rc]
+    step [format "one-pole RC: integrated %.4f uV rms, ngspice's total %.4f uV, kT/C over the band %.4f uV, kT/C %.4f uV" \
+        [expr {$rms * 1e6}] [expr {$total * 1e6}] [expr {$hand * 1e6}] [expr {sqrt($boltzmann * 300.15 / 1e-12) * 1e6}]]
+    list [within $rms $hand 0.01] [within $rms $total 0.001]
+} -result {1 1}
+
+test noise-2.2 {a missing noise spectrum file is refused with its name} -body {
+    integrated_noise [file join $work absent.raw]
+} -returnCodes error -result "[file join $work absent.raw] cannot be read"
+
+test noise-2.3 {a spectrum file without onoise_spectrum is refused} -body {
+    set text [reference::read_text [file join $rc_folder noise_rc.raw]]
+    reference::write_text [file join $work renamed.raw] [string map {onoise_spectrum onoise_other} $text]
+    integrated_noise [file join $work renamed.raw]
+} -returnCodes error -result "[file join $work renamed.raw] has no vector onoise_spectrum"
+
+test noise-2.4 {a spectrum file with a garbled value is refused} -body {
+    set text [reference::read_text [file join $rc_folder noise_rc.raw]]
+    regsub {\n\t[0-9.e+-]+\n} $text "\n\t4.0e-09x\n" text
+    reference::write_text [file join $work garbled.raw] $text
+    integrated_noise [file join $work garbled.raw]
+} -returnCodes error -match glob -result "[file join $work garbled.raw]: '4.0e-09x' is not a finite number*"
+
+test noise-2.5 {a noise log without the total of a level is refused} -body {
+    noise_totals $rc_folder {rc 0}
+} -returnCodes error -result "[file join $rc_folder run.log] prints no total of level 0"
+
+# Write the noise deck of one corner on a netlist
+proc write_noise {corner_name folder netlist} {
+    global cases
+    set corner [reference::corner $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    reference::spiceinit $corner $folder
+    set lines [split [reference::read_text [file join $cases eye_noise.spice]] \n]
+    reference::write_text [file join $folder deck.spice] [join [list [lindex $lines 0] \
+        "* Written by tests/eye.test from tests/cases/eye_noise.spice for corner $corner_name" \
+        [reference::header $corner] ".include $netlist" {*}[lrange $lines 1 end]] \n]
+}
+
+set noise_folder [file join $work noise_tt]
+write_noise tt $noise_folder $netlist
+set start [clock seconds]
+reference::ngspice $noise_folder
+check_log $noise_folder
+step "the noise deck at tt ran in [expr {[clock seconds] - $start}] s: cd $noise_folder && ngspice -b deck.spice"
+set noise_totals [noise_totals $noise_folder {0 100u}]
+set noise_rms [dict create]
+foreach level {0 100u} {
+    dict set noise_rms $level [integrated_noise [file join $noise_folder noise_$level.raw]]
+    step [format "tt at %s: integrated output noise %.4f mV rms from 1 MHz to 50 GHz, ngspice's total %.4f mV" \
+        $level [expr {[dict get $noise_rms $level] * 1e3}] [expr {[dict get $noise_totals $level] * 1e3}]]
+}
+
+test noise-2.6 {the integrated TIA spectra are ngspice's totals within 0.1 % at both levels} -body {
+    lmap level {0 100u} {within [dict get $noise_rms $level] [dict get $noise_totals $level] 0.001}
+} -result {1 1}
+
+test noise-2.7 {the engine's sigma at tt is ngspice's rms output noise at the worse level within 20 %} -body {
+    set worse [tcl::mathfunc::max {*}[dict values $noise_rms]]
+    set figures [dict get $predicted committed tt figures]
+    foreach {level evaluation} [dict get $predicted committed tt per_level] {
+        step [format "tt at %g uA: engine irn_pa %.3f pA/sqrt(Hz)" [expr {$level * 1e6}] [dict get $evaluation irn_pa]]
+    }
+    compare "sigma at tt" [dict get $figures sigma_mv] [expr {$worse * 1e3}] 0.20 ".noise"
+} -result {}
 
 cleanupTests

@@ -22,6 +22,12 @@ namespace eval vicsize::eye {
     # its DC value for two whole bits, and must settle within the limit
     variable settle_tolerance 1e-4
     variable memory_limit 64
+
+    # Largest peaking, in dB at the worse level, at which tests/eye.test
+    # compared the eye with a PRBS7 transient in ngspice. It is the engine's
+    # 7.870 dB of tests/cases/eye_peaking.sizing.tcl at ff_cold, rounded
+    # down, and a sizing past it is refused as one that leaves a table.
+    variable peaking_limit 7.86
 }
 
 # Give one period of PRBS7 (x^7 + x^6 + 1) from a nonzero seven-bit seed
@@ -380,18 +386,20 @@ proc vicsize::eye::predict {setup conditions {per_level {}}} {
 # Give the eye figures of the evaluations at the two levels. Each level's
 # small-signal dynamics are mapped onto the two DC output levels, and the
 # narrower of the two eyes is kept. The PRBS7 transients in ngspice at tt
-# and ff_cold open 0.2 % to 0.3 % wider than that, so no blend of the two
+# and ff_cold open 0.6 % to 3.4 % wider than that, so no blend of the two
 # levels is needed. The ISI figure is the swing less the noiseless eye, so
 # it also holds the share of the DC transimpedance that the slow bias
 # filters carry (about 1.7 % of the swing at tt).
 proc vicsize::eye::figures {per_level} {
     variable steps_per_bit
     variable sigmas
+    variable peaking_limit
     set pattern [prbs7]
 
     # Check the evaluations
     set outputs {}
     set densities {}
+    set peakings {}
     foreach {level evaluation} [sort_levels $per_level] {
         lappend outputs [number $evaluation $level "DC level of OUT" {op nodes OUT}]
         set density [number $evaluation $level "irn_pa" irn_pa]
@@ -399,10 +407,25 @@ proc vicsize::eye::figures {per_level} {
             error "the evaluation at [format %g [expr {$level * 1e6}]] uA gives a negative irn_pa"
         }
         lappend densities $density
+        lappend peakings $level [number $evaluation $level "peaking_db" peaking_db]
         if {![dict exists $evaluation network]} {
             error "the evaluation at [format %g [expr {$level * 1e6}]] uA has no small-signal network"
         }
     }
+
+    # Refuse peaking past the compared range
+    lassign $peakings worst_level worst_peaking
+    foreach {level peaking} [lrange $peakings 2 end] {
+        if {$peaking > $worst_peaking} {
+            set worst_level $level
+            set worst_peaking $peaking
+        }
+    }
+    if {$worst_peaking > $peaking_limit} {
+        error [format "refused: the predicted peaking of %.3f dB at %g uA is past %.2f dB, the largest at which the eye prediction was compared with ngspice" \
+            $worst_peaking [expr {$worst_level * 1e6}] $peaking_limit]
+    }
+
     lassign $outputs dark lit
     set swing [expr {abs($lit - $dark)}]
 
