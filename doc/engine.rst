@@ -164,28 +164,76 @@ Each level's network is stepped by the trapezoidal rule at 6.25 ps (32 steps a b
 
 The bias filters carry about 1.7 % of the DC transimpedance below 1 MHz. They see only the pattern's mean, so that share closes the eye and is counted in ``isi_mv``. Note that the input-referred density is held at its average from 1 MHz to f-3dB over the whole band, and that the photocurrent's own shot noise is left out.
 
-``tests/eye.test`` holds the noiseless eye of the committed sizing on the schematic within 15 % of a PRBS7 transient in ngspice (``tests/cases/eye_transient.spice``, the ac bench's fixture with a PWL photocurrent, steps of at most 1 ps read on a fixed 1 ps grid). The transient's eye is measured over one pattern period after 20 bits at the same phases. At commit 4f3a163 (``tclsh tests/all.tcl tests/eye.test``) the figures are:
+``tests/eye.test`` holds the noiseless eye within 15 % of a PRBS7 transient in ngspice (``tests/cases/eye_transient.spice``, the ac bench's fixture with a PWL photocurrent, steps of at most 1 ps read on a fixed 1 ps grid) at tt and ff_cold on two schematic netlists. The first is the committed sizing. The second is a high-peaking sizing (``tests/cases/eye_peaking.sizing.tcl``), the committed sizing with C8 and R8 both 5 um long, which the test emits and netlists with xschem. The transient's eye is measured over one pattern period after 20 bits at the same phases. At commit e623c62 (``tclsh tests/all.tcl tests/eye.test``) the figures are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Sizing
+     - Corner
+     - Engine peaking
      - Engine, noiseless
      - Transient
      - Error
      - Engine, with noise
-   * - tt
-     - 53.72 mV at 1.031 bits
-     - 53.88 mV at 1.063 bits
-     - -0.3 %
-     - 49.45 mV
-   * - ff_cold
-     - 52.44 mV at 1.031 bits
-     - 52.56 mV at 1.063 bits
-     - -0.2 %
-     - 48.23 mV
+   * - committed
+     - tt
+     - 0.24 dB
+     - 50.39 mV at 1.031 bits
+     - 52.16 mV at 1.063 bits
+     - -3.4 %
+     - 46.38 mV
+   * - committed
+     - ff_cold
+     - 0.77 dB
+     - 45.49 mV at 1.031 bits
+     - 46.95 mV at 1.063 bits
+     - -3.1 %
+     - 41.62 mV
+   * - high-peaking
+     - tt
+     - 7.16 dB
+     - 46.88 mV at 1.094 bits
+     - 48.22 mV at 1.031 bits
+     - -2.8 %
+     - 41.24 mV
+   * - high-peaking
+     - ff_cold
+     - 7.87 dB
+     - 43.40 mV at 0.969 bits
+     - 43.65 mV at 0.750 bits
+     - -0.6 %
+     - 37.95 mV
 
-The same run gives 481.1 Ohm at tt and 464.6 Ohm at ff_cold from the ac bench on that netlist, so the transient's eye is 1.12 and 1.13 times 100 uA times the bench transimpedance. In that run the prediction takes about 22 ms a corner once both evaluations are done.
+The peaking is the engine's ``peaking_db`` at the worse level. The same run gives 468.7 Ohm at tt and 419.6 Ohm at ff_cold from the ac bench on both netlists, so the transient's eye is 1.11 and 1.12 times 100 uA times the bench transimpedance on the committed sizing, and 1.03 and 1.04 times on the high-peaking one. In that run the prediction takes 22 to 57 ms a corner once both evaluations are done.
+
+The prediction is used only up to the peaking at which it has been compared. ``vicsize::eye::peaking_limit`` holds 7.86 dB, the high-peaking sizing's 7.870 dB at ff_cold rounded down. ``vicsize::eye::figures`` refuses a pair of evaluations whose worse ``peaking_db`` lies above the limit, with an error that begins with ``refused:`` and names the peaking, its level and the limit, so such a candidate is treated as one that leaves a table. The high-peaking sizing is itself refused at ff_cold for this reason. The test fails when the limit lies above the largest peaking whose comparison held within 15 % in the same run, so you must add a comparison at a higher peaking before you raise the limit.
+
+The noise sigma is compared at tt on the committed sizing's schematic netlist with the output noise of ngspice's ``.noise`` analysis (``tests/cases/eye_noise.spice``, the ac bench's fixture, 100 points a decade from 1 MHz to 50 GHz at 0 and 100 uA). The test integrates ``onoise_spectrum`` as a power of the frequency over each interval, as ngspice does, and holds ``sigma_mv`` within 20 % of the larger rms of the two levels. The integration is checked against a 1 kOhm, 1 pF RC at 27 C (``tests/cases/eye_noise_rc.spice``), whose band holds 99.4 % of kT/C, and against ngspice's ``onoise_total``. The same run gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Integrated
+     - ngspice ``onoise_total``
+     - Reference
+     - Error
+   * - RC
+     - 64.178 uV
+     - 64.178 uV
+     - kT/C over the band, 64.180 uV
+     - 0.0 %
+   * - tt, 0 uA
+     - 0.7185 mV
+     - 0.7185 mV
+     -
+     -
+   * - tt, 100 uA
+     - 0.7813 mV
+     - 0.7813 mV
+     - engine ``sigma_mv``, 0.692 mV
+     - -11.4 %
 
 Worst-corner solve
 ------------------
