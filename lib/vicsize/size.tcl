@@ -206,9 +206,9 @@ proc vicsize::size::corner {setup conditions {eye 1} {kinds {margin saturation v
     if {$eye} {
         # Refuse peaking past the range over which the eye model was compared
         set peaking [expr {[dict get $worse peaking_db] + $peaking_error}]
-        if {$peaking > $vicsize::eye::peaking_range} {
+        if {$peaking > $vicsize::eye::peaking_limit} {
             error [format "refused: peaking of %.2f dB with the engine's error lies past the %.2f dB to which\
-                the eye prediction was compared at %s" $peaking $vicsize::eye::peaking_range $name]
+                the eye prediction was compared at %s" $peaking $vicsize::eye::peaking_limit $name]
         }
         set prediction [vicsize::eye::predict $setup $conditions $levels]
         dict set worse opening_mv [dict get $prediction opening_mv]
