@@ -18,7 +18,7 @@ foreach length @LENGTHS@
     let body = -(@SIGN_NUMBER@)*$vsb
     alter vbody dc = $&body
     save @n.x1.n@DEVICE@[ids] @n.x1.n@DEVICE@[gm] @n.x1.n@DEVICE@[gmb] @n.x1.n@DEVICE@[gds] @n.x1.n@DEVICE@[vdss] @n.x1.n@DEVICE@[cgg] @n.x1.n@DEVICE@[cgsol] @n.x1.n@DEVICE@[cgdol] @n.x1.n@DEVICE@[cgs] @n.x1.n@DEVICE@[cgd] @n.x1.n@DEVICE@[cjd] @n.x1.n@DEVICE@[cjs] @n.x1.n@DEVICE@[cbd] @n.x1.n@DEVICE@[cbs]
-    dc Vgate 0 @SIGN@1.2 @SIGN@0.02 Vdrain @SIGN@0.05 @SIGN@1.2 @SIGN@0.05
+    dc Vgate @SIGN@@GATE_START@ @SIGN@@GATE_STOP@ @SIGN@@GATE_STEP@ Vdrain @SIGN@@DRAIN_START@ @SIGN@@DRAIN_STOP@ @SIGN@@DRAIN_STEP@
     wrdata sweep_{$length}_{$vsb}.txt @n.x1.n@DEVICE@[ids] @n.x1.n@DEVICE@[gm] @n.x1.n@DEVICE@[gmb] @n.x1.n@DEVICE@[gds] @n.x1.n@DEVICE@[vdss] @n.x1.n@DEVICE@[cgg] @n.x1.n@DEVICE@[cgsol] @n.x1.n@DEVICE@[cgdol] @n.x1.n@DEVICE@[cgs] @n.x1.n@DEVICE@[cgd] @n.x1.n@DEVICE@[cjd] @n.x1.n@DEVICE@[cjs] @n.x1.n@DEVICE@[cbd] @n.x1.n@DEVICE@[cbs]
   end
 end

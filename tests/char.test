@@ -252,6 +252,21 @@ test mos-1.4 {a copy that drops the overlap terms fails the gate capacitance che
     within $table_cgg [dict get $ac cgate] 0.05
 } -result 0
 
+test sweep-1.1 {a sweep one row short of the 67 by 27 grid is refused with its name} -body {
+    set sweep [file join $nmos_folder sg13_lv_nmos_wf1 sweep_0.13_0.6.txt]
+    set lines [split [string trim [read_text $sweep]] \n]
+    write_text $work/short_sweep.txt [join [lrange $lines 0 end-1] \n]
+    list [llength $lines] [catch {vicsize::char::mos::read_sweep $work/short_sweep.txt} message] $message
+} -result [list 1809 1 "$work/short_sweep.txt: 1808 rows where the sweep has 1809"]
+
+test sweep-1.2 {a gate value off its grid step is refused with the file and line} -body {
+    set sweep [file join $nmos_folder sg13_lv_nmos_wf1 sweep_0.13_0.6.txt]
+    set lines [split [string trim [read_text $sweep]] \n]
+    lset lines 1 [lreplace [lindex $lines 1] 0 0 0.021]
+    write_text $work/off_step.txt [join $lines \n]
+    vicsize::char::mos::read_sweep $work/off_step.txt
+} -returnCodes error -result "$work/off_step.txt:2: the gate sweep reads 0.021 where 0.02 is expected"
+
 step "characterising sg13_lv_pmos with 2 um fingers at tt"
 lassign [characterise sg13_lv_pmos 2] pmos_folder pmos_table
 set pmos_direct [direct_mos pmos_direct sg13_lv_pmos 2 5 0.13]
@@ -274,9 +289,9 @@ test grid-1.1 {a point halfway between grid points is the mean of its neighbours
 
 foreach {axis outside inside} {
     l_um 0.1299 0.1301   l_um 1.0001 0.9999
-    vsb_v -0.0001 0.0001  vsb_v 0.4001 0.3999
-    vgs_v -0.0001 0.0001  vgs_v 1.2001 1.1999
-    vds_v 0.0499 0.0501   vds_v 1.2001 1.1999
+    vsb_v -0.0001 0.0001  vsb_v 0.6001 0.5999
+    vgs_v -0.0001 0.0001  vgs_v 1.3201 1.3199
+    vds_v 0.0499 0.0501   vds_v 1.3501 1.3499
 } {
     test grid-2.$axis.$outside "$axis = $outside is refused and $inside is answered" -body {
         set base {l_um 0.2 vsb_v 0.2 vgs_v 0.6 vds_v 0.6}
@@ -325,11 +340,11 @@ test grid-3.5 {a gm/ID just above the peak is refused with the table and the poi
 } -result {1 1 1}
 
 test grid-3.6 {a gm/ID just below the strong-inversion end of the grid is refused with the table and the point, and one just above is answered} -body {
-    set floor [vicsize::table::lookup $cold_pmos gm_id {l_um 0.2 vsb_v 0.2 vgs_v 1.2 vds_v 0.5}]
+    set floor [vicsize::table::lookup $cold_pmos gm_id {l_um 0.2 vsb_v 0.2 vgs_v 1.32 vds_v 0.5}]
     set refused [catch {vicsize::table::mos_width $cold_pmos 10e-6 [expr {$floor * 0.999}] 0.2 0.5 0.2} message]
     set answer [vicsize::table::mos_width $cold_pmos 10e-6 [expr {$floor * 1.001}] 0.2 0.5 0.2]
-    list $refused [string match "gm_id = * is not reached in *sg13_lv_pmos_wf1_ss_cold.tbl at l_um = 0.2, vds_v = 0.5, vsb_v = 0.2 on the strong-inversion side, where gm_id falls from its peak of * at vgs_v = 0.38 to 2.28* at vgs_v = 1.2" $message] \
-        [expr {[dict get $answer vgs_v] > 1.18}]
+    list $refused [string match "gm_id = * is not reached in *sg13_lv_pmos_wf1_ss_cold.tbl at l_um = 0.2, vds_v = 0.5, vsb_v = 0.2 on the strong-inversion side, where gm_id falls from its peak of * at vgs_v = 0.38 to 1.75* at vgs_v = 1.32" $message] \
+        [expr {[dict get $answer vgs_v] > 1.30}]
 } -result {1 1 1}
 
 step "sizing on a small table of four gm/ID shapes"
@@ -457,6 +472,18 @@ test built-1.1 {every device has a table at every corner of the crossings config
     step "read [expr {[llength $devices] * [llength $corners]}] tables from $lut"
     set problems
 } -result {}
+
+test built-1.3 {the tt MOS tables reach the 1.32 V supply of ff_cold_high on the gate and drain, and 0.6 V on the body} -body {
+    set result {}
+    foreach device {sg13_lv_nmos_wf1 sg13_lv_nmos_wf2 sg13_lv_pmos_wf1 sg13_lv_pmos_wf2} {
+        set table [vicsize::table::read [file join $lut ${device}_tt.tbl] ihp-sg13g2]
+        set grids [dict get $table axis_values]
+        lappend result [llength [dict get $grids vgs_v]] [lindex [dict get $grids vgs_v] end] \
+            [llength [dict get $grids vds_v]] [lindex [dict get $grids vds_v] end] [dict get $grids vsb_v]
+    }
+    step "MOS grids at tt: $result"
+    set result
+} -result [lrepeat 4 67 1.32 27 1.35 {0 0.2 0.4 0.6}]
 
 test built-1.2 {a header value written over several lines reads back as one line} -body {
     set header [dict create kit "ihp-sg13g2 test" device example corner tt model none temperature 27 \

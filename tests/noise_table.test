@@ -260,6 +260,32 @@ test built-1.3 {the white density at ss_hot against 4kT gamma gm with gm from th
     within $hand [dict get $hot white] 0.05
 } -result 1
 
+test built-1.4 {the tt noise tables hold the grid of the module, up to the 1.32 V supply of ff_cold_high} -body {
+    set result {}
+    foreach name $names {
+        set table [vicsize::table::read [file join $lut ${name}_noise_tt.tbl] ihp-sg13g2]
+        foreach {axis expected} [list l_um $vicsize::char::mos_noise::lengths \
+                vsb_v $vicsize::char::mos_noise::source_body vgs_v $vicsize::char::mos_noise::gate \
+                vds_v $vicsize::char::mos_noise::drain] {
+            set values [dict get $table axis_values $axis]
+            if {[llength $values] != [llength $expected]} {
+                lappend result "$name $axis has [llength $values] values"
+                continue
+            }
+            foreach value $values reference $expected {
+                if {abs($value - $reference) > 1e-9} {
+                    lappend result "$name $axis holds $value where $reference is expected"
+                }
+            }
+        }
+        lappend result [expr {[lindex [dict get $table axis_values vgs_v] end] >= 1.32}] \
+            [expr {[lindex [dict get $table axis_values vds_v] end] >= 1.32}] \
+            [lindex [dict get $table axis_values vsb_v] end]
+    }
+    step "noise grids of $names at tt: $result"
+    set result
+} -result {1 1 0.6 1 1 0.6 1 1 0.6 1 1 0.6}
+
 step "reading broken noise tables"
 set good [file join $work sg13_lv_nmos_wf1_noise.tbl]
 set lines [split [read_text $good] \n]
@@ -282,9 +308,9 @@ test read-1.3 {a table with rows missing but an end line is refused with its nam
 
 foreach {axis outside inside} {
     l_um 0.1299 0.1301   l_um 1.0001 0.9999
-    vsb_v -0.0001 0.0001  vsb_v 0.4001 0.3999
-    vgs_v 0.2499 0.2501   vgs_v 1.2001 1.1999
-    vds_v 0.0499 0.0501   vds_v 1.2001 1.1999
+    vsb_v -0.0001 0.0001  vsb_v 0.6001 0.5999
+    vgs_v 0.2999 0.3001   vgs_v 1.3501 1.3499
+    vds_v 0.0499 0.0501   vds_v 1.3501 1.3499
 } {
     test grid-1.$axis.$outside "$axis = $outside is refused and $inside is answered" -body {
         set base {l_um 0.2 vsb_v 0.2 vgs_v 0.6 vds_v 0.6}
@@ -334,7 +360,7 @@ test collect-1.4 {a truncated noise file is refused with its name} -body {
 test collect-1.5 {two points written in the wrong order are refused} -body {
     set folder [broken_run order [concat [lrange $noise_lines 2 3] [lrange $noise_lines 0 1] [lrange $noise_lines 4 end]]]
     collect_with [file join $root lib] $folder sg13_lv_nmos 1
-} -returnCodes error -match glob -result "$work/order/mos_tt_27/sg13_lv_nmos_wf1/noise.txt:1: the gate reads * where 0.25 is expected"
+} -returnCodes error -match glob -result "$work/order/mos_tt_27/sg13_lv_nmos_wf1/noise.txt:1: the gate reads * where 0.3 is expected"
 
 test collect-1.6 {a run log that reports no temperature is refused with its name} -body {
     set folder [broken_run notemp $noise_lines "no analysis\n"]

@@ -4,7 +4,12 @@ namespace eval vicsize::char::mos {
     variable finger_widths {1 2}
     variable fingers 4
     variable lengths {0.13 0.2 0.3 0.5 1}
-    variable source_body {0 0.2 0.4}
+    variable source_body {0 0.2 0.4 0.6}
+
+    # Gate and drain sweeps as start, stop and step in volts. Both reach the
+    # 1.32 V supply of the ff_cold_high crossing, the drain on its next step.
+    variable gate {0 1.32 0.02}
+    variable drain {0.05 1.35 0.05}
     variable pi 3.14159265358979
 }
 
@@ -15,6 +20,10 @@ proc vicsize::char::mos::plan {model temperature models_dir} {
     variable fingers
     variable lengths
     variable source_body
+    variable gate
+    variable drain
+    lassign $gate gate_start gate_stop gate_step
+    lassign $drain drain_start drain_stop drain_step
     set decks {}
     foreach device $devices {
         set sign [expr {$device eq "sg13_lv_pmos" ? "-" : ""}]
@@ -22,7 +31,9 @@ proc vicsize::char::mos::plan {model temperature models_dir} {
             set text [vicsize::char::fill_template mos.spice [list @DEVICE@ $device @MODEL@ $model \
                 @TEMPERATURE@ $temperature @FINGERS@ $fingers @FINGER_WIDTH@ $width \
                 @MODELS@ $models_dir @LENGTHS@ $lengths @SOURCE_BODY@ $source_body @SIGN@ $sign \
-                @SIGN_NUMBER@ [expr {$sign eq "-" ? -1 : 1}]]]
+                @SIGN_NUMBER@ [expr {$sign eq "-" ? -1 : 1}] \
+                @GATE_START@ $gate_start @GATE_STOP@ $gate_stop @GATE_STEP@ $gate_step \
+                @DRAIN_START@ $drain_start @DRAIN_STOP@ $drain_stop @DRAIN_STEP@ $drain_step]]
             lappend decks [list ${device}_wf$width $text]
         }
     }
@@ -76,16 +87,26 @@ proc vicsize::char::mos::collect {folder} {
     return $tables
 }
 
+# Count the points of a start, stop and step sweep
+proc vicsize::char::mos::sweep_steps {sweep} {
+    lassign $sweep start stop step
+    return [expr {round(($stop - $start) / $step) + 1}]
+}
+
 # Read one wrdata sweep: the gate is swept inside, the drain outside
 proc vicsize::char::mos::read_sweep {path} {
+    variable gate
+    variable drain
     if {![file readable $path]} {
         error "the sweep $path cannot be read"
     }
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    set gate_steps 61
-    set drain_steps 24
+    set gate_steps [sweep_steps $gate]
+    set drain_steps [sweep_steps $drain]
+    lassign $gate gate_start - gate_step
+    lassign $drain drain_start - drain_step
     if {[llength $lines] != $gate_steps * $drain_steps} {
         error "$path: [llength $lines] rows where the sweep has [expr {$gate_steps * $drain_steps}]"
     }
@@ -102,8 +123,10 @@ proc vicsize::char::mos::read_sweep {path} {
             }
             lappend values $value
         }
-        set vgs [expr {round(($index % $gate_steps) * 20) / 1000.0}]
-        set vds [expr {round(50 + ($index / $gate_steps) * 50) / 1000.0}]
+
+        # Round the bias to whole millivolts, clear of the float error of the sum
+        set vgs [expr {round(($gate_start + ($index % $gate_steps) * $gate_step) * 1000) / 1000.0}]
+        set vds [expr {round(($drain_start + ($index / $gate_steps) * $drain_step) * 1000) / 1000.0}]
         set swept [expr {abs([lindex $line 0])}]
         if {abs($swept - $vgs) > 1e-6} {
             error "$path:[expr {$index + 1}]: the gate sweep reads $swept where $vgs is expected"

@@ -4,9 +4,13 @@ namespace eval vicsize::char::mos_noise {
     variable finger_widths {1 2}
     variable fingers 4
     variable lengths {0.13 0.2 0.3 0.5 1}
-    variable source_body {0 0.2 0.4}
-    variable gate {0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2}
-    variable drain {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2}
+    variable source_body {0 0.2 0.4 0.6}
+
+    # The gate grid starts at 0.3 V. Below it, at the cold corners and the
+    # deeper body biases, a device carries a few pA or less, its fT lies far
+    # under the high frequency, and the split of the two densities fails.
+    variable gate {0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2 1.25 1.3 1.35}
+    variable drain {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.35}
 
     # The flicker term of both model cards falls exactly as 1/f (efo = 1), so
     # any two frequencies separate it from the white term. The density rises
