@@ -108,6 +108,9 @@ proc h21_transit {rows} {
     foreach row $rows {
         lassign $row frequency re im
         set magnitude [expr {hypot($re, $im)}]
+        if {$previous eq "" && $magnitude < 20} {
+            error "|h21| starts below 20 at $frequency Hz"
+        }
         if {$previous ne "" && $magnitude < 20} {
             lassign $previous low_frequency low_magnitude
             set fraction [expr {log(20.0 / $low_magnitude) / log($magnitude / $low_magnitude)}]
@@ -117,6 +120,22 @@ proc h21_transit {rows} {
         set previous [list $frequency $magnitude]
     }
     error "|h21| never falls below 20 in the sweep"
+}
+
+# Find the frequency where |h21| falls through 1, log-linear between points
+proc h21_unity {rows} {
+    set previous {}
+    foreach row $rows {
+        lassign $row frequency re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$previous ne "" && $magnitude < 1} {
+            lassign $previous low_frequency low_magnitude
+            set fraction [expr {log($low_magnitude) / log($low_magnitude / $magnitude)}]
+            return [expr {$low_frequency * pow($frequency / $low_frequency, $fraction)}]
+        }
+        set previous [list $frequency $magnitude]
+    }
+    error "|h21| never falls below 1 in the sweep"
 }
 
 proc relative {value reference} {
@@ -173,6 +192,21 @@ proc edited_runs {name file edit} {
 proc replace_line {number text path} {
     set lines [split [read_text $path] \n]
     lset lines [expr {$number - 1}] [string trimright $text \n]
+    write_text $path [join $lines \n]
+}
+
+# Turn gm (the real part of y21) negative at every frequency of the point
+# VBE = 0.805 V, VCE = 0.7 V of one AC file
+proc negative_gm {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 16 && abs([lindex $fields 1] - 0.805) < 1e-6 && abs([lindex $fields 2] - 0.7) < 1e-6} {
+            lset fields 6 [format %.8e [expr {-abs([lindex $fields 6])}]]
+            set line " [join $fields "  "]"
+        }
+        lappend lines $line
+    }
     write_text $path [join $lines \n]
 }
 
@@ -268,7 +302,7 @@ test char_npn-table-1 {the table is the full grid with the axes first} -body {
     }
     list [llength $rows] $widths [dict get $table axes] [lrange $table_columns 0 2] \
         [llength [dict get $table units]] $numbers [dict get $table name]
-} -result {2430 19 {nx vce_v vbe_v} {nx vce_v vbe_v} 19 1 npn13G2}
+} -result {3159 20 {nx vce_v vbe_v} {nx vce_v vbe_v} 20 1 npn13G2}
 
 # Bias of the design review's Q1 point, 0.35 mA at Nx = 2 and VCE = 0.7 V
 set q1_bracket [vbe_for_current 2 0.7 0.35e-3]
@@ -412,6 +446,96 @@ test char_npn-low-ft {fT at VBE = 0.65 V matches an h21 extrapolation} -body {
     expr {[relative [cell ft 2 0.7 0.65] $ft] < 0.10}
 } -result 1
 
+# At VCE = 0.1 V and 0.2 V the device saturates as VBE rises. At hbt_typ
+# every ladder reading stays clean, and the table is held to second runs at
+# three saturated grid points with the bounds of the VCE = 0.7 V point.
+test char_npn-saturated-clean {every row of the hbt_typ table has a clean ladder rung} -body {
+    step "checking ladder_clean over the hbt_typ table"
+    set column [lsearch -exact $table_columns ladder_clean]
+    lsort -unique [lmap row [dict get $table rows] {lindex $row $column}]
+} -result 1
+
+foreach {case vbe vce} {1 0.9 0.1 2 0.95 0.1 3 0.95 0.2} {
+    set bias [list @VBE@ $vbe @VCE@ $vce @NX@ 2]
+    set output [simulate [file join $work saturated_op_$case] [case_deck char_npn_op.spice $bias]]
+    simulate [file join $work saturated_ac_$case] [case_deck char_npn_ac.spice $bias]
+    set sweep [read_rows [file join $work saturated_ac_$case sweep.txt]]
+    set spot [read_rows [file join $work saturated_ac_$case spot.txt]]
+
+    test char_npn-saturated-dc-$case "IC and beta at VBE = $vbe V, VCE = $vce V match a direct operating point" -body {
+        set current [printed $output -i(vca)]
+        set beta [expr {$current / [printed $output -i(vba)]}]
+        step [format "VBE %s V, VCE %s V: IC table %.4g A, run %.4g A; beta table %.2f, run %.2f" $vbe $vce \
+            [cell ic 2 $vce $vbe] $current [cell beta 2 $vce $vbe] $beta]
+        list [expr {[relative [cell ic 2 $vce $vbe] $current] < 0.01}] \
+            [expr {[relative [cell beta 2 $vce $vbe] $beta] < 0.01}]
+    } -result {1 1}
+
+    test char_npn-saturated-gm-$case "gm/IC at VBE = $vbe V, VCE = $vce V matches the isothermal DC slope" -body {
+        set low [printed $output -i(vcbl)]
+        set high [printed $output -i(vcbh)]
+        set ratio [expr {($high - $low) / 2e-3 / sqrt($high * $low)}]
+        step [format "VBE %s V, VCE %s V: gm/IC table %.3f /V, DC slope %.3f /V" $vbe $vce [cell gm_ic 2 $vce $vbe] $ratio]
+        expr {[relative [cell gm_ic 2 $vce $vbe] $ratio] < 0.05}
+    } -result 1
+
+    test char_npn-saturated-go-$case "go at VBE = $vbe V, VCE = $vce V matches the isothermal DC slope" -body {
+        set slope [expr {([printed $output -i(vcch)] - [printed $output -i(vccl)]) / 0.1}]
+        step [format "VBE %s V, VCE %s V: go table %.4g S, DC slope %.4g S" $vbe $vce [cell go 2 $vce $vbe] $slope]
+        expr {[relative [cell go 2 $vce $vbe] $slope] < 0.15}
+    } -result 1
+
+    test char_npn-saturated-cin-$case "cpi plus cmu at VBE = $vbe V, VCE = $vce V matches the base input capacitance" -body {
+        lassign [row_at $sweep 1e9] - - - - z_re z_im
+        lassign [complex_inverse $z_re $z_im] - im
+        set capacitance [expr {$im / (2 * $pi * 1e9)}]
+        set sum [expr {[cell cpi 2 $vce $vbe] + [cell cmu 2 $vce $vbe]}]
+        step [format "VBE %s V, VCE %s V: cpi + cmu table %.4g F, current-driven input %.4g F" $vbe $vce $sum $capacitance]
+        expr {[relative $sum $capacitance] < 0.02}
+    } -result 1
+
+    test char_npn-saturated-ye-$case "the emitter admittance at VBE = $vbe V, VCE = $vce V matches a current-driven run" -body {
+        set result {}
+        foreach {frequency name} {1e9 ye1g 3.5e9 ye3g5 7e9 ye7g} {
+            lassign [row_at $spot $frequency] - z_re z_im
+            lassign [complex_inverse $z_re $z_im] re im
+            set table_re [cell ${name}_re 2 $vce $vbe]
+            set table_im [cell ${name}_im 2 $vce $vbe]
+            step [format "VBE %s V, VCE %s V: %s table %.4g%+.4gj S, second run %.4g%+.4gj S" $vbe $vce $name \
+                $table_re $table_im $re $im]
+            lappend result [expr {[relative $table_re $re] < 0.02}] [expr {[relative $table_im $im] < 0.02}]
+        }
+        set result
+    } -result {1 1 1 1 1 1}
+
+    # Saturation bends h21 away from one pole, so fT is read where |h21|
+    # reaches 1 rather than extrapolated from where it falls through 20
+    test char_npn-saturated-ft-$case "fT at VBE = $vbe V, VCE = $vce V matches the unity crossing of h21" -body {
+        set ft [h21_unity [lmap row $sweep {lrange $row 0 2}]]
+        step [format "VBE %s V, VCE %s V: fT table %.3g GHz, |h21| = 1 at %.3g GHz" $vbe $vce \
+            [expr {[cell ft 2 $vce $vbe] / 1e9}] [expr {$ft / 1e9}]]
+        expr {[relative [cell ft 2 $vce $vbe] $ft] < 0.10}
+    } -result 1
+}
+
+test char_npn-collect-7 {a point without a clean rung takes gm from the top rung and is marked} -body {
+    step "collecting with gm turned negative at every rung of one point"
+    set folder [edited_runs unclean nx2/ac.txt negative_gm]
+    set rows [dict get [lindex [vicsize::char::npn::collect $folder] 0] rows]
+    set marked [lmap row $rows {
+        if {[lindex $row end] != 0} {
+            continue
+        }
+        lrange $row 0 2
+    }]
+    set row [lsearch -exact -inline -index 2 -real [lsearch -exact -all -inline -index 1 -real \
+        [lsearch -exact -all -inline -index 0 -integer $rows 2] 0.7] 0.805]
+    set top [row_at [lsearch -exact -all -inline -index 2 -real [lsearch -exact -all -inline -index 1 -real \
+        [read_rows [file join $folder nx2 ac.txt]] 0.805] 0.7] 1e9]
+    set gm_ic [lindex $row [lsearch -exact $table_columns gm_ic]]
+    list $marked [expr {abs($gm_ic * [lindex $row 3] - [lindex $top 6]) <= 1e-9 * abs([lindex $top 6])}]
+} -result {{{2 0.7000 0.8050}} 1}
+
 test char_npn-pick-1 {a rung just inside both margins is taken, one just outside is not} -body {
     step "checking the rung margins"
     list [lindex [vicsize::char::npn::pick_rung {{1e8 1.001e9 1.0 0.0999} {1e9 0.999e10 1.0 0.0999}} here] 0] \
@@ -435,6 +559,12 @@ test char_npn-pick-4 {no clean rung is an error} -body {
     step "checking a point without a clean rung"
     vicsize::char::npn::pick_rung {{1e6 5e6 1.0 0.01} {1e7 {} 1.0 0.01}} somewhere
 } -returnCodes error -match glob -result "*somewhere: no ladder frequency*"
+
+test char_npn-pick-5 {without a clean rung the answer is empty when none is required, and one just inside is taken} -body {
+    step "checking a point without a clean rung when none is required"
+    list [vicsize::char::npn::pick_rung {{1e6 9.99e6 1.0 0.01} {1e7 {} 1.0 0.01}} somewhere 0] \
+        [lindex [vicsize::char::npn::pick_rung {{1e6 1.001e7 1.0 0.01} {1e7 {} 1.0 0.01}} somewhere 0] 0]
+} -result {{} 1e6}
 
 test char_npn-collect-1 {a garbled AC line fails with the file and line named} -body {
     step "collecting a garbled run output"
@@ -467,12 +597,12 @@ test char_npn-collect-5 {a dropped AC line fails with the file and point named} 
     step "collecting with one AC line dropped"
     set folder [edited_runs dropped nx1/ac.txt [list replace_line 1000 ""]]
     collect_error $folder
-} -match glob -result "*[file join $work edited dropped nx1 ac.txt] has no 1e3 Hz at vbe=0.7500 vce=0.4000"
+} -match glob -result "*[file join $work edited dropped nx1 ac.txt] has no 1e3 Hz at vbe=0.7500 vce=0.2000"
 
 test char_npn-collect-6 {a collector current just below zero fails} -body {
     step "collecting with IC just below zero"
-    set folder [edited_runs negative nx1/dc.txt [list replace_line 1 " 6.00000000e-01  6.00000000e-01  3.00000000e-01  1.00000000e-18 -1.48741000e-10  1.00000000e-06"]]
+    set folder [edited_runs negative nx1/dc.txt [list replace_line 1 " 6.00000000e-01  6.00000000e-01  1.00000000e-01  1.00000000e-18 -1.48741000e-10  1.00000000e-06"]]
     collect_error $folder
-} -match glob -result "*at vbe=0.6000 vce=0.3000: the DC currents IC = -1e-18 A*"
+} -match glob -result "*at vbe=0.6000 vce=0.1000: the DC currents IC = -1e-18 A*"
 
 cleanupTests

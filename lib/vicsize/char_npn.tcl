@@ -3,7 +3,7 @@ namespace eval vicsize::char::npn {
     variable template [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char npn.spice]
 
     # Grid as Nx values and VBE and VCE as start, stop and step in volts
-    variable default_grid {nx {1 2 4} vbe {0.6 1.0 0.005} vce {0.3 1.2 0.1}}
+    variable default_grid {nx {1 2 4} vbe {0.6 1.0 0.005} vce {0.1 1.3 0.1}}
 
     # The ladder is one AC sweep of one point per decade. fT, gm and go are
     # read at one rung per point, the highest that is clean. Rungs below about
@@ -17,8 +17,8 @@ namespace eval vicsize::char::npn {
     variable admittance_frequencies {1e9 3.5e9 7e9}
 
     variable columns {nx vce_v vbe_v ic gm_ic beta go ft cpi cmu ccs rb re
-        ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im}
-    variable units {1 V V A 1/V 1 S Hz F F F Ohm Ohm S S S S S S}
+        ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im ladder_clean}
+    variable units {1 V V A 1/V 1 S Hz F F F Ohm Ohm S S S S S S 1}
 }
 
 # Write one deck per Nx
@@ -141,7 +141,19 @@ proc vicsize::char::npn::collect {folder {grid {}}} {
                     lappend rungs [list $frequency [transit_frequency $frequency $values] \
                         [lindex $values 3] [expr {abs([lindex $values 6])}]]
                 }
-                lassign [pick_rung $rungs $where] frequency ft
+
+                # Read gm, go and fT at the top rung where no rung is clean,
+                # and mark the row. On this grid that happens only in deep
+                # saturation at the hot corners, where gm falls through zero.
+                set pick [pick_rung $rungs $where 0]
+                set clean [expr {$pick ne ""}]
+                if {!$clean} {
+                    set pick [lindex $rungs end]
+                }
+                lassign $pick frequency ft
+                if {$ft eq ""} {
+                    set ft 0.0
+                }
                 set values [dict get $ac $key [lsearch -exact $ladder $frequency]]
                 lassign [small_signal $frequency $values] gm go
 
@@ -166,6 +178,7 @@ proc vicsize::char::npn::collect {folder {grid {}}} {
                     set values [dict get $ac $key [frequency_index $frequency $frequencies]]
                     lappend row {*}[lrange $values 11 12]
                 }
+                lappend row $clean
                 lappend rows $row
             }
         }
@@ -293,8 +306,9 @@ proc vicsize::char::npn::transit_frequency {frequency values} {
 }
 
 # Pick the highest rung that lies the margin below its own fT and at which
-# the Cmu feedthrough stays the margin below gm
-proc vicsize::char::npn::pick_rung {rungs where} {
+# the Cmu feedthrough stays the margin below gm. Without a clean rung the
+# answer is empty if required is 0, and an error otherwise.
+proc vicsize::char::npn::pick_rung {rungs where {required 1}} {
     variable ladder_margin
     set best {}
     foreach rung $rungs {
@@ -309,7 +323,7 @@ proc vicsize::char::npn::pick_rung {rungs where} {
             set best $rung
         }
     }
-    if {$best eq ""} {
+    if {$best eq "" && $required} {
         error "npn13G2: $where: no ladder frequency lies $ladder_margin times below fT"
     }
     return $best

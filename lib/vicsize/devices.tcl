@@ -202,6 +202,9 @@ proc vicsize::devices::interpolate_at {table values columns {logs {}}} {
 
     set result {}
     foreach column $columns {
+        if {![dict exists $positions $column]} {
+            error "table [dict get $table path] has no column $column"
+        }
         set at [dict get $positions $column]
         set sum 0.0
         if {$column in $logs} {
@@ -384,10 +387,13 @@ proc vicsize::devices::mos_resistor {corner model size vgs} {
 
 # Evaluate the npn at VBE and VCE. Below the grid's VBE the collector
 # current falls exponentially at the edge's gm/IC, so a solver can bracket.
+# A ladder_clean below 1 means that a row of the interpolation had no clean
+# AC reading (deep saturation) and holds gm, go and fT from the top rung.
 proc vicsize::devices::npn {corner nx vbe vce} {
     set table [require_axes [table npn13G2 $corner] {nx vce_v vbe_v}]
     lassign [npn_point $table $vbe $vce] vbe vce excess clamped
-    set columns {ic gm_ic beta go ft cpi cmu ccs rb re ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im}
+    set columns {ic gm_ic beta go ft cpi cmu ccs rb re ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im
+        ladder_clean}
     set row [interpolate_at $table [list $nx $vce $vbe] $columns ic]
     set ic [expr {[dict get $row ic] * exp([dict get $row gm_ic] * $excess)}]
     dict set row ic $ic
