@@ -240,35 +240,47 @@ proc vicsize::devices::require_axes {table expected} {
     return $table
 }
 
-# Check a MOS size and clamp its bias into the tables. Answers the table
-# point (l_um, vsb_v, vgs_v, vds_v), the current scale for a VDS below the
-# grid, the clamped names and the clamped VGS, VDS and VSB.
-proc vicsize::devices::mos_point {model size vgs vds vsb} {
+# First and last grid value of one axis of a table
+proc vicsize::devices::edges {table axis} {
+    set grid [dict get $table axis_values $axis]
+    return [list [lindex $grid 0] [lindex $grid end]]
+}
+
+# Check a MOS size and clamp its bias into the grid of its tables. Answers
+# the table point (l_um, vsb_v, vgs_v, vds_v), the current scale for a VDS
+# below the grid, the clamped names and the clamped VGS, VDS and VSB.
+proc vicsize::devices::mos_point {corner model size vgs vds vsb} {
     set wf [dict get $size wf]
     set length [dict get $size l]
-    if {$length < 0.13 - 1e-9 || $length > 1.0 + 1e-9} {
-        error "$model length $length um lies outside the tables (0.13 to 1 um)"
-    }
     if {$wf < 1.0 - 1e-9 || $wf > 2.0 + 1e-9} {
         error "$model finger width $wf um lies outside the tables (1 to 2 um)"
     }
+
+    # Take the edges from the 1 um table, whose grid the 2 um table shares
+    set table [table ${model}_wf1 $corner]
+    lassign [edges $table l_um] low high
+    if {$length < $low - 1e-9 || $length > $high + 1e-9} {
+        error "$model length $length um lies outside the tables ($low to $high um)"
+    }
     set clamped {}
     set scale 1.0
-    if {$vds < 0.05} {
-        set scale [expr {max($vds, 0.0) / 0.05}]
-        set vds 0.05
+    lassign [edges $table vds_v] low high
+    if {$vds < $low} {
+        set scale [expr {max($vds, 0.0) / $low}]
+        set vds $low
+        lappend clamped vds
+    } elseif {$vds > $high} {
+        set vds $high
         lappend clamped vds
     }
-    if {$vgs < 0.0 || $vgs > 1.2} {
-        set vgs [expr {min(max($vgs, 0.0), 1.2)}]
+    lassign [edges $table vgs_v] low high
+    if {$vgs < $low || $vgs > $high} {
+        set vgs [expr {min(max($vgs, $low), $high)}]
         lappend clamped vgs
     }
-    if {$vds < 0.05 || $vds > 1.2} {
-        set vds [expr {min(max($vds, 0.05), 1.2)}]
-        lappend clamped vds
-    }
-    if {$vsb < 0.0 || $vsb > 0.4} {
-        set vsb [expr {min(max($vsb, 0.0), 0.4)}]
+    lassign [edges $table vsb_v] low high
+    if {$vsb < $low || $vsb > $high} {
+        set vsb [expr {min(max($vsb, $low), $high)}]
         lappend clamped vsb
     }
     return [list [list $length $vsb $vgs $vds] $scale $clamped $vgs $vds $vsb]
@@ -313,7 +325,7 @@ proc vicsize::devices::mos_blend {corner model wf point columns} {
 # 2 um are blended. A VDS below the grid scales the current linearly, and
 # any point clamped to the grid is named in the answer's clamped field.
 proc vicsize::devices::mos {corner model size vgs vds vsb} {
-    lassign [mos_point $model $size $vgs $vds $vsb] point scale clamped vgs vds vsb
+    lassign [mos_point $corner $model $size $vgs $vds $vsb] point scale clamped vgs vds vsb
     set wf [dict get $size wf]
     lassign [mos_blend $corner $model $wf $point {id_w gm_id gmb_gm gds_id vdsat cgg_w cgs_w cgd_w cdb_w csb_w}] \
         id_w gm_id gmb_gm gds_id vdsat cgg_w cgs_w cgd_w cdb_w csb_w
@@ -331,19 +343,21 @@ proc vicsize::devices::mos {corner model size vgs vds vsb} {
 
 # Drain current of a MOS alone, in the same steps as mos
 proc vicsize::devices::mos_current {corner model size vgs vds vsb} {
-    lassign [mos_point $model $size $vgs $vds $vsb] point scale
+    lassign [mos_point $corner $model $size $vgs $vds $vsb] point scale
     set wf [dict get $size wf]
     set id_w [lindex [mos_blend $corner $model $wf $point id_w] 0]
     return [expr {exp($id_w) * ([dict get $size nf] * $wf) * $scale}]
 }
 
 # White drain-noise factor gamma and flicker corner of a MOS at its bias,
-# from the noise tables, whose coarser grid a point is clamped into
+# from the noise tables, whose coarser grid a point is clamped into. The
+# third element names the clamped terminal values.
 proc vicsize::devices::mos_noise {corner model size values} {
     set wf [dict get $size wf]
     set blend [expr {min(max($wf - 1.0, 0.0), 1.0)}]
     set gamma 0.0
     set flicker 0.0
+    set clamped {}
     foreach table_wf {1 2} weight [list [expr {1.0 - $blend}] $blend] {
         if {$weight <= 0.0} {
             continue
@@ -351,35 +365,64 @@ proc vicsize::devices::mos_noise {corner model size values} {
         set table [table ${model}_wf${table_wf}_noise $corner]
         set point [dict create l_um [dict get $size l]]
         foreach {axis key} {vsb_v vsb vgs_v vgs vds_v vds} {
-            set grid [dict get $table axis_values $axis]
-            dict set point $axis [expr {min(max([dict get $values $key], [lindex $grid 0]), [lindex $grid end])}]
+            lassign [edges $table $axis] low high
+            set value [dict get $values $key]
+            if {$value < $low || $value > $high} {
+                set value [expr {min(max($value, $low), $high)}]
+                if {$key ni $clamped} {
+                    lappend clamped $key
+                }
+            }
+            dict set point $axis $value
         }
         set row [interpolate $table $point {gamma flicker_hz}]
         set gamma [expr {$gamma + $weight * [dict get $row gamma]}]
         set flicker [expr {$flicker + $weight * [dict get $row flicker_hz]}]
     }
-    return [list $gamma $flicker]
+    return [list $gamma $flicker $clamped]
+}
+
+# Clamp the VGS of a MOS capacitor or resistor into a table: the VGS and
+# whether it was clamped
+proc vicsize::devices::clamp_gate {table vgs} {
+    lassign [edges $table vgs_v] low high
+    if {$vgs < $low || $vgs > $high} {
+        return [list [expr {min(max($vgs, $low), $high)}] 1]
+    }
+    return [list $vgs 0]
 }
 
 # Gate capacitance of a long MOS capacitor (drain, source and body tied).
 # The tables stop at 1 um, so the area term comes from the slope between
-# 0.5 and 1 um and the perimeter term from the 1 um value.
-proc vicsize::devices::mos_capacitor {corner model size vgs} {
-    set vgs [expr {min(max($vgs, 0.0), 1.2)}]
+# 0.5 and 1 um and the perimeter term from the 1 um value. A clamped VGS
+# is added to the list variable clamped, if the caller names one.
+proc vicsize::devices::mos_capacitor {corner model size vgs {clamped ""}} {
     set table [table ${model}_wf2 $corner]
-    set short [dict get [interpolate $table [dict create l_um 0.5 vsb_v 0 vgs_v $vgs vds_v 0.05] cgg_w] cgg_w]
-    set long [dict get [interpolate $table [dict create l_um 1.0 vsb_v 0 vgs_v $vgs vds_v 0.05] cgg_w] cgg_w]
+    lassign [clamp_gate $table $vgs] vgs outside
+    if {$outside && $clamped ne ""} {
+        upvar 1 $clamped names
+        lappend names vgs
+    }
+    set vds [lindex [edges $table vds_v] 0]
+    set short [dict get [interpolate $table [dict create l_um 0.5 vsb_v 0 vgs_v $vgs vds_v $vds] cgg_w] cgg_w]
+    set long [dict get [interpolate $table [dict create l_um 1.0 vsb_v 0 vgs_v $vgs vds_v $vds] cgg_w] cgg_w]
     set area [expr {($long - $short) / 0.5}]
     set width [expr {[dict get $size nf] * [dict get $size wf]}]
     return [expr {$width * ($long + $area * ([dict get $size l] - 1.0))}]
 }
 
-# Channel resistance of a long MOS resistor at a VDS near zero, scaled from
-# the 1 um table by its length
-proc vicsize::devices::mos_resistor {corner model size vgs} {
-    set vgs [expr {min(max($vgs, 0.0), 1.2)}]
-    set row [interpolate [table ${model}_wf1 $corner] [dict create l_um 1.0 vsb_v 0 vgs_v $vgs vds_v 0.05] \
-        {id_w gds_id} id_w]
+# Channel resistance of a long MOS resistor at the lowest VDS of the grid,
+# scaled from the 1 um table by its length. A clamped VGS is added to the
+# list variable clamped, as for mos_capacitor.
+proc vicsize::devices::mos_resistor {corner model size vgs {clamped ""}} {
+    set table [table ${model}_wf1 $corner]
+    lassign [clamp_gate $table $vgs] vgs outside
+    if {$outside && $clamped ne ""} {
+        upvar 1 $clamped names
+        lappend names vgs
+    }
+    set vds [lindex [edges $table vds_v] 0]
+    set row [interpolate $table [dict create l_um 1.0 vsb_v 0 vgs_v $vgs vds_v $vds] {id_w gds_id} id_w]
     set conductance [expr {[dict get $row id_w] * [dict get $row gds_id]}]
     set width [expr {[dict get $size nf] * [dict get $size wf]}]
     return [expr {[dict get $size l] / ($conductance * $width)}]

@@ -465,11 +465,12 @@ proc vicsize::engine::network {setup conditions op} {
     return [dict create elements $elements noise $noise index $index devices $devices]
 }
 
-# White drain-current noise and flicker corner of a MOS at its bias
+# White drain-current noise, flicker corner and the terminal values clamped
+# into the noise tables of a MOS at its bias
 proc vicsize::engine::channel_noise {conditions model size values} {
     set kt [expr {$vicsize::devices::boltzmann * ([dict get $conditions temp] + 273.15)}]
-    lassign [vicsize::devices::mos_noise [dict get $conditions table] $model $size $values] gamma corner
-    return [list [expr {4.0 * $kt * $gamma * [dict get $values gm]}] $corner]
+    lassign [vicsize::devices::mos_noise [dict get $conditions table] $model $size $values] gamma corner clamped
+    return [list [expr {4.0 * $kt * $gamma * [dict get $values gm]}] $corner $clamped]
 }
 
 # Assemble the conductance and capacitance matrices, row major
