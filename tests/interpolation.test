@@ -33,6 +33,43 @@ proc write_text {path text} {
     close $channel
 }
 
+set npn_columns {ic gm_ic beta go ft cpi cmu ccs rb re ye1g_re ye1g_im ye3g5_re ye3g5_im ye7g_re ye7g_im
+    ladder_clean}
+
+# Hold Nx 3 to the mean of the Nx 2 and Nx 4 rows at every VCE and VBE of a
+# corner, ic in its logarithm and every other column linearly. Answers the
+# count of columns off by more than 1e-9 of the larger row value and the
+# largest such error.
+proc nx_mean_check {corner} {
+    global npn_columns
+    set table [vicsize::devices::table npn13G2 $corner]
+    set misses 0
+    set worst 0.0
+    foreach vce [dict get $table axis_values vce_v] {
+        foreach vbe [dict get $table axis_values vbe_v] {
+            set two [vicsize::devices::interpolate_at $table [list 2 $vce $vbe] $npn_columns ic]
+            set four [vicsize::devices::interpolate_at $table [list 4 $vce $vbe] $npn_columns ic]
+            set three [vicsize::devices::interpolate_at $table [list 3 $vce $vbe] $npn_columns ic]
+            foreach column $npn_columns {
+                set a [dict get $two $column]
+                set b [dict get $four $column]
+                if {$column eq "ic"} {
+                    set mean [expr {sqrt($a * $b)}]
+                } else {
+                    set mean [expr {($a + $b) / 2.0}]
+                }
+                set scale [expr {max(abs($a), abs($b))}]
+                set error [expr {$scale > 0 ? abs([dict get $three $column] - $mean) / $scale : 0.0}]
+                set worst [expr {max($worst, $error)}]
+                if {$error > 1e-9} {
+                    incr misses
+                }
+            }
+        }
+    }
+    return [list $misses $worst]
+}
+
 # Copy a table with its data rows filtered by a script over the row's values
 proc filtered_table {source target keep} {
     set lines [split [string trim [read_text $source]] \n]
@@ -51,6 +88,86 @@ proc filtered_table {source target keep} {
 }
 
 set corners [lmap corner [dict get [vicsize::corners::read signoff/rx-crossings.toml $root] corners] {dict get $corner name}]
+
+step "finding the axes with neighbouring integer grid values"
+test integer-1.1 {of all tables at every corner only the Nx axis of npn13G2 has two neighbouring integer grid values} -body {
+    set found {}
+    foreach path [lsort [glob -directory $lut *.tbl]] {
+        set table [vicsize::table::read $path ihp-sg13g2]
+        foreach axis [dict get $table axes] {
+            set grid [dict get $table axis_values $axis]
+            foreach left [lrange $grid 0 end-1] right [lrange $grid 1 end] {
+                if {[string is integer -strict $left] && [string is integer -strict $right]} {
+                    lappend found "[vicsize::table::field $table device] $axis"
+                    break
+                }
+            }
+        }
+    }
+    step "read [llength [glob -directory $lut *.tbl]] tables, integer neighbours on: [lsort -unique $found]"
+    list [llength $found] [lsort -unique $found]
+} -result [list [llength $corners] {{npn13G2 nx}}]
+
+step "interpolating Nx 3 between the Nx 2 and Nx 4 rows"
+foreach corner $corners {
+    test mean-1.$corner "Nx 3 of npn13G2 at $corner is the mean of Nx 2 and Nx 4 at every VCE and VBE" -body {
+        lassign [nx_mean_check $corner] misses worst
+        step [format "%s: %d columns off, largest error %.2g of the row value" $corner $misses $worst]
+        set misses
+    } -result 0
+}
+
+test mean-2.1 {the npn model at Nx 3 between grid points gives the mean of Nx 2 and Nx 4} -body {
+    set results {}
+    foreach nx {2 3 4} {
+        dict set results $nx [vicsize::devices::npn tt $nx 0.8025 0.45]
+    }
+    set ic [expr {sqrt([dict get $results 2 ic] * [dict get $results 4 ic])}]
+    set cpi [expr {([dict get $results 2 cpi] + [dict get $results 4 cpi]) / 2.0}]
+    step [format "Nx 3 at VBE 0.8025 V, VCE 0.45 V: ic %.5g A against %.5g A, cpi %.5g F against %.5g F" \
+        [dict get $results 3 ic] $ic [dict get $results 3 cpi] $cpi]
+    list [expr {abs([dict get $results 3 ic] / $ic - 1) < 1e-9}] [expr {abs([dict get $results 3 cpi] / $cpi - 1) < 1e-9}] \
+        [dict get $results 3 clamped] [dict get $results 3 ladder_clean]
+} -result {1 1 {} 1.0}
+
+test mean-2.2 {the table reader's lookup at Nx 3 is the mean of Nx 2 and Nx 4} -body {
+    set table [vicsize::table::read [file join $lut npn13G2_tt.tbl]]
+    set values [lmap nx {2 3 4} {vicsize::table::lookup $table cpi [dict create nx $nx vce_v 0.5 vbe_v 0.8]}]
+    lassign $values two three four
+    expr {abs($three / (($two + $four) / 2.0) - 1) < 1e-12}
+} -result 1
+
+test mean-2.3 {a copy whose fraction is an integer quotient reads Nx 3 as Nx 2 and fails the mean check} -body {
+    set copy [file join $work patched]
+    file mkdir $copy
+    file copy -force [file join $root lib] $copy
+    exec patch -s -d $copy -p1 < [file join $root tests cases interpolation_integer_fraction.patch]
+    set probe [interp create]
+    try {
+        $probe eval [list set auto_path [concat [list [file join $copy lib]] $auto_path]]
+        $probe eval {package require vicsize::devices}
+        $probe eval [list vicsize::devices::use $lut]
+        set three [$probe eval {dict get [vicsize::devices::npn tt 3 0.8 0.5] cpi}]
+        set two [$probe eval {dict get [vicsize::devices::npn tt 2 0.8 0.5] cpi}]
+    } finally {
+        interp delete $probe
+    }
+    set four [dict get [vicsize::devices::npn tt 4 0.8 0.5] cpi]
+    step [format "patched copy: cpi at Nx 3 %.5g F, Nx 2 %.5g F, mean of Nx 2 and Nx 4 %.5g F" $three $two \
+        [expr {($two + $four) / 2.0}]]
+    list [expr {$three == $two}] [expr {abs($three / (($two + $four) / 2.0) - 1) < 1e-9}]
+} -result {1 0}
+
+step "refusing an Nx past either end of the grid"
+foreach {case nx} {1 0.999 2 4.001 3 0 4 5} {
+    test refuse-1.$case "Nx $nx is refused with the table named" -body {
+        vicsize::devices::npn tt $nx 0.8 0.5
+    } -returnCodes error -result "the point nx = $nx lies outside the grid of [file join $lut npn13G2_tt.tbl] (1 to 4)"
+}
+
+test refuse-1.5 {Nx 1 and Nx 4, the ends themselves, are answered} -body {
+    lmap nx {1 4} {expr {[dict get [vicsize::devices::npn tt $nx 0.8 0.5] ic] > 0}}
+} -result {1 1}
 
 step "reading missing, garbled and older npn tables"
 test table-1.1 {a missing npn table is refused with its name} -body {

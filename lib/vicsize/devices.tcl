@@ -158,7 +158,7 @@ proc vicsize::devices::extend {table weights layout values} {
             if {$reciprocal} {
                 set fraction [expr {(1.0 / $value - 1.0 / $left) / (1.0 / $right - 1.0 / $left)}]
             } else {
-                set fraction [expr {($value - $left) / ($right - $left)}]
+                set fraction [expr {double($value - $left) / ($right - $left)}]
             }
             set remainder [expr {1.0 - $fraction}]
             set offset [expr {$stride * $index}]

@@ -184,7 +184,7 @@ proc vicsize::table::lookup {table column point} {
         } else {
             set left [lindex $values $upper-1]
             set right [lindex $values $upper]
-            set fraction [expr {($value - $left) / ($right - $left)}]
+            set fraction [expr {double($value - $left) / ($right - $left)}]
             set weights [list [list $left [expr {1.0 - $fraction}]] [list $right $fraction]]
         }
         set next {}
