@@ -64,6 +64,8 @@ proc trial {path} {
 
 foreach {case file reason} {
     1 refuse_q1_saturated.sizing.tcl {Q1 saturates, because M3 supplies * uA, less than Ic1 of * uA}
+    2 refuse_clamped.sizing.tcl {M7 leaves its table at vsb * V}
+    3 refuse_starved.sizing.tcl {I7 is starved, * uA against * uA at 0 uA}
 } {
     set path [file join $cases $file]
     step "predicting $file"
@@ -85,6 +87,43 @@ foreach {case file reason} {
             [string match "refused: $reason at *" [dict get $result failure]]
     } -result {Inf 0 1}
 }
+
+# Build the two photocurrent levels of a corner from branch currents in uA
+proc levels {quiet lit} {
+    set per_level {}
+    foreach iph {0 100e-6} currents [list $quiet $lit] {
+        set branches [dict create]
+        foreach branch {Ic1 I4D I4 I7} value $currents {
+            dict set branches $branch [expr {$value * 1e-6}]
+        }
+        lappend per_level $iph [dict create op [dict create currents $branches]]
+    }
+    return $per_level
+}
+
+set conditions [dict create name tt vdd 1.2 temp 27 ibias 1e-4 table tt]
+
+test starved-1.1 {I7 at 0.501 of its 0 uA current is not starved} -body {
+    vicsize::engine::starved $conditions [levels {100 100 100 200} {100 100 100 100.2}]
+} -result {}
+
+test starved-1.2 {I7 at 0.499 of its 0 uA current is refused with its currents} -body {
+    vicsize::engine::starved $conditions [levels {100 100 100 200} {100 100 100 99.8}]
+} -returnCodes error -result {refused: I7 is starved, 99.8 uA against 200.0 uA at 0 uA at tt, 100 uA}
+
+test starved-1.3 {of two starved branches the first in the list is named, with I4 listed before I7} -body {
+    list [catch {vicsize::engine::starved $conditions [levels {100 100 200 200} {100 100 90 80}]} message] $message
+} -result {1 {refused: I4 is starved, 90.0 uA against 200.0 uA at 0 uA at tt, 100 uA}}
+
+test starved-1.4 {a rise of the branch current at 100 uA is not starved} -body {
+    vicsize::engine::starved $conditions [levels {100 100 100 100} {400 100 100 100}]
+} -result {}
+
+test starved-1.5 {a level without a branch current fails} -body {
+    set per_level [levels {100 100 100 100} {100 100 100 100}]
+    lset per_level 3 [dict create op [dict create currents [dict create Ic1 1e-4]]]
+    vicsize::engine::starved $conditions $per_level
+} -returnCodes error -match glob -result {*I4D*}
 
 test solve-9.1 {a garbled table is no refusal: it stops the solve with its name} -body {
     set tables [file join $work lut]

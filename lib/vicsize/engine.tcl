@@ -444,7 +444,12 @@ proc vicsize::engine::network {setup conditions op} {
                         lappend elements [list c $g $d [dict get $values cgd] $name]
                         lappend elements [list c $d $b [dict get $values cdb] $name]
                         lappend elements [list c $s $b [dict get $values csb] $name]
-                        lassign [channel_noise $conditions $model [dict get $setup sizing $name] $values] white corner
+                        lassign [channel_noise $conditions $model [dict get $setup sizing $name] $values] white corner clamped
+                        # Refuse a bias past the grid of the noise tables
+                        if {[llength $clamped]} {
+                            refuse $conditions [dict get $op iph] "$name leaves its noise table at [join [lmap terminal $clamped {
+                                format "%s %.3f V" $terminal [dict get $values $terminal]}] {, }]"
+                        }
                         lappend noise [list $name $d $s $white $corner channel]
                     }
                 }
