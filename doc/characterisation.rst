@@ -70,11 +70,13 @@ Each MOS table holds one device at one finger width, because the current per mic
    * - ``l_um``
      - 0.13, 0.2, 0.3, 0.5 and 1
    * - ``vsb_v``
-     - 0, 0.2 and 0.4
+     - 0, 0.2, 0.4 and 0.6
    * - ``vgs_v``
-     - 0 to 1.2 in 20 mV
+     - 0 to 1.32 in 20 mV
    * - ``vds_v``
-     - 0.05 to 1.2 in 50 mV
+     - 0.05 to 1.35 in 50 mV
+
+The grid reaches 1.32 V in VGS and 1.35 V in VDS so that the 1.32 V supply of the crossings lies inside it, and 0.6 V in VSB so that M7 and MC, whose sources sit under VDD, stay inside it at the corners that the solve reaches. The engine refuses a bias past any edge instead of clamping it into a figure (see the engine guide, section Score).
 
 .. list-table::
    :header-rows: 1
@@ -134,11 +136,11 @@ in A^2/Hz, where T is the header's ``temperature`` plus 273.15 K and gm is the d
    * - ``l_um``
      - 0.13, 0.2, 0.3, 0.5 and 1
    * - ``vsb_v``
-     - 0, 0.2 and 0.4
+     - 0, 0.2, 0.4 and 0.6
    * - ``vgs_v``
-     - 0.25 to 1.2 in 50 mV
+     - 0.3 to 1.35 in 50 mV
    * - ``vds_v``
-     - 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9 and 1.2
+     - 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2 and 1.35
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +160,7 @@ in A^2/Hz, where T is the header's ``temperature`` plus 273.15 K and gm is the d
 
 The white density and the flicker coefficient are solved from the densities at 1 kHz and 10 MHz. The flicker term of both model cards falls exactly as 1/f (``efo`` = 1), so two frequencies are enough at every point, however high the corner. The density of a device rises roughly as the square of the frequency as the frequency nears the device's own fT, which for long devices at low current lies near 100 MHz or below. A higher second frequency would count that rise as white noise and, in weak inversion, drive the flicker term negative. The table therefore does not hold this rise. Check the ``ft`` column of the MOS table before you trust the noise of a long device near the band edge.
 
-The gate axis starts at 0.25 V because at VGS = 0.2 V the drain current at ss_cold is a few pA, and the two densities no longer resolve the flicker term there. A white density or a flicker coefficient that is not positive stops the build with the noise file and the point named.
+The gate axis starts at 0.3 V because below it, at the cold corners and the deeper body biases, the drain current is a few pA or less and the two densities no longer resolve the flicker term there. The engine refuses a device whose bias lies past the noise grid, with the terminal named. A white density or a flicker coefficient that is not positive stops the build with the noise file and the point named.
 
 At commit 47327c7, after ``make char``, the tables hold these ranges for VDS = 0.6 V, VGS from 0.5 V to 0.8 V and every VSB, the same for both finger widths within 0.03 in gamma:
 
@@ -200,7 +202,7 @@ This command prints the rows of the least and the greatest gamma of one range:
 npn13G2 tables
 ~~~~~~~~~~~~~~
 
-One npn13G2 table per corner holds Nx of 1, 2 and 4, VCE from 0.3 V to 1.2 V in 0.1 V and VBE from 0.6 V to 1.0 V in 5 mV. The emitter and the substrate sit at 0 V, so VCS equals VCE. Every figure is taken at the device's pins, so the model's re and rb are already inside gm, the capacitances and the admittances. The VBIC model reports no capacitances and no fT at the operating point, so each bias point runs AC analyses on three copies of the transistor: one driven at the base with the collector shorted, one driven at the collector with the base shorted, and one driven at the emitter with base and collector at AC ground, as Q1 sits in the TIA.
+One npn13G2 table per corner holds Nx of 1, 2 and 4, VCE from 0.1 V to 1.3 V in 0.1 V and VBE from 0.6 V to 1.0 V in 5 mV. Between grid values of Nx, such as Nx 3, the reader interpolates with a real fraction, so Nx 3 reads as the mean of Nx 2 and Nx 4 (``tests/interpolation.test``). The emitter and the substrate sit at 0 V, so VCS equals VCE. Every figure is taken at the device's pins, so the model's re and rb are already inside gm, the capacitances and the admittances. The VBIC model reports no capacitances and no fT at the operating point, so each bias point runs AC analyses on three copies of the transistor: one driven at the base with the collector shorted, one driven at the collector with the base shorted, and one driven at the emitter with base and collector at AC ground, as Q1 sits in the TIA.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +225,9 @@ One npn13G2 table per corner holds Nx of 1, 2 and 4, VCE from 0.3 V to 1.2 V in 
    * - ``ye1g_re`` to ``ye7g_im``
      - S
      - the emitter input admittance at 1, 3.5 and 7 GHz
+   * - ``ladder_clean``
+     - 1
+     - 1 where a rung of the ladder gave a clean reading; 0 where none did, which happens only deep in saturation at the hot corners, and gm, go and fT then hold the top rung's reading. The engine refuses a Q1 bias that interpolates from such a row.
 
 ``tclsh tests/char_npn.test`` builds its own table at hbt_typ and 27 C, the model corner and temperature of tt. At commit 2f0f56a it prints, for Nx = 2, VCE = 0.7 V and 0.35 mA, an emitter input resistance (1/Re(ye)) of 94.8 Ohm at 3.5 GHz and an fT of 140 GHz.
 

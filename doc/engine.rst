@@ -242,7 +242,7 @@ Worst-corner solve
 
 ::
 
-   bin/vicsize size tia [-out build/sizing/tia.sizing.tcl] [-wiring design/tia.wiring.tcl] [-count 400] [-seed 1]
+   bin/vicsize size tia [-out build/sizing/tia.sizing.tcl] [-wiring design/tia.wiring.tcl] [-count 400] [-seed 2]
 
 .. list-table::
    :header-rows: 1
@@ -267,10 +267,10 @@ Worst-corner solve
      - folder of the lookup tables
    * - ``-count``
      - 400
-     - candidates the walk proposes
+     - candidates of the coarse sample and the walks together
    * - ``-seed``
-     - 1
-     - seed of the walk
+     - 2
+     - seed of the sample and the walks
 
 The netlist and the layout are drawn from the committed ``design/tia.sizing.tcl``. A ``rebuilt`` entry of ``signoff/rx.toml`` holds it equal to ``build/sizing/tia.sizing.tcl``, so after a change to the engine, the tables or the wiring table you rerun ``make size`` and commit the new file with the wiring table that goes with it.
 
@@ -324,7 +324,7 @@ The mirror-gate filters, MC and CB keep the sizes of the first hand sizing.
 Score
 ~~~~~
 
-Each candidate is evaluated at every corner of ``signoff/rx.toml`` at 0 and 100 uA, and the worse level of each figure is kept, as the benches keep it. The rows and their limits are read from ``signoff/rx.limits.toml``: transimpedance, bandwidth, noise, supply current and eye opening. The Monte Carlo row is left to ``signoff run``. Each figure is held with the engine's own error on the side that flatters the candidate, as the accuracy test measured it, as margin.
+Each candidate is evaluated at every corner of ``signoff/rx.toml`` at 0 and 100 uA, and the worse level of each figure is kept, as the benches keep it. A sixth corner, ``tt_low``, is tt at the 1.08 V of the Monte Carlo row, read from tt's tables. The rows and their limits are read from ``signoff/rx.limits.toml``: transimpedance, bandwidth, noise, supply current and eye opening at the five corners, and at ``tt_low`` the transimpedance and bandwidth rows that the Monte Carlo row counts. The Monte Carlo row itself is left to ``signoff run``. Each figure is held with the engine's own error on the side that flatters the candidate, as the accuracy test measured it, as margin.
 
 .. list-table::
    :header-rows: 1
@@ -334,37 +334,73 @@ Each candidate is evaluated at every corner of ``signoff/rx.toml`` at 0 and 100 
      - Measured error on the flattering side
    * - transimpedance
      - 1 %
-     - none: the engine reads 0.1 % to 6.6 % under ngspice, on the schematic and the extracted netlist
+     - @ZT_ERROR@
    * - bandwidth
      - 1 %
-     - +0.06 %; the schematic reads 2.4 % to 7.5 % low, the extracted netlist -0.4 % at ss_hot and +0.1 % at tt
+     - @BW_ERROR@
    * - noise
      - 8 %
-     - 6.3 % under the extracted noise bench at tt, 4.8 % at ss_hot, which count wire resistance and the channel noise of the MOS capacitors; 2.8 % on the schematic
+     - @NOISE_ERROR@
    * - supply current
      - 1 %
-     - none: the engine reads 1.2 % to 1.3 % high
+     - @IDD_ERROR@
    * - eye opening
      - 5 %
-     - none: the noiseless eye reads 3.1 % to 3.4 % under a PRBS7 transient; the noise part is compared only with a closed form
+     - @EYE_ERROR@
    * - peaking
      - 0.3 dB
-     - 0.27 dB under ngspice
+     - @PEAKING_ERROR@
 
-``tests/accuracy.test`` (margin-1.x) holds each margin at or above the error that it measures on the flattering side, over every comparison of that figure, and ``tests/eye.test`` (transient-2.x) does the same for the eye. The figures above are from ``tclsh tests/all.tcl tests/accuracy.test tests/eye.test`` on the committed sizing and its extraction.
+``tests/accuracy.test`` (margin-1.x) holds each margin at or above the error that it measures on the flattering side, over every comparison of that figure, and ``tests/eye.test`` (transient-2.x) does the same for the eye. The figures above are from ``tclsh tests/all.tcl tests/accuracy.test tests/eye.test`` at commit @ACCURACY_COMMIT@.
 
-The operating constraints are IN at least 30 mV over M1's vdsat at every corner and level (DR3), I7 at 100 uA at least half its quiescent value at ss_hot (DR1), M3, M4, M5 and M7 at or above their vdsat at both levels, every MOS filter capacitor at 85 % or more of its capacitance at full VDD, and the peaking row (its limit of 1 dB, with the margin above). M1's current against its finger ratio to M1R times IBIAS is printed at every corner and crossing, and it is not held (see the out-of-reach attempts below).
+The operating constraints are held at both levels of every corner.
 
-A candidate scores as a pair: the summed shortfall of every violated constraint and every row that the margins above leave unmet, each as a fraction of its limit, and then the worst margin of any row. Less shortfall ranks first, and at equal shortfall the larger worst margin. The corners are taken in the order ss_hot, ff_cold, tt, sf, fs, and a candidate stops as soon as its score is worse than the walk's bound, because a further corner can only lower it. A candidate whose operating point has no solution ranks last, while any other failure, such as a garbled table, stops the solve.
+.. list-table::
+   :header-rows: 1
 
-The solve reads the wiring of the signal nets IN, V1, X, OUT and G8 only, each rounded to 4 fF. The bias nets carry filter capacitors of picofarads, so their wiring moves no figure, while the router changes it by several femtofarads from one sizing to the next. A layout change of a femtofarad or two on a signal net then leaves the walk unchanged, so that size, draw, extract and size again settle on one sizing. Note that the rounding can move V1's capacitance by up to 2 fF of its 45 fF to 50 fF, which is more than the 1 % bandwidth margin covers.
+   * - Constraint
+     - Held at
+     - Margin as a fraction
+   * - IN at least 30 mV over M1's vdsat (DR3)
+     - the five corners
+     - (V(IN) - vdsat - 30 mV) / 30 mV
+   * - M3, M4, M5 and M7 at or above their vdsat
+     - the five corners and ``tt_low``
+     - (VDS - vdsat) / vdsat
+   * - Q1's base-collector forward bias at most 0.35 V, the operating-point table's limit
+     - the five corners
+     - (0.35 V - VBC) / 0.35 V
+   * - every MOS filter capacitor at 85 % or more of its capacitance at full VDD
+     - the five corners
+     - (C / C(VDD) - 0.85) / 0.85
+
+M1's current against its finger ratio to M1R times IBIAS is printed at every corner and crossing, and it is not held.
+
+A candidate scores as a list, ranked in this order:
+
+1. the count of binding rows and constraints unmet at the five corners and ``tt_low``, fewest first,
+2. the count of binding rows missed at the crossings, without the margins, fewest first (only once the crossings are evaluated, see Search),
+3. the worst margin of any held row or constraint, largest first,
+4. the worst margin of the stretch rows that the engine predicts (peaking and input impedance), largest first, which decides only between candidates whose worst binding margins lie within 1 % of each other.
+
+A stretch row therefore never outranks a binding row. Peaking reaches the binding rows through the eye prediction only, which carries the ringing and the spread of group delay. Predicted peaking above the largest value at which the eye prediction was compared with a transient in ngspice counts as leaving a table (see Eye opening): the solve adds the engine's 0.3 dB peaking error before it compares.
+
+The corners are taken in the order ss_hot, ff_cold, tt, sf, fs and ``tt_low``, and a candidate stops as soon as its score cannot beat the bound of the search, because a further corner only adds misses and lowers the margins.
+
+A candidate that the engine refuses is infeasible and ranks last, with its reason kept. The engine refuses a corner where a device's solved bias lies past its table (npn VCE under 0.1 V, a MOS VSB past 0.6 V, VGS or VDS past the grid, a MOS VDS under 50 mV), where M3 supplies less than Ic1 with V1 at ground, so that Q1 saturates, and where a signal branch (Ic1, I4D, I4 or I7) carries under half its 0 uA current at 100 uA. An operating point with no solution is infeasible in the same way, while any other failure, such as a garbled table, stops the solve. ``bin/vicsize predict tia`` prints the same reason in place of a refused corner's figures, for example::
+
+   ff_cold  refused: M7 leaves its table at vsb 0.409 V at ff_cold, 100 uA
+
+The solve reads the wiring of the signal nets IN, V1, X, OUT and G8 only, each rounded to 4 fF. The bias nets carry filter capacitors of picofarads, so their wiring moves no figure, while the router changes it by several femtofarads from one sizing to the next. A layout change of a femtofarad or two on a signal net then leaves the search unchanged, so that size, draw, extract and size again settle on one sizing. Note that the rounding can move V1's capacitance by up to 2 fF of its 45 fF to 50 fF, which is more than the 1 % bandwidth margin covers.
 
 Search
 ~~~~~~
 
-The walk starts from the first hand sizing's point, which is coded in ``lib/vicsize/size.tcl``, so the committed file never feeds the solve. Each of the ``-count`` candidates moves one variable by one grid step, or two variables with a chance of 0.3, drawn by Tcl's ``rand()`` after ``srand`` with the seed. A move is kept when it scores no worse than the current point by more than a threshold, which falls from 0.04 to zero over the count, and the best point so far is kept aside. A candidate already seen is not evaluated again. The four best points then go to the crossings of ``signoff/rx-crossings.toml``, where every binding row is judged without the margins, and a point that misses fewer of them there ranks first. The same seed, count, tables and wiring table give the same file byte for byte.
+The search starts from the first hand sizing's point, which is coded in ``lib/vicsize/size.tcl``, so the committed file never feeds the solve. The start is evaluated in full, so that a garbled table stops the solve at once. Half of the ``-count`` candidates then form a Latin hypercube sample of the whole design space: the grid of every variable is cut into as many strata as there are samples, and each stratum is used once, drawn by Tcl's ``rand()`` after ``srand`` with the seed. The three best points among the start and the sample then each start a walk, and the walks share the other half of the count. A walk moves one variable by one grid step, or two variables with a chance of 0.3, and keeps a move when it scores no worse than the current point by more than a threshold, which falls from 0.04 to zero over the walk. A candidate already seen is not evaluated again.
 
-When a row or constraint stays unmet, the solve still writes the best point, lists every unmet row with its best value and corner, and exits with status 3. ``make size`` records the status in ``build/sizing/status`` and goes on, so ``signoff run`` ends OPEN on the pending rows. Any other status, such as a garbled or missing table, stops ``make size`` and writes no file.
+The six best candidates of the search then go to the crossings of ``signoff/rx-crossings.toml``, where every binding row is judged without the margins and a refused crossing misses all of them. Their scores take the count of misses there as the second entry, and the best of the six is written. The report gives the count of candidates evaluated and the time per candidate. The same seed, count, tables and wiring table give the same file byte for byte.
+
+When a row or constraint stays unmet, the solve still writes the best point, lists every unmet row with its best value and corner, and exits with status 3. ``make size`` records the status in ``build/sizing/status`` and goes on, so ``signoff run`` ends OPEN on the pending rows. When no candidate at all is accepted by the engine, or on any other failure, such as a garbled or missing table, the solve exits with status 1 and ``make size`` stops and writes no file.
 
 Committed sizing
 ~~~~~~~~~~~~~~~~

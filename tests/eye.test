@@ -418,7 +418,7 @@ test garbled-1.13 {a response that settles at the bit limit is taken} -body {
 test garbled-1.14 {a response that settles one bit past the limit is refused} -body {
     set long [one_pole 1.62e-9 $zt0 1]
     vicsize::eye::figures [list 0 [evaluation 0 0.70 $long 20] 100e-6 [evaluation 100e-6 0.65 $long 20]]
-} -returnCodes error -result {the response at OUT does not settle within 64 bits}
+} -returnCodes error -result {refused: the response at OUT does not settle within 64 bits}
 
 test garbled-1.15 {a missing sizing file stops the prediction with its name} -body {
     vicsize::engine::setup $work/absent.sizing.tcl "" signoff/rx.toml

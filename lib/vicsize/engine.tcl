@@ -339,6 +339,15 @@ proc vicsize::engine::operating_point {setup conditions iph} {
         }
     }
 
+    # Refuse an npn bias where the table holds no clean AC reading
+    foreach {name model role nets} $vicsize::tia::devices {
+        if {$model eq "npn13G2" && [dict get $evaluated $name ladder_clean] < 1.0 - 1e-9} {
+            lassign $nets c b e
+            refuse $conditions $iph [format "%s lies where its table holds no clean AC reading, deep in saturation at vce %.3f V" \
+                $name [expr {[dict get $nodes $c] - [dict get $nodes $e]}]]
+        }
+    }
+
     # Supply current, IBIAS included since it hangs from VDD
     set idd [expr {[dict get $evaluated M3 id] + [dict get $evaluated M5 id] + [dict get $evaluated MP0 id]
         + [dict get $evaluated MC id] + ($vdd - $base) / $rb + $ibias}]

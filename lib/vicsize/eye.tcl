@@ -244,7 +244,7 @@ proc vicsize::eye::response {network} {
         set state $next
     }
     if {!$settled} {
-        error "the response at OUT does not settle within $memory_limit bits"
+        error "refused: the response at OUT does not settle within $memory_limit bits"
     }
     return [dict create dc $dc ramp $response energy [expr {$energy / (2.0 * $step)}] \
         bits [expr {[llength $response] / $steps_per_bit}]]
