@@ -267,6 +267,38 @@ test hypercube-1.2 {the same seed gives the same sample, another seed another} -
     list [expr {$first eq $again}] [expr {$first eq $other}]
 } -result {1 0}
 
+step "the solve's progress count"
+
+# Fill a seen dict with refused and scored candidates and collect the reports
+proc told {refused scored} {
+    set seen [dict create]
+    set reports {}
+    for {set i 0} {$i < $refused + $scored} {incr i} {
+        set score [expr {$i < $refused ? {Inf {} -Inf -Inf} : {2 {} -0.1 0.0}}]
+        dict set seen [list $i] $score
+        vicsize::size::tell [list apply {{phase tried refused} {
+            upvar #0 told_reports reports
+            lappend reports [list $phase $tried $refused]
+        }}] $seen
+    }
+    return $::told_reports
+}
+
+test tell-1.1 {a report at the 25th candidate and none at the 24th or 26th} -body {
+    set ::told_reports {}
+    told 3 23
+} -result {{count 25 3}}
+
+test tell-1.2 {only refused candidates count as refused, not pruned ones} -body {
+    set ::told_reports {}
+    told 0 50
+} -result {{count 25 0} {count 50 0}}
+
+test tell-1.3 {a run of refusals is counted in full} -body {
+    set ::told_reports {}
+    told 30 20
+} -result {{count 25 25} {count 50 30}}
+
 step "unmet rows and constraints are named"
 
 test unmet-1.1 {the worst corner of an unmet row is named with its value} -body {

@@ -465,6 +465,15 @@ proc vicsize::size::hypercube {count} {
     return $points
 }
 
+# Report the count of candidates evaluated and refused at every 25th
+proc vicsize::size::tell {progress seen} {
+    set tried [dict size $seen]
+    if {$tried % 25 == 0} {
+        set refused [llength [lsearch -all -exact -index 0 [dict values $seen] Inf]]
+        {*}$progress count $tried $refused
+    }
+}
+
 # Walk from a start: a move changes one or two variables by one grid step
 # and is kept when it scores no worse than the current point by more than
 # a threshold, which shrinks to zero over the walk's count, so that the
@@ -495,6 +504,7 @@ proc vicsize::size::walk {setup rows corners start start_score count seen_name r
         set bound [list $unmet "" [expr {$worst - $allowance}] [expr {$stretch - $allowance}]]
         set result [trial $setup [sizing [point $next]] $rows $corners $bound]
         dict set seen $next [dict get $result score]
+        tell $progress $seen
         if {![dict get $result complete]} {
             continue
         }
@@ -539,6 +549,7 @@ proc vicsize::size::search {setup rows corners count seed {progress {}}} {
         set bound [expr {[llength $best] >= $starts ? [lindex $best [expr {$starts - 1}] 1] : ""}]
         set result [trial $setup [sizing [point $point]] $rows $corners $bound]
         dict set seen $point [dict get $result score]
+        tell $progress $seen
         if {[dict get $result complete]} {
             lappend ranked [list $point [dict get $result score]]
             {*}$progress coarse [dict size $seen] [dict get $result score]

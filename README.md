@@ -33,8 +33,8 @@ make test   # the same, then the tcltest suites, then print signoff/pending
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Characterise | `make char` | the PDK's models, the corners of `signoff/rx-crossings.toml` | one lookup table per device and corner in `build/lut/` |
-| Size | `make size` | the tables, `design/tia.wiring.tcl`, `signoff/rx.limits.toml` | `build/sizing/tia.sizing.tcl`, the sizing with the largest worst-case margin, and a report of every corner, row, constraint and crossing; status 3, recorded in `build/sizing/status`, names unmet rows and the build goes on |
-| Predict | `bin/vicsize predict tia` | `design/tia.sizing.tcl`, `design/tia.wiring.tcl`, the tables | the engine's figures, DC levels and device values at every corner and both photocurrent levels, on standard output |
+| Size | `make size` | the tables, `design/tia.wiring.tcl`, `signoff/rx.limits.toml` | `build/sizing/tia.sizing.tcl`, the sizing with the largest worst-case margin, and a report of every corner, row, constraint and crossing, with the candidate count and the time per candidate; while it runs it prints each better candidate and, every 25 candidates, how many were evaluated and how many the engine refused; status 3, recorded in `build/sizing/status`, names unmet rows and the build goes on |
+| Predict | `bin/vicsize predict tia` | `design/tia.sizing.tcl`, `design/tia.wiring.tcl`, the tables | the engine's figures, DC levels and device values at every corner and both photocurrent levels, on standard output; a corner whose operating point leaves a table, starves a branch or saturates Q1 prints the reason in place of its figures |
 | Emit | `make netlist` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `xschem/tia.sch`, `xschem/tia.sym`, `build/netlist/tia.spice` |
 | Draw | `make layout` | `design/tia.sizing.tcl`, `lib/vicsize/tia.tcl` | `build/gds/tia.gds`, `build/lef/tia.lef`, held equal to the committed `lef/tia.lef` |
 | Wiring | `make wiring` | `build/extracted/tia.spice` from `signoff extract` | `build/wiring/tia.wiring.tcl`, held equal to the committed `design/tia.wiring.tcl` |
