@@ -3,37 +3,38 @@
 # Do not edit: make size writes build/sizing/tia.sizing.tcl and the committed
 # copy is held equal to it. Predicted figures, worse photocurrent level:
 # corner                  zt_dbohm   bw_ghz   irn_pa   idd_ma opening_mv peaking_db  zin_ohm margin_mv
-# ss_hot                     54.63    2.595    18.74    1.280       50.6       0.00    132.5       104
-# ff_cold                    52.20    4.400    16.97    1.657       41.7       0.52     66.6        58
-# tt                         53.16    3.589    18.00    1.457       46.5       0.07     92.5        78
-# sf                         52.98    3.596    18.17    1.459       44.7       0.06     93.2        79
-# fs                         53.36    3.566    17.80    1.455       48.1       0.08     91.9        78
+# ss_hot                     54.26    2.882    18.42    1.171       51.6        2.3    165.1        86
+# ff_cold                    52.17    4.326    15.68    1.502       42.2       4.37     80.6        30
+# tt                         52.97    3.692    16.96    1.326       45.4       3.61    113.4        54
+# sf                         52.72    3.748    17.22     1.33       43.4       3.61    114.3        55
+# fs                         53.23    3.623    16.72    1.324       47.1       3.63    112.5        54
+# tt_low                     51.63    3.562    19.17    1.229          -        3.3    118.5       -59
 #
 # Worst-case margin of each row, with the engine's own error taken off:
-#   transimpedance   min 50     +27.5 % at ff_cold
-#   bandwidth        min 3.5    -26.6 % at ss_hot
-#   noise            max 20      -1.2 % at ss_hot
-#   supply_current   max 1.7     +1.5 % at ff_cold
-#   eye_opening      min 40      -0.9 % at ff_cold
-#   peaking          max 1      +47.6 % at ff_cold (stretch)
-#   input_impedance  max 100    -32.5 % at ss_hot (stretch)
+#   transimpedance   min 50     +19.4 % at tt_low
+#   bandwidth        min 3.5    -19.3 % at ss_hot
+#   noise            max 20      +0.5 % at ss_hot
+#   supply_current   max 1.7    +10.8 % at ff_cold
+#   eye_opening      min 40      +0.2 % at ff_cold
+#   peaking          max 1     -337.3 % at ff_cold (stretch)
+#   input_impedance  max 100    -65.1 % at ss_hot (stretch)
 
 # Input stage
 set tia(Q1)  {nx 3}
-set tia(M1)  {nf 20 wf 2 l 0.7}
+set tia(M1)  {nf 16 wf 2 l 0.7}
 set tia(M1R) {nf 2 wf 2 l 0.7}
 
 # Collector node and gain stage
-set tia(M3)  {nf 25 wf 1 l 0.25}
+set tia(M3)  {nf 21 wf 1 l 0.25}
 set tia(M4D) {nf 2 wf 1 l 0.13}
 set tia(M4)  {nf 5 wf 1 l 0.13}
 
 # Fold node and output stage
-set tia(M5)  {nf 26 wf 1.5 l 0.3}
+set tia(M5)  {nf 22 wf 1.5 l 0.25}
 set tia(M7)  {nf 24 wf 2 l 0.13}
-set tia(M8)  {nf 7 wf 2 l 0.2}
-set tia(R8)  {w 1 l 3.2}
-set tia(C8)  {nf 1 wf 2 l 1}
+set tia(M8)  {nf 9 wf 2 l 0.18}
+set tia(R8)  {w 1 l 4}
+set tia(C8)  {nf 1 wf 2 l 3}
 
 # Bias legs
 set tia(MB)  {nf 1 wf 2 l 0.7}
@@ -42,7 +43,7 @@ set tia(MN7) {nf 1 wf 2 l 0.7}
 set tia(MC)  {nf 1 wf 2 l 0.13}
 set tia(R7)  {w 0.5 l 34}
 set tia(MBB) {nf 1 wf 2 l 0.7}
-set tia(RB)  {w 0.5 l 5}
+set tia(RB)  {w 0.5 l 8}
 set tia(CB)  {nf 4 wf 5 l 5}
 
 # Mirror-gate filters

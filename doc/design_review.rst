@@ -3,7 +3,7 @@ Design review findings
 
 The architecture was reviewed before any design work, by working concrete cases through it at the worst corner with the kit's models. Each row below is one case that broke the plan, with its severity, the fix now in the architecture and the test or run that covers it. When you change the sizing, a bench, a fault or the layout, find the rows that touch it and check that their covering test still runs and passes. A cover marked as built runs in this release (the TIA spine, from the repository build to sign-off in CI). A cover that is not built yet names the step that builds it, and its row stays open until then.
 
-Rows DR1 to DR12 come from the review of the architecture, and rows DR13 to DR22 from its later findings on the first build, the TIA spine at commit 2f0f56a, and on the changed architecture. The measured and calculated figures in the failing-case and fix columns are quoted from the review (Design review of the architecture, and its section Findings after the first build), where they came from hand calculations, short single-device ngspice runs and studies of the spine. Limits, targets and sizes are the architecture's. A figure in the last column names the commit and the command that made it.
+Rows DR1 to DR12 come from the review of the architecture, rows DR13 to DR22 from its later findings on the first build, the TIA spine at commit 2f0f56a, and on the changed architecture, and rows DR24 to DR27 and DR33 from its review of the worst-corner solve at commit fb9a18c. Rows DR23 and DR28 to DR32 of that review belong to the LA cell and to the reworked input stage, which are not built yet; they get their rows with the steps that build them. The measured and calculated figures in the failing-case and fix columns are quoted from the review (Design review of the architecture, and its section Findings after the first build), where they came from hand calculations, short single-device ngspice runs and studies of the spine. Limits, targets and sizes are the architecture's. A figure in the last column names the commit and the command that made it.
 
 Findings
 --------
@@ -26,12 +26,12 @@ Findings
      - A half_input_bias patch that halves M1 alone moves I3 - Ic1 by half of Ic1, starves M7 and kills the output. A bandwidth measurement that finds no crossing then voids the run, and signoff counts a crash as a fault that was not caught.
      - high
      - The patch halves Q1's emitter current and lowers M3 by the same current, so only the input pole moves. Every bench prints a figure for a dead output.
-     - Built in part. Every bench prints a figure for a dead output, and the -3 dB frequency falls back to the sweep start with a note (tests/benches.test). tests/faults/half_input_bias.patch halves M1's fingers (20 to 10) and takes the same ten fingers out of M3 (25 to 15) in the committed sizing. Its row, bandwidth, does not pass on the clean design, so the fault cannot be caught yet and is not a ``[[fault]]`` entry (``vicsize:fault:half_input_bias`` in signoff/pending).
+     - Built in part. Every bench prints a figure for a dead output, and the -3 dB frequency falls back to the sweep start with a note (tests/benches.test). tests/faults/half_input_bias.patch halves M1's fingers (16 to 8) and takes the same eight fingers out of M3 (21 to 13) in the committed sizing. Its row, bandwidth, does not pass on the clean design, so the fault cannot be caught yet and is not a ``[[fault]]`` entry (``vicsize:fault:half_input_bias`` in signoff/pending).
    * - DR3
      - With IN at 0.15 V, M1 is below its PSP Vdsat, which is at least 0.148 V at 125 C in any inversion and 0.19 V for an M1 of 8 pA/sqrt(Hz) at ss_hot. M1 then carries only 0.62 to 0.85 of its ratio to M1R (0.64 at L = 0.13 um). Ic1 is no longer a ratio of IBIAS, and the engine fails its own 10 % gm check on a clean copy.
      - high
      - The IN target is Vdsat plus 30 mV at every corner (0.2 V to 0.27 V). M1R runs at M1's drain voltage, or the engine reads each mirror's current from the tables at its real VDS. Mirror currents are checked in the accuracy test at 10 %.
-     - Built in part. The engine takes every mirror's current from the tables at its own drain voltage, and ``vicsize predict tia`` prints the margin of IN over the vdsat of M1 at every corner and level. tests/accuracy.test holds Ic1, I4 and I7 within 10 % of ngspice at three sizings (rows accuracy-3.x). At commit 4b54b18 the largest error is +8.3 % on I4 at the low point and 0 uA, because the engine's I3 is about 1.7 % high and I4D = I3 - Ic1 carries that error several times over. The worst-corner solve (``vicsize size tia`` in lib/vicsize/size.tcl, run by ``make size``) holds IN at least 30 mV over the vdsat of M1 at every corner and both levels, and at commit fb9a18c ``bin/vicsize predict tia`` gives the committed sizing 58 mV at ff_cold, its least. The op bench does not print M1's vdsat yet, so the margin is not measured after extraction and ``vicsize:op:in_margin`` stays open.
+     - Built in part. The engine takes every mirror's current from the tables at its own drain voltage, and ``vicsize predict tia`` prints the margin of IN over the vdsat of M1 at every corner and level. tests/accuracy.test holds Ic1, I4 and I7 within 10 % of ngspice at three sizings (rows accuracy-3.x). At commit 4b54b18 the largest error is +8.3 % on I4 at the low point and 0 uA, because the engine's I3 is about 1.7 % high and I4D = I3 - Ic1 carries that error several times over. The worst-corner solve (``vicsize size tia`` in lib/vicsize/size.tcl, run by ``make size``) holds IN at least 30 mV over the vdsat of M1 at every corner and both levels, and at commit fb9a18c ``bin/vicsize predict tia`` gives the sizing committed then 58 mV at ff_cold, its least. The sizing of commit @S@ reaches 29.8 mV at ff_cold, 0.7 % short, and the solve lists it as an unmet constraint. The op bench does not print M1's vdsat yet, so the margin is not measured after extraction and ``vicsize:op:in_margin`` stays open.
    * - DR4
      - At -40 C and 1.08 V, VBE is 0.88 V to 0.89 V. The Q1 base then needs about 1.05 V, which leaves 30 mV for its bias leg. No corner, crossing or Monte Carlo run covered cold at low supply.
      - high
@@ -126,8 +126,33 @@ Findings
      - At -40 C and 1.08 V the Q1 base cannot sit high enough for M1. IN falls to 95 mV (ss) and 101 mV (ff) against M1's vdsat of 176 and 188 mV, and M1 carries 275 and 347 uA instead of nine times IBIAS. The gain and bandwidth rows still pass there. At tt the same point's M1 carries 409 uA against 450 uA, 9 % under its ratio.
      - high
      - The engine evaluates the crossings of signoff/rx-crossings.toml as well as the five corners, prints their figures, and ranks a candidate that misses a binding row at a crossing below one that does not. M1's ratio error at the five corners is held within 5 %, and at the cold 1.08 V crossings it is printed.
-     - Built in part. The solve takes its four best points to the seven crossings, judges every binding row there without margins, ranks by the count of misses, and prints each crossing's figures with M1's ratio error (``bin/vicsize size tia``). For the committed sizing at commit 6dae920 the crossings miss the eye row at ss_cold_low and ff_cold_low (33.6 and 33.2 mV), bandwidth and noise at ff_hot_low, bandwidth at ss_hot_fast_passives and supply current at ff_cold_high (1.746 mA), and M1 runs 20.7 % to 23.6 % under its ratio at the cold 1.08 V crossings with IN 51 to 56 mV under its vdsat. M1's ratio error at the five corners is 4.4 % to 8.6 % and is not held (``vicsize:engine:tia`` in signoff/pending). ``make crossings`` has not been run.
+     - Built in part. The solve takes its six best candidates to the seven crossings, judges every binding row there without margins, ranks by the count of misses after the count of misses at the corners, and prints each crossing's figures with M1's ratio error (``bin/vicsize size tia``). For the committed sizing at commit @S@ the crossings miss bandwidth and eye at ss_cold_low (3.23 GHz, 37.2 mV), the eye at ff_cold_low (36.9 mV), noise and eye at ff_hot_low (20.65 pA/sqrt(Hz), 39.7 mV) and bandwidth at ss_hot_fast_passives (2.69 GHz), and M1 runs 27.7 % and 29.4 % under its ratio at the cold 1.08 V crossings with IN 82 and 75 mV under its vdsat. M1's ratio error at the five corners is 5.0 % to 10.2 % and is not held (``vicsize:engine:tia`` in signoff/pending). ``make crossings`` has not been run.
 
+   * - DR24
+     - The solve held peaking, a stretch row, as a hard constraint and summed its shortfall with the shortfalls of the binding rows. A candidate with 3.9 dB of peaking at ff_cold added a shortfall of 3.2, while a bandwidth 27 % short at ss_hot added 0.27, so the solve kept a 2.6 GHz sizing with 0.5 dB of peaking over a 3.85 GHz one.
+     - high
+     - The solve ranks the binding rows and the operating constraints first: fewest unmet over the five corners and tt at 1.08 V, then fewest binding rows missed at the crossings, then the largest worst-case margin. The stretch rows only break a tie between margins within 1 % of each other. Peaking reaches the ranking through the eye prediction only.
+     - Built. ``vicsize::size::tally`` and ``better`` in lib/vicsize/size.tcl. tests/size.test tally-1.5 scores a candidate that meets every binding row with 2 dB of peaking against one that misses bandwidth with 0.5 dB, with the solve's own ``tally`` and ``better``, in both orders; tally-1.6 ranks a candidate that misses one crossing but meets the five corners over one that misses a corner, in both orders; better-2.1 to better-2.3 hold the 1 % tie from both sides and keep a stretch row from outranking a miss.
+   * - DR25
+     - The bandwidth row was recorded as out of reach after four attempts that all kept the V1 node as drawn. At ss_hot and 0 uA the V1 pole was 2.37 GHz, 0.76 mS into 51 fF, of which 16.6 fF was wiring against its 8 fF target.
+     - high
+     - A row is called out of reach only when the engine names the node that limits it and a change of circuit or layout at that node has been tried on the extracted netlist.
+     - Open. The reason of ``rx:spec:bandwidth`` in signoff/pending names the V1 node and the 100 uA level as the limits, with the engine's and the extraction's figures. The change of circuit at the input and at V1 is the next step, so the row is not yet called out of reach.
+   * - DR26
+     - The photodiode (160 fF), the load (50 fF), the bit rate and the photocurrent levels are fixed variables of the engine. A user with a 250 fF photodiode gets a sizing for 160 fF with no warning.
+     - medium
+     - Each block's operating conditions go into a spec file that ``vicsize size`` and ``vicsize predict`` read, with an option that names it, and a missing or garbled spec stops the command with the file and line.
+     - Not built yet (``vicsize:engine:options`` in signoff/pending).
+   * - DR27
+     - The engine clamped silently at a table edge and predicted a starved branch as if it were live. Where Q1's VCE fell under the npn table's 0.3 V or the VSB of M7 or MC passed 0.4 V, f-3dB read up to 249 % high, and where I4 or I7 fell under 20 uA the engine passed two rows that the circuit fails.
+     - high
+     - A candidate whose operating point leaves a table, starves a branch (under half its quiescent current) or saturates Q1 is refused: it is infeasible in the solve and ``vicsize predict`` prints the reason in place of figures. The tables are extended where the design needs them.
+     - Built. The npn tables start at VCE 0.1 V with a ``ladder_clean`` column, the MOS tables run to VSB 0.6 V and to VGS 1.32 V and VDS 1.35 V, and the engine refuses a point past any table's own edges, a noise-table clamp, an npn row without a clean AC reading and a starved branch (Characterisation guide; Sizing engine guide, section Refusals). tests/refusal.test predict-1.x to predict-3.x and solve-1.x to solve-3.x run a saturated-Q1, a clamped and a starved sizing of tests/cases/ through ``vicsize predict`` and the solve, and each is refused with its reason at every corner; starved-1.1 to starved-1.5 hold the starvation limit just either side of half in both orders. tests/interpolation.test holds Nx 3 of npn13G2 to the mean of Nx 2 and Nx 4 at every corner and the clamp of every table's edges (clamp-1.x, clamp-2.x).
+   * - DR33
+     - The ranking drives peaking onto the knee of the eye curve, where the eye model is unchecked. Up to about 8 dB of peaking from C8 raises the ss_hot bandwidth and the ff_cold eye, while past it the eye loses 6 to 11 mV per dB, and the eye prediction had been compared only on sizings with about 4 dB of peaking or less.
+     - medium
+     - Predicted peaking, with the engine's error added, above the largest peaking at which the eye prediction was compared with the eye transient is treated as leaving a table: the candidate is refused with the reason printed. The comparison includes one sizing with high peaking.
+     - Built. tests/cases/eye_peaking.sizing.tcl peaks by 7.81 dB at ff_cold in the engine (tests/eye.test peaking-1.1, at commit @EYE_COMMIT@), and the eye prediction refuses it with the limit in place (peaking-1.2). range-2.1 holds the limit, 7.80 dB in lib/vicsize/eye.tcl, at or under the largest peaking whose eye held within 15 % of the transient in the same run. noise-2.7 holds the eye's noise sigma at tt to ngspice's integrated output noise within 20 % on the schematic.
 
 How a row changes
 -----------------

@@ -164,7 +164,7 @@ Each level's network is stepped by the trapezoidal rule at 6.25 ps (32 steps a b
 
 The bias filters carry about 1.7 % of the DC transimpedance below 1 MHz. They see only the pattern's mean, so that share closes the eye and is counted in ``isi_mv``. Note that the input-referred density is held at its average from 1 MHz to f-3dB over the whole band, and that the photocurrent's own shot noise is left out.
 
-``tests/eye.test`` holds the noiseless eye within 15 % of a PRBS7 transient in ngspice (``tests/cases/eye_transient.spice``, the ac bench's fixture with a PWL photocurrent, steps of at most 1 ps read on a fixed 1 ps grid) at tt and ff_cold on two schematic netlists. The first is the committed sizing. The second is a high-peaking sizing (``tests/cases/eye_peaking.sizing.tcl``), the committed sizing with C8 and R8 both 5 um long, which the test emits and netlists with xschem. The transient's eye is measured over one pattern period after 20 bits at the same phases. At commit e623c62 (``tclsh tests/all.tcl tests/eye.test``) the figures are:
+``tests/eye.test`` holds the noiseless eye within 15 % of a PRBS7 transient in ngspice (``tests/cases/eye_transient.spice``, the ac bench's fixture with a PWL photocurrent, steps of at most 1 ps read on a fixed 1 ps grid) at tt and ff_cold on two schematic netlists. The first is the committed sizing. The second is a high-peaking sizing (``tests/cases/eye_peaking.sizing.tcl``), the sizing committed at commit fb9a18c with C8 and R8 both 5 um long, which the test emits and netlists with xschem. The transient's eye is measured over one pattern period after 20 bits at the same phases. At commit @EYE_COMMIT@ (``tclsh tests/all.tcl tests/eye.test``) the figures are:
 
 .. list-table::
    :header-rows: 1
@@ -178,36 +178,36 @@ The bias filters carry about 1.7 % of the DC transimpedance below 1 MHz. They se
      - Engine, with noise
    * - committed
      - tt
-     - 0.24 dB
-     - 50.39 mV at 1.031 bits
-     - 52.16 mV at 1.063 bits
-     - -3.4 %
-     - 46.38 mV
+     - 4.26 dB
+     - 50.31 mV at 0.969 bits
+     - 50.61 mV at 0.656 bits
+     - -0.6 %
+     - 45.73 mV
    * - committed
      - ff_cold
-     - 0.77 dB
-     - 45.49 mV at 1.031 bits
-     - 46.95 mV at 1.063 bits
-     - -3.1 %
-     - 41.62 mV
+     - 4.96 dB
+     - 44.55 mV at 1.094 bits
+     - 45.35 mV at 0.531 bits
+     - -1.8 %
+     - 40.15 mV
    * - high-peaking
      - tt
-     - 7.16 dB
-     - 46.88 mV at 1.094 bits
+     - 7.06 dB
+     - 46.71 mV at 1.094 bits
      - 48.22 mV at 1.031 bits
-     - -2.8 %
-     - 41.24 mV
+     - -3.1 %
+     - 41.13 mV
    * - high-peaking
      - ff_cold
-     - 7.87 dB
-     - 43.40 mV at 0.969 bits
+     - 7.81 dB
+     - 43.38 mV at 0.969 bits
      - 43.65 mV at 0.750 bits
      - -0.6 %
-     - 37.95 mV
+     - 37.99 mV
 
-The peaking is the engine's ``peaking_db`` at the worse level. The same run gives 468.7 Ohm at tt and 419.6 Ohm at ff_cold from the ac bench on both netlists, so the transient's eye is 1.11 and 1.12 times 100 uA times the bench transimpedance on the committed sizing, and 1.03 and 1.04 times on the high-peaking one. In that run the prediction takes 22 to 57 ms a corner once both evaluations are done.
+The peaking is the engine's ``peaking_db`` at the worse level, without wiring. The same run gives 451.5 Ohm at tt and 411.9 Ohm at ff_cold from the ac bench on the committed sizing's netlist and 468.7 and 419.6 Ohm on the high-peaking one, so the transient's eye is 1.12 and 1.10 times 100 uA times the bench transimpedance on the committed sizing, and 1.03 and 1.04 times on the high-peaking one. In that run the prediction takes 34 to 59 ms a corner once both evaluations are done.
 
-The prediction is used only up to the peaking at which it has been compared. ``vicsize::eye::peaking_limit`` holds 7.86 dB, the high-peaking sizing's 7.870 dB at ff_cold rounded down. ``vicsize::eye::figures`` refuses a pair of evaluations whose worse ``peaking_db`` lies above the limit, with an error that begins with ``refused:`` and names the peaking, its level and the limit, so such a candidate is treated as one that leaves a table. The high-peaking sizing is itself refused at ff_cold for this reason. The test fails when the limit lies above the largest peaking whose comparison held within 15 % in the same run, so you must add a comparison at a higher peaking before you raise the limit.
+The prediction is used only up to the peaking at which it has been compared. ``vicsize::eye::peaking_limit`` holds 7.80 dB, the high-peaking sizing's 7.809 dB at ff_cold rounded down to 0.01 dB. ``vicsize::eye::figures`` refuses a pair of evaluations whose worse ``peaking_db`` lies above the limit, with an error that begins with ``refused:`` and names the peaking, its level and the limit, so such a candidate is treated as one that leaves a table. The high-peaking sizing is itself refused at ff_cold for this reason. The test fails when the limit lies above the largest peaking whose comparison held within 15 % in the same run, so you must add a comparison at a higher peaking before you raise the limit.
 
 The noise sigma is compared at tt on the committed sizing's schematic netlist with the output noise of ngspice's ``.noise`` analysis (``tests/cases/eye_noise.spice``, the ac bench's fixture, 100 points a decade from 1 MHz to 50 GHz at 0 and 100 uA). The test integrates ``onoise_spectrum`` as a power of the frequency over each interval, as ngspice does, and holds ``sigma_mv`` within 20 % of the larger rms of the two levels. The integration is checked against a 1 kOhm, 1 pF RC at 27 C (``tests/cases/eye_noise_rc.spice``), whose band holds 99.4 % of kT/C, and against ngspice's ``onoise_total``. The same run gives:
 
@@ -225,15 +225,15 @@ The noise sigma is compared at tt on the committed sizing's schematic netlist wi
      - kT/C over the band, 64.180 uV
      - 0.0 %
    * - tt, 0 uA
-     - 0.7185 mV
-     - 0.7185 mV
+     - 0.8237 mV
+     - 0.8237 mV
      -
      -
    * - tt, 100 uA
-     - 0.7813 mV
-     - 0.7813 mV
-     - engine ``sigma_mv``, 0.692 mV
-     - -11.4 %
+     - 0.8618 mV
+     - 0.8618 mV
+     - engine ``sigma_mv``, 0.789 mV
+     - -8.4 %
 
 Worst-corner solve
 ------------------
@@ -334,22 +334,22 @@ Each candidate is evaluated at every corner of ``signoff/rx.toml`` at 0 and 100 
      - Measured error on the flattering side
    * - transimpedance
      - 1 %
-     - @ZT_ERROR@
+     - none: the engine reads it low in all 8 comparisons
    * - bandwidth
-     - 1 %
-     - @BW_ERROR@
+     - 2 %
+     - none in 8 comparisons; 1.06 % high on the extracted netlist at tt of the first pass of this sizing, which is why the margin is 2 %
    * - noise
      - 8 %
-     - @NOISE_ERROR@
+     - 7.76 % low, the extracted netlist at tt
    * - supply current
      - 1 %
-     - @IDD_ERROR@
+     - none: the engine reads it low in all 6 comparisons
    * - eye opening
      - 5 %
-     - @EYE_ERROR@
+     - none: the engine reads the noiseless eye 0.6 % to 3.1 % narrow in all 4 transients
    * - peaking
      - 0.3 dB
-     - @PEAKING_ERROR@
+     - 0.268 dB low, the high accuracy sizing at 100 uA
 
 ``tests/accuracy.test`` (margin-1.x) holds each margin at or above the error that it measures on the flattering side, over every comparison of that figure, and ``tests/eye.test`` (transient-2.x) does the same for the eye. The figures above are from ``tclsh tests/all.tcl tests/accuracy.test tests/eye.test`` at commit @ACCURACY_COMMIT@.
 
@@ -391,52 +391,96 @@ A candidate that the engine refuses is infeasible and ranks last, with its reaso
 
    ff_cold  refused: M7 leaves its table at vsb 0.409 V at ff_cold, 100 uA
 
-The solve reads the wiring of the signal nets IN, V1, X, OUT and G8 only, each rounded to 4 fF. The bias nets carry filter capacitors of picofarads, so their wiring moves no figure, while the router changes it by several femtofarads from one sizing to the next. A layout change of a femtofarad or two on a signal net then leaves the search unchanged, so that size, draw, extract and size again settle on one sizing. Note that the rounding can move V1's capacitance by up to 2 fF of its 45 fF to 50 fF, which is more than the 1 % bandwidth margin covers.
+The solve reads the wiring of the signal nets IN, V1, X, OUT and G8 only, each rounded to 4 fF. The bias nets carry filter capacitors of picofarads, so their wiring moves no figure, while the router changes it by several femtofarads from one sizing to the next. A layout change of a femtofarad or two on a signal net then leaves the search unchanged, so that size, draw, extract and size again settle on one sizing. Note that the rounding can move V1's capacitance by up to 2 fF of its 45 fF to 50 fF, which is more than the 2 % bandwidth margin covers.
 
 Search
 ~~~~~~
 
-The search starts from the first hand sizing's point, which is coded in ``lib/vicsize/size.tcl``, so the committed file never feeds the solve. The start is evaluated in full, so that a garbled table stops the solve at once. Half of the ``-count`` candidates then form a Latin hypercube sample of the whole design space: the grid of every variable is cut into as many strata as there are samples, and each stratum is used once, drawn by Tcl's ``rand()`` after ``srand`` with the seed. The three best points among the start and the sample then each start a walk, and the walks share the other half of the count. A walk moves one variable by one grid step, or two variables with a chance of 0.3, and keeps a move when it scores no worse than the current point by more than a threshold, which falls from 0.04 to zero over the walk. A candidate already seen is not evaluated again.
+The search starts from the first hand sizing's point, which is coded in ``lib/vicsize/size.tcl``, so the committed file never feeds the solve. The start is evaluated in full, so that a garbled table stops the solve at once. A quarter of the ``-count`` candidates then form a Latin hypercube sample of the whole design space: the grid of every variable is cut into as many strata as there are samples, and each stratum is used once, drawn by Tcl's ``rand()`` after ``srand`` with the seed. The three best points among the start and the sample then each start a walk, and the walks share the other three quarters of the count. Most points of the sample are refused by the engine or miss many rows, so the walks get the larger share: at seed 2 and 400 candidates a sample of half the count with walks of 66 moves reached 2.85 GHz at ss_hot in the engine, a sample of a quarter with walks of 100 moves 2.97 GHz (both runs with the wiring table of commit 2758bf9). A walk moves one variable by one grid step, or two variables with a chance of 0.3, and keeps a move when it scores no worse than the current point by more than a threshold, which falls from 0.04 to zero over the walk. A candidate already seen is not evaluated again.
 
-The six best candidates of the search then go to the crossings of ``signoff/rx-crossings.toml``, where every binding row is judged without the margins and a refused crossing misses all of them. Their scores take the count of misses there as the second entry, and the best of the six is written. The report gives the count of candidates evaluated and the time per candidate. The same seed, count, tables and wiring table give the same file byte for byte.
+The six best candidates of the search then go to the crossings of ``signoff/rx-crossings.toml``, where every binding row is judged without the margins and a refused crossing misses all of them. Their scores take the count of misses there as the second entry, and the best of the six is written. While the solve runs it prints each candidate that beats every earlier one, and after every 25 candidates the count evaluated and the count that the engine refused. The report gives the count of candidates evaluated and the time per candidate. The same seed, count, tables and wiring table give the same file byte for byte.
 
 When a row or constraint stays unmet, the solve still writes the best point, lists every unmet row with its best value and corner, and exits with status 3. ``make size`` records the status in ``build/sizing/status`` and goes on, so ``signoff run`` ends OPEN on the pending rows. When no candidate at all is accepted by the engine, or on any other failure, such as a garbled or missing table, the solve exits with status 1 and ``make size`` stops and writes no file.
 
 Committed sizing
 ~~~~~~~~~~~~~~~~
 
-``design/tia.sizing.tcl`` is the solve's output at seed 2 and 400 candidates with the wiring table of its own layout (``bin/vicsize size tia``, commit 6dae920, 330 candidates evaluated in 5 min 19 s on one core). Its header gives the predicted figures at every corner. Against the first hand sizing it spends more current in M1 (20 fingers), M3 (25 fingers at 0.25 um) and M5 (26 fingers at 0.3 um), uses three emitters in Q1 and a shorter RB, and so meets the IN margin at every corner (58 mV at ff_cold against 18 mV before). With the engine's margins taken off it misses the noise row by 1.2 % and the eye row by 0.9 %, and it gives up bandwidth. The solve exits with status 3 on it.
+``design/tia.sizing.tcl`` is the solve's output at seed 2 and 400 candidates with the wiring table of its own layout (``bin/vicsize size tia``, commit @SIZING_COMMIT@: 366 candidates evaluated in 789 s, 2.15 s a candidate, on one core of a machine that ran other jobs). Its header gives the predicted figures at every corner. Against the sizing committed at commit fb9a18c it runs M1 with 16 fingers (8 times IBIAS) and M3 with 21, uses fewer and shorter fingers in M5 (22 at 0.25 um), a wider M8 (9 fingers at 0.18 um), a longer R8 with C8 (4 um and 3 um) for peaking, and RB at 8 um instead of 5 um, which lowers the base of Q1. With the engine's margins taken off it meets every binding row at the five corners except bandwidth, by 0.5 % on noise and 0.2 % on the eye, and the solve exits with status 3 on it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row, worst corner
-     - Hand sizing
-     - Solve's sizing
-   * - bandwidth at ss_hot (GHz)
-     - 2.806
+   * - Figure at its worst corner
+     - Engine, commit fb9a18c sizing
+     - Engine, committed sizing
+     - Extracted, committed sizing
+   * - transimpedance, ff_cold (dBOhm)
+     - 52.20
+     - 52.17
+     - 52.58
+   * - bandwidth, ss_hot (GHz)
      - 2.595
-   * - noise at ss_hot (pA/sqrt(Hz))
-     - 18.53
+     - 2.882
+     - 2.934
+   * - noise, ss_hot (pA/sqrt(Hz))
      - 18.74
-   * - supply current at ff_cold (mA)
-     - 1.518
+     - 18.42
+     - 19.55
+   * - supply current, ff_cold (mA)
      - 1.657
-   * - eye opening at ff_cold (mV)
-     - not predicted
+     - 1.502
+     - 1.458
+   * - eye opening, ff_cold (mV)
      - 41.7
-   * - IN over M1's vdsat at ff_cold (mV)
-     - 18
-     - 58
+     - 42.2
+     - not measured (no eye bench yet)
+   * - peaking, ff_cold (dB, stretch)
+     - 0.52
+     - 4.37
+     - 4.49
+   * - bandwidth at tt and 1.08 V (GHz)
+     - not held
+     - 3.562
+     - 3.632
 
-The hand sizing's figures are from ``bin/vicsize predict tia`` at commit 6867cc8 with its own wiring table.
+The engine's figures of the commit fb9a18c sizing are its header's, predicted with the tables of that commit. The extracted figures are from ``signoff run signoff/rx.toml`` at commit @SIZING_COMMIT@ (build/signoff/rx-ci/spec/values.csv), and the 1.08 V figure from ``signoff sim signoff/rx.toml ac noise op --corner tt --at vdd=1.08``, where 40 mismatch samples give a bandwidth of 3.466 to 3.843 GHz (sigma 0.107 GHz), so 0.85 of them meet the transimpedance and bandwidth rows.
 
-Two passes settle: the first pass (wiring of the hand sizing's layout) and the second (wiring of the first pass's layout) differ in Q1, M1, M3 and RB, and the third pass, run with the second's layout, gives the committed file, whose own layout rounds to the same signal-net wiring (IN 8, V1 16, X 20, OUT 12 and G8 12 fF), so a further pass repeats it.
+The solve still leaves seven operating constraints unmet: M5 under its vdsat at ss_hot and at ``tt_low`` (3.9 % and 2.3 %), IN 0.7 % short of its 30 mV over M1's vdsat at ff_cold, Q1's base-collector forward bias over 0.35 V at ss_hot and fs (357 and 378 mV), and M3 13.4 % under its vdsat at ``tt_low`` and 100 uA. Each is held, and the search found no candidate that meets them together with the binding rows. M1 runs 5.0 % (ss_hot) to 10.2 % (ff_cold) under its ratio, and 18.4 % under at ``tt_low``.
 
-Out of reach
-~~~~~~~~~~~~
+One pass settles. The solve that wrote this sizing read the wiring table of the commit fb9a18c layout, and the layout of this sizing rounds to the same signal-net wiring (IN 8, V1 16, X 20, OUT 12 and G8 12 fF), so a further pass repeats it.
 
-The bandwidth row is not met at ss_hot. Three attempts with the engine and the committed tables, and a fourth in ngspice, were made before the row was left open:
+Holding Q1's base-collector forward bias at 0.35 V costs little in the engine. The same solve with the limit lifted (a scratch run with ``vbc_limit`` set to 10 V, the wiring table of commit 2758bf9, a coarse sample of half the count and the bandwidth margin at 1 %) reached 2.865 GHz at ss_hot, against 2.851 GHz for the run that held it with the same settings, and it then sat at 396 mV (ss_hot) and 409 mV (fs). This comparison was made in the engine only, not in ngspice.
+
+Open bandwidth row
+~~~~~~~~~~~~~~~~~
+
+The bandwidth row is not met at ss_hot: 2.934 GHz after extraction against 3.5 GHz. It is not called out of reach, because the change of circuit at the nodes that limit it, a DC photocurrent cancellation at the input and a faster V1 node, is the next step (design review DR25 and DR28). ``bin/vicsize predict tia`` names the two limits in its stage table at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Bandwidth
+     - Q1's input resistance
+     - Input pole
+     - V1 pole
+     - Output pole
+   * - 0 uA
+     - 3.366 GHz
+     - 121 Ohm
+     - 6.34 GHz
+     - 2.35 GHz
+     - 5.16 GHz
+   * - 100 uA
+     - 2.884 GHz
+     - 164 Ohm
+     - 4.74 GHz
+     - 3.26 GHz
+     - 3.69 GHz
+
+At 0 uA the V1 node limits: its pole at 2.35 GHz is the lowest, and the peaking from R8 and C8 lifts the bandwidth over it. At 100 uA, the level that gives the worse figure, Q1 loses 29 % of its current (341 to 243 uA), its input resistance rises by a third and the input pole falls to 4.74 GHz, while I7 falls to 58 % of its 0 uA current and the output pole to 3.69 GHz. Raising the V1 pole alone therefore cannot close the row: the 100 uA level must stop taking Q1's current first.
+
+The earlier attempts, made before the repair of the solve and the tables, reached at most 3.05 GHz at ss_hot without the operating constraints and 2.64 to 2.86 GHz with them. They are kept here as they were run:
 
 .. list-table::
    :header-rows: 1
@@ -444,50 +488,23 @@ The bandwidth row is not met at ss_hot. Three attempts with the engine and the c
    * - Attempt
      - Run
      - Best bandwidth at ss_hot
-   * - The solve over the whole design space, which includes R8 with C8 and the split of Q1 and M1, at seeds 1, 2 and 3
+   * - The old solve (a walk of 400 moves from one start) over the whole design space at seeds 1, 2 and 3
      - ``bin/vicsize size tia -count 400 -seed N`` with the hand sizing's wiring table, commit 9d952b9
      - 2.55, 2.55 and 2.58 GHz, with noise held at the limit less the engine's error
    * - A sweep of the gain chain (I4D, M4D, M4, R8, M8) around the start point at ss_hot, with the saturation constraints not held
      - a scratch script over ``vicsize::size::corner``, 162 points
      - 3.05 GHz at 18.1 pA/sqrt(Hz), with M5 and M7 under their vdsat and 1.8 dB of peaking
-   * - The solve with the wiring of IN, V1, X and OUT at the layout's targets (8, 8, 12 and 10 fF)
+   * - The old solve with the wiring of IN, V1, X and OUT at the layout's targets (8, 8, 12 and 10 fF)
      - ``bin/vicsize size tia -wiring W`` with a copy of the wiring table, commit 6dae920
      - 2.64 GHz
-
-Source degeneration of M3 was tried as a fourth attempt, in ngspice on a copy of the schematic netlist of the committed sizing, not in the topology. An rppd went between VDD and M3's source, and M3 got its own reference leg (a copy of MB into a copy of MP0 with its own rppd, trimmed so that I3 stays within 0.5 % of 510 uA at ss_hot), with RF3 fed from it. The ac and noise benches ran through ``reference::bench``, and the wiring of ``design/tia.wiring.tcl`` was added as lumped capacitors to ground. The scripts are scratch scripts and are not committed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Drop on M3's source at ss_hot
-     - Noise saved at equal sizing
-     - Best bandwidth at ss_hot at equal noise, with the wiring
-     - What it costs
-   * - none
-     - 0
-     - 2.61 GHz at 18.87 pA/sqrt(Hz)
-     -
-   * - 50 mV
-     - -24.3 (pA)^2/Hz
-     - 2.79 GHz (M5 28 fingers, M7 22)
-     - supply current at ff_cold 1.691 mA, M3 27 mV under vdsat at 100 uA
-   * - 100 mV
-     - -27.6 (pA)^2/Hz
-     - 2.81 to 2.86 GHz (M5 or M8 and R8 raised)
-     - supply current at ff_cold 1.699 mA, or 1.56 dB of peaking at ff_cold; M3 78 mV under vdsat at 100 uA
-   * - 150 mV
-     - -13.9 (pA)^2/Hz
-     - 2.75 GHz
-     - M3 under vdsat at both levels
-
-The saving matches the design review's estimate of about -30 (pA)^2/Hz, and spent on bandwidth at equal noise it buys about 0.2 to 0.25 GHz at ss_hot, a quarter of the gap to 3.5 GHz, while it spends the supply current or the peaking row at ff_cold. Widening M3 instead lowers the bandwidth, because the larger I4D raises V1 and takes M3 out of saturation at 100 uA. M3 degeneration is therefore not built into the topology.
-
-Closing the row needs a faster V1 node. At ss_hot and 0 uA the V1 pole is 2.37 GHz, with g_V1 of 0.76 mS into about 51 fF, of which 16.6 fF is wiring against the layout's target of 8 fF and 17 fF is M3's Cgd and Cdb. Both would have to fall, by a compact layout of the V1 group and by a PMOS mirror of higher current density, before the solve can reach 3.54 GHz.
+   * - Source degeneration of M3 (50 to 150 mV) with its own reference leg, in ngspice on a copy of the schematic netlist with the wiring as lumped capacitors; scratch scripts, not committed
+     - ``reference::bench`` on the copy, commit 6dae920
+     - 2.79 to 2.86 GHz at equal noise, at the cost of the supply current or the peaking at ff_cold and of M3 under its vdsat at 100 uA
 
 Accuracy
 --------
 
-``tests/accuracy.test`` evaluates three sizings of ``tests/cases/`` (``accuracy_low``, ``accuracy_nominal`` and ``accuracy_high``, at about 0.7, 1 and 1.3 times the signal currents) at tt on the schematic, with no wiring, and runs the same sizings through ``benches/tia_reference.spice`` in ngspice at both photocurrent levels. The nominal sizing is the first hand sizing, which is also the start point of the solve. No search is run. The largest errors at commit 4b54b18 (``tclsh tests/all.tcl tests/accuracy.test``) are:
+``tests/accuracy.test`` evaluates three sizings of ``tests/cases/`` (``accuracy_low``, ``accuracy_nominal`` and ``accuracy_high``, at about 0.7, 1 and 1.3 times the signal currents) at tt on the schematic, with no wiring, and runs the same sizings through ``benches/tia_reference.spice`` in ngspice at both photocurrent levels. The nominal sizing is the first hand sizing, which is also the start point of the solve. No search is run. The test then runs the ac and noise benches on the extracted netlist of the committed sizing and compares them with the engine's figures for that sizing and its wiring table. The largest errors at commit @ACCURACY_COMMIT@ (``tclsh tests/all.tcl tests/accuracy.test``) are:
 
 .. list-table::
    :header-rows: 1
@@ -546,8 +563,12 @@ Accuracy
      - nominal, 0 uA
    * - transimpedance and f-3dB of the extracted netlist, with the wiring table
      - 30 %
-     - -4.0 % and +0.5 %
-     - committed sizing, worse level
+     - -3.8 % and -1.7 %
+     - committed sizing, worse level, tt and ss_hot
+   * - noise of the extracted netlist, with the wiring table
+     - 20 %
+     - -7.8 %
+     - committed sizing, worse level, tt
 
 The I4 error comes from I4D = I3 - Ic1, a small difference of two large currents, which carries the engine's error of about 1.7 % in I3 several times over. The peaking is low by up to 0.27 dB, and ngspice's noise includes the channel noise of the MOS gate capacitors (C8 gives up to 7 (pA)^2/Hz), which the engine leaves out. The engine puts C8 in as a plain capacitor.
 

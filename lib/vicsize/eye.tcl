@@ -25,9 +25,10 @@ namespace eval vicsize::eye {
 
     # Largest peaking, in dB at the worse level, at which tests/eye.test
     # compared the eye with a PRBS7 transient in ngspice. It is the engine's
-    # 7.870 dB of tests/cases/eye_peaking.sizing.tcl at ff_cold, rounded
-    # down, and a sizing past it is refused as one that leaves a table.
-    variable peaking_limit 7.86
+    # 7.809 dB of tests/cases/eye_peaking.sizing.tcl at ff_cold, rounded
+    # down to 0.01 dB, and a sizing past it is refused as one that leaves a
+    # table.
+    variable peaking_limit 7.80
 }
 
 # Give one period of PRBS7 (x^7 + x^6 + 1) from a nonzero seven-bit seed

@@ -45,7 +45,7 @@ namespace eval vicsize::size {
     # and eye tests measure it against ngspice, held as margin on each row
     variable errors {
         zt_dbohm   0.01
-        bw_ghz     0.01
+        bw_ghz     0.02
         irn_pa     0.08
         idd_ma     0.01
         opening_mv 0.05
@@ -86,7 +86,7 @@ namespace eval vicsize::size {
 
     # Share of the candidates spent on the coarse sample, the walks that
     # start from its best points, and the finalists taken to the crossings
-    variable coarse_share 0.5
+    variable coarse_share 0.25
     variable starts 3
     variable finalists 6
 

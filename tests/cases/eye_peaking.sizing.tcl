@@ -1,5 +1,6 @@
 # High-peaking TIA sizing for the eye comparison: design/tia.sizing.tcl at commit fb9a18c with C8 at l 5 and R8 at l 5
-# Both values are on the solve's grid, C8 at its top. The engine predicts 7.87 dB of peaking at ff_cold without wiring.
+# Both values are on the solve's grid, C8 at its top. The engine predicts 7.81 dB of peaking at ff_cold without wiring
+# (tables of commit cad46ab and later; 7.87 dB with the earlier tables).
 # Input stage
 set tia(Q1)  {nx 3}
 set tia(M1)  {nf 20 wf 2 l 0.7}
