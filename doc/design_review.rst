@@ -31,7 +31,7 @@ Findings
      - With IN at 0.15 V, M1 is below its PSP Vdsat, which is at least 0.148 V at 125 C in any inversion and 0.19 V for an M1 of 8 pA/sqrt(Hz) at ss_hot. M1 then carries only 0.62 to 0.85 of its ratio to M1R (0.64 at L = 0.13 um). Ic1 is no longer a ratio of IBIAS, and the engine fails its own 10 % gm check on a clean copy.
      - high
      - The IN target is Vdsat plus 30 mV at every corner (0.2 V to 0.27 V). M1R runs at M1's drain voltage, or the engine reads each mirror's current from the tables at its real VDS. Mirror currents are checked in the accuracy test at 10 %.
-     - Built in part. The engine takes every mirror's current from the tables at its own drain voltage, and ``vicsize predict tia`` prints the margin of IN over the vdsat of M1 at every corner and level. tests/accuracy.test holds Ic1, I4 and I7 within 10 % of ngspice at three sizings (rows accuracy-3.x). At commit 4b54b18 the largest error is +8.3 % on I4 at the low point and 0 uA, because the engine's I3 is about 1.7 % high and I4D = I3 - Ic1 carries that error several times over. The worst-corner solve (``vicsize size tia`` in lib/vicsize/size.tcl, run by ``make size``) holds IN at least 30 mV over the vdsat of M1 at every corner and both levels, and at commit fb9a18c ``bin/vicsize predict tia`` gives the sizing committed then 58 mV at ff_cold, its least. The sizing of commit @S@ reaches 29.8 mV at ff_cold, 0.7 % short, and the solve lists it as an unmet constraint. The op bench does not print M1's vdsat yet, so the margin is not measured after extraction and ``vicsize:op:in_margin`` stays open.
+     - Built in part. The engine takes every mirror's current from the tables at its own drain voltage, and ``vicsize predict tia`` prints the margin of IN over the vdsat of M1 at every corner and level. tests/accuracy.test holds Ic1, I4 and I7 within 10 % of ngspice at three sizings (rows accuracy-3.x). At commit 4b54b18 the largest error is +8.3 % on I4 at the low point and 0 uA, because the engine's I3 is about 1.7 % high and I4D = I3 - Ic1 carries that error several times over. The worst-corner solve (``vicsize size tia`` in lib/vicsize/size.tcl, run by ``make size``) holds IN at least 30 mV over the vdsat of M1 at every corner and both levels, and at commit fb9a18c ``bin/vicsize predict tia`` gives the sizing committed then 58 mV at ff_cold, its least. The sizing of commit fc8b9f0 reaches 29.8 mV at ff_cold, 0.7 % short, and the solve lists it as an unmet constraint. The op bench does not print M1's vdsat yet, so the margin is not measured after extraction and ``vicsize:op:in_margin`` stays open.
    * - DR4
      - At -40 C and 1.08 V, VBE is 0.88 V to 0.89 V. The Q1 base then needs about 1.05 V, which leaves 30 mV for its bias leg. No corner, crossing or Monte Carlo run covered cold at low supply.
      - high
@@ -126,7 +126,7 @@ Findings
      - At -40 C and 1.08 V the Q1 base cannot sit high enough for M1. IN falls to 95 mV (ss) and 101 mV (ff) against M1's vdsat of 176 and 188 mV, and M1 carries 275 and 347 uA instead of nine times IBIAS. The gain and bandwidth rows still pass there. At tt the same point's M1 carries 409 uA against 450 uA, 9 % under its ratio.
      - high
      - The engine evaluates the crossings of signoff/rx-crossings.toml as well as the five corners, prints their figures, and ranks a candidate that misses a binding row at a crossing below one that does not. M1's ratio error at the five corners is held within 5 %, and at the cold 1.08 V crossings it is printed.
-     - Built in part. The solve takes its six best candidates to the seven crossings, judges every binding row there without margins, ranks by the count of misses after the count of misses at the corners, and prints each crossing's figures with M1's ratio error (``bin/vicsize size tia``). For the committed sizing at commit @S@ the crossings miss bandwidth and eye at ss_cold_low (3.23 GHz, 37.2 mV), the eye at ff_cold_low (36.9 mV), noise and eye at ff_hot_low (20.65 pA/sqrt(Hz), 39.7 mV) and bandwidth at ss_hot_fast_passives (2.69 GHz), and M1 runs 27.7 % and 29.4 % under its ratio at the cold 1.08 V crossings with IN 82 and 75 mV under its vdsat. M1's ratio error at the five corners is 5.0 % to 10.2 % and is not held (``vicsize:engine:tia`` in signoff/pending). ``make crossings`` has not been run.
+     - Built in part. The solve takes its six best candidates to the seven crossings, judges every binding row there without margins, ranks by the count of misses after the count of misses at the corners, and prints each crossing's figures with M1's ratio error (``bin/vicsize size tia``). For the committed sizing at commit fc8b9f0 the crossings miss bandwidth and eye at ss_cold_low (3.23 GHz, 37.2 mV), the eye at ff_cold_low (36.9 mV), noise and eye at ff_hot_low (20.65 pA/sqrt(Hz), 39.7 mV) and bandwidth at ss_hot_fast_passives (2.69 GHz), and M1 runs 27.7 % and 29.4 % under its ratio at the cold 1.08 V crossings with IN 82 and 75 mV under its vdsat. M1's ratio error at the five corners is 5.0 % to 10.2 % and is not held (``vicsize:engine:tia`` in signoff/pending). ``make crossings`` has not been run.
 
    * - DR24
      - The solve held peaking, a stretch row, as a hard constraint and summed its shortfall with the shortfalls of the binding rows. A candidate with 3.9 dB of peaking at ff_cold added a shortfall of 3.2, while a bandwidth 27 % short at ss_hot added 0.27, so the solve kept a 2.6 GHz sizing with 0.5 dB of peaking over a 3.85 GHz one.
@@ -152,7 +152,7 @@ Findings
      - The ranking drives peaking onto the knee of the eye curve, where the eye model is unchecked. Up to about 8 dB of peaking from C8 raises the ss_hot bandwidth and the ff_cold eye, while past it the eye loses 6 to 11 mV per dB, and the eye prediction had been compared only on sizings with about 4 dB of peaking or less.
      - medium
      - Predicted peaking, with the engine's error added, above the largest peaking at which the eye prediction was compared with the eye transient is treated as leaving a table: the candidate is refused with the reason printed. The comparison includes one sizing with high peaking.
-     - Built. tests/cases/eye_peaking.sizing.tcl peaks by 7.81 dB at ff_cold in the engine (tests/eye.test peaking-1.1, at commit @EYE_COMMIT@), and the eye prediction refuses it with the limit in place (peaking-1.2). range-2.1 holds the limit, 7.80 dB in lib/vicsize/eye.tcl, at or under the largest peaking whose eye held within 15 % of the transient in the same run. noise-2.7 holds the eye's noise sigma at tt to ngspice's integrated output noise within 20 % on the schematic.
+     - Built. tests/cases/eye_peaking.sizing.tcl peaks by 7.81 dB at ff_cold in the engine (tests/eye.test peaking-1.1, at commit fc8b9f0), and the eye prediction refuses it with the limit in place (peaking-1.2). range-2.1 holds the limit, 7.80 dB in lib/vicsize/eye.tcl, at or under the largest peaking whose eye held within 15 % of the transient in the same run. noise-2.7 holds the eye's noise sigma at tt to ngspice's integrated output noise within 20 % on the schematic.
 
 How a row changes
 -----------------

@@ -164,7 +164,7 @@ Each level's network is stepped by the trapezoidal rule at 6.25 ps (32 steps a b
 
 The bias filters carry about 1.7 % of the DC transimpedance below 1 MHz. They see only the pattern's mean, so that share closes the eye and is counted in ``isi_mv``. Note that the input-referred density is held at its average from 1 MHz to f-3dB over the whole band, and that the photocurrent's own shot noise is left out.
 
-``tests/eye.test`` holds the noiseless eye within 15 % of a PRBS7 transient in ngspice (``tests/cases/eye_transient.spice``, the ac bench's fixture with a PWL photocurrent, steps of at most 1 ps read on a fixed 1 ps grid) at tt and ff_cold on two schematic netlists. The first is the committed sizing. The second is a high-peaking sizing (``tests/cases/eye_peaking.sizing.tcl``), the sizing committed at commit fb9a18c with C8 and R8 both 5 um long, which the test emits and netlists with xschem. The transient's eye is measured over one pattern period after 20 bits at the same phases. At commit @EYE_COMMIT@ (``tclsh tests/all.tcl tests/eye.test``) the figures are:
+``tests/eye.test`` holds the noiseless eye within 15 % of a PRBS7 transient in ngspice (``tests/cases/eye_transient.spice``, the ac bench's fixture with a PWL photocurrent, steps of at most 1 ps read on a fixed 1 ps grid) at tt and ff_cold on two schematic netlists. The first is the committed sizing. The second is a high-peaking sizing (``tests/cases/eye_peaking.sizing.tcl``), the sizing committed at commit fb9a18c with C8 and R8 both 5 um long, which the test emits and netlists with xschem. The transient's eye is measured over one pattern period after 20 bits at the same phases. At commit fc8b9f0 (``tclsh tests/all.tcl tests/eye.test``) the figures are:
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +351,7 @@ Each candidate is evaluated at every corner of ``signoff/rx.toml`` at 0 and 100 
      - 0.3 dB
      - 0.268 dB low, the high accuracy sizing at 100 uA
 
-``tests/accuracy.test`` (margin-1.x) holds each margin at or above the error that it measures on the flattering side, over every comparison of that figure, and ``tests/eye.test`` (transient-2.x) does the same for the eye. The figures above are from ``tclsh tests/all.tcl tests/accuracy.test tests/eye.test`` at commit @ACCURACY_COMMIT@.
+``tests/accuracy.test`` (margin-1.x) holds each margin at or above the error that it measures on the flattering side, over every comparison of that figure, and ``tests/eye.test`` (transient-2.x) does the same for the eye. The figures above are from ``tclsh tests/all.tcl tests/accuracy.test tests/eye.test`` at commit fc8b9f0.
 
 The operating constraints are held at both levels of every corner.
 
@@ -405,7 +405,7 @@ When a row or constraint stays unmet, the solve still writes the best point, lis
 Committed sizing
 ~~~~~~~~~~~~~~~~
 
-``design/tia.sizing.tcl`` is the solve's output at seed 2 and 400 candidates with the wiring table of its own layout (``bin/vicsize size tia``, commit @SIZING_COMMIT@: 366 candidates evaluated in 789 s, 2.15 s a candidate, on one core of a machine that ran other jobs). Its header gives the predicted figures at every corner. Against the sizing committed at commit fb9a18c it runs M1 with 16 fingers (8 times IBIAS) and M3 with 21, uses fewer and shorter fingers in M5 (22 at 0.25 um), a wider M8 (9 fingers at 0.18 um), a longer R8 with C8 (4 um and 3 um) for peaking, and RB at 8 um instead of 5 um, which lowers the base of Q1. With the engine's margins taken off it meets every binding row at the five corners except bandwidth, by 0.5 % on noise and 0.2 % on the eye, and the solve exits with status 3 on it.
+``design/tia.sizing.tcl`` is the solve's output at seed 2 and 400 candidates with the wiring table of its own layout (``bin/vicsize size tia``, commit fc8b9f0: 366 candidates evaluated in 789 s, 2.15 s a candidate, on one core of a machine that ran other jobs). Its header gives the predicted figures at every corner. Against the sizing committed at commit fb9a18c it runs M1 with 16 fingers (8 times IBIAS) and M3 with 21, uses fewer and shorter fingers in M5 (22 at 0.25 um), a wider M8 (9 fingers at 0.18 um), a longer R8 with C8 (4 um and 3 um) for peaking, and RB at 8 um instead of 5 um, which lowers the base of Q1. With the engine's margins taken off it meets every binding row at the five corners except bandwidth, by 0.5 % on noise and 0.2 % on the eye, and the solve exits with status 3 on it.
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +443,7 @@ Committed sizing
      - 3.562
      - 3.632
 
-The engine's figures of the commit fb9a18c sizing are its header's, predicted with the tables of that commit. The extracted figures are from ``signoff run signoff/rx.toml`` at commit @SIZING_COMMIT@ (build/signoff/rx-ci/spec/values.csv), and the 1.08 V figure from ``signoff sim signoff/rx.toml ac noise op --corner tt --at vdd=1.08``, where 40 mismatch samples give a bandwidth of 3.466 to 3.843 GHz (sigma 0.107 GHz), so 0.85 of them meet the transimpedance and bandwidth rows.
+The engine's figures of the commit fb9a18c sizing are its header's, predicted with the tables of that commit. The extracted figures are from ``signoff run signoff/rx.toml`` at commit fc8b9f0 (build/signoff/rx-ci/spec/values.csv), and the 1.08 V figure from ``signoff sim signoff/rx.toml ac noise op --corner tt --at vdd=1.08``, where 40 mismatch samples give a bandwidth of 3.466 to 3.843 GHz (sigma 0.107 GHz), so 0.85 of them meet the transimpedance and bandwidth rows.
 
 The solve still leaves seven operating constraints unmet: M5 under its vdsat at ss_hot and at ``tt_low`` (3.9 % and 2.3 %), IN 0.7 % short of its 30 mV over M1's vdsat at ff_cold, Q1's base-collector forward bias over 0.35 V at ss_hot and fs (357 and 378 mV), and M3 13.4 % under its vdsat at ``tt_low`` and 100 uA. Each is held, and the search found no candidate that meets them together with the binding rows. M1 runs 5.0 % (ss_hot) to 10.2 % (ff_cold) under its ratio, and 18.4 % under at ``tt_low``.
 
@@ -504,7 +504,7 @@ The earlier attempts, made before the repair of the solve and the tables, reache
 Accuracy
 --------
 
-``tests/accuracy.test`` evaluates three sizings of ``tests/cases/`` (``accuracy_low``, ``accuracy_nominal`` and ``accuracy_high``, at about 0.7, 1 and 1.3 times the signal currents) at tt on the schematic, with no wiring, and runs the same sizings through ``benches/tia_reference.spice`` in ngspice at both photocurrent levels. The nominal sizing is the first hand sizing, which is also the start point of the solve. No search is run. The test then runs the ac and noise benches on the extracted netlist of the committed sizing and compares them with the engine's figures for that sizing and its wiring table. The largest errors at commit @ACCURACY_COMMIT@ (``tclsh tests/all.tcl tests/accuracy.test``) are:
+``tests/accuracy.test`` evaluates three sizings of ``tests/cases/`` (``accuracy_low``, ``accuracy_nominal`` and ``accuracy_high``, at about 0.7, 1 and 1.3 times the signal currents) at tt on the schematic, with no wiring, and runs the same sizings through ``benches/tia_reference.spice`` in ngspice at both photocurrent levels. The nominal sizing is the first hand sizing, which is also the start point of the solve. No search is run. The test then runs the ac and noise benches on the extracted netlist of the committed sizing and compares them with the engine's figures for that sizing and its wiring table. The largest errors at commit fc8b9f0 (``tclsh tests/all.tcl tests/accuracy.test``) are:
 
 .. list-table::
    :header-rows: 1
