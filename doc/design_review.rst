@@ -132,7 +132,7 @@ Findings
      - The solve held peaking, a stretch row, as a hard constraint and summed its shortfall with the shortfalls of the binding rows. A candidate with 3.9 dB of peaking at ff_cold added a shortfall of 3.2, while a bandwidth 27 % short at ss_hot added 0.27, so the solve kept a 2.6 GHz sizing with 0.5 dB of peaking over a 3.85 GHz one.
      - high
      - The solve ranks the binding rows and the operating constraints first: fewest unmet over the five corners and tt at 1.08 V, then fewest binding rows missed at the crossings, then the largest worst-case margin. The stretch rows only break a tie between margins within 1 % of each other. Peaking reaches the ranking through the eye prediction only.
-     - Built. ``vicsize::size::tally`` and ``better`` in lib/vicsize/size.tcl. tests/size.test tally-1.5 scores a candidate that meets every binding row with 2 dB of peaking against one that misses bandwidth with 0.5 dB, with the solve's own ``tally`` and ``better``, in both orders; tally-1.6 ranks a candidate that misses one crossing but meets the five corners over one that misses a corner, in both orders; better-2.1 to better-2.3 hold the 1 % tie from both sides and keep a stretch row from outranking a miss.
+     - Built. ``vicsize::size::tally`` and ``better`` in lib/vicsize/size.tcl. tests/size.test tally-1.5 scores a candidate that meets every binding row with 2 dB of peaking against one that misses bandwidth with 0.5 dB, with the solve's own ``tally`` and ``better``, in both orders; tally-1.6 ranks a candidate that misses one crossing but meets the five corners over one that misses a corner, in both orders; better-2.1 to better-2.3 hold the 1 % tie from both sides and keep a stretch row from outranking a miss. score-1.1 to score-1.3 run the solve's own ``score`` on the committed sizing over its six corners and hold it to the tally of their results, and to its bound.
    * - DR25
      - The bandwidth row was recorded as out of reach after four attempts that all kept the V1 node as drawn. At ss_hot and 0 uA the V1 pole was 2.37 GHz, 0.76 mS into 51 fF, of which 16.6 fF was wiring against its 8 fF target.
      - high

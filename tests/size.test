@@ -362,6 +362,40 @@ test space-1.3 {the written body reads back to the same sizing} -body {
     list $same [dict size $back]
 } -result [list 1 [expr {[llength $vicsize::tia::devices] / 4}]]
 
+step "the solve's score of the committed sizing over the six corners"
+
+# Build the corners as the solve does, with tt at 1.08 V added
+set score_setup [vicsize::engine::setup design/tia.sizing.tcl design/tia.wiring.tcl signoff/rx.toml]
+dict set score_setup wiring [vicsize::size::settled [vicsize::wiring::read design/tia.wiring.tcl]]
+set score_corners [dict create]
+foreach corner [dict get $score_setup corners] {
+    dict set score_corners [dict get $corner name] $corner
+}
+set score_low [dict get $score_corners tt]
+dict set score_low name tt_low
+dict set score_low vdd 1.08
+dict set score_low table tt
+dict set score_corners tt_low $score_low
+set full [vicsize::size::score $score_setup $rows $score_corners]
+step "committed sizing: score [dict get $full score]"
+
+test score-1.1 {the score of the committed sizing is the tally of its six corners, in the solve's order} -body {
+    list [dict get $full complete] [dict keys [dict get $full results]] \
+        [expr {[dict get $full score] eq [vicsize::size::tally $rows [dict get $full results]]}]
+} -result {1 {ss_hot ff_cold tt sf fs tt_low} 1}
+
+test score-1.2 {a bound with no miss stops the score after ss_hot, where the committed sizing misses bandwidth} -body {
+    set bound [list 0 "" 1.0 1.0]
+    set pruned [vicsize::size::score $score_setup $rows $score_corners $bound]
+    list [dict get $pruned complete] [dict keys [dict get $pruned results]] \
+        [vicsize::size::better [dict get $pruned score] $bound]
+} -result {0 ss_hot 0}
+
+test score-1.3 {a bound that the committed sizing beats lets every corner run} -body {
+    set bound [list [expr {[lindex [dict get $full score] 0] + 1}] "" -1.0 -1.0]
+    dict get [vicsize::size::score $score_setup $rows $score_corners $bound] complete
+} -result 1
+
 step "a 51.5 dBOhm candidate whose eye falls short is rejected"
 
 # M4 at four fingers and M8 at 0.15 um give about 51.5 dBOhm at tt, which
