@@ -387,7 +387,7 @@ A stretch row therefore never outranks a binding row. Peaking reaches the bindin
 
 The corners are taken in the order ss_hot, ff_cold, tt, sf, fs and ``tt_low``, and a candidate stops as soon as its score cannot beat the bound of the search, because a further corner only adds misses and lowers the margins.
 
-A candidate that the engine refuses is infeasible and ranks last, with its reason kept. The engine refuses a corner where a device's solved bias lies past its table (npn VCE under 0.1 V, a MOS VSB past 0.6 V, VGS or VDS past the grid, a MOS VDS under 50 mV), where M3 supplies less than Ic1 with V1 at ground, so that Q1 saturates, and where a signal branch (Ic1, I4D, I4 or I7) carries under half its 0 uA current at 100 uA. An operating point with no solution is infeasible in the same way, while any other failure, such as a garbled table, stops the solve. ``bin/vicsize predict tia`` prints the same reason in place of a refused corner's figures, for example::
+A candidate that the engine refuses is infeasible and ranks last, with its reason kept. The engine refuses a corner where a device's solved bias lies past its table (npn VCE under 0.1 V, a MOS VSB past 0.6 V, VGS or VDS past the grid, a MOS VDS under 50 mV), where a bias lies past the noise tables, where Q1 sits on an npn row without a clean AC reading (``ladder_clean`` under 1, deep in saturation), where M3 supplies less than Ic1 with V1 at ground, so that Q1 saturates, and where a signal branch (Ic1, I4D, I4 or I7) carries under half its 0 uA current at 100 uA. The eye prediction refuses peaking past its compared range and a response at OUT that does not settle within 64 bits. An operating point with no solution is infeasible in the same way, while any other failure, such as a garbled table, stops the solve. ``bin/vicsize predict tia`` prints the same reason in place of a refused corner's figures, for example::
 
    ff_cold  refused: M7 leaves its table at vsb 0.409 V at ff_cold, 100 uA
 
@@ -396,7 +396,7 @@ The solve reads the wiring of the signal nets IN, V1, X, OUT and G8 only, each r
 Search
 ~~~~~~
 
-The search starts from the first hand sizing's point, which is coded in ``lib/vicsize/size.tcl``, so the committed file never feeds the solve. The start is evaluated in full, so that a garbled table stops the solve at once. A quarter of the ``-count`` candidates then form a Latin hypercube sample of the whole design space: the grid of every variable is cut into as many strata as there are samples, and each stratum is used once, drawn by Tcl's ``rand()`` after ``srand`` with the seed. The three best points among the start and the sample then each start a walk, and the walks share the other three quarters of the count. Most points of the sample are refused by the engine or miss many rows, so the walks get the larger share: at seed 2 and 400 candidates a sample of half the count with walks of 66 moves reached 2.85 GHz at ss_hot in the engine, a sample of a quarter with walks of 100 moves 2.97 GHz (both runs with the wiring table of commit 2758bf9). A walk moves one variable by one grid step, or two variables with a chance of 0.3, and keeps a move when it scores no worse than the current point by more than a threshold, which falls from 0.04 to zero over the walk. A candidate already seen is not evaluated again.
+The search starts from the first hand sizing's point, which is coded in ``lib/vicsize/size.tcl``, so the committed file never feeds the solve. The start is evaluated in full, so that a garbled table stops the solve at once. A quarter of the ``-count`` candidates then form a Latin hypercube sample of the whole design space: the grid of every variable is cut into as many strata as there are samples, and each stratum is used once, drawn by Tcl's ``rand()`` after ``srand`` with the seed. The three best points among the start and the sample then each start a walk, and the walks share the other three quarters of the count. Most points of the sample are refused by the engine or miss many rows, so the walks get the larger share: at seed 2 and 400 candidates a sample of half the count with walks of 66 moves reached 2.85 GHz at ss_hot in the engine, a sample of a quarter with walks of 100 moves 2.97 GHz (both runs with the wiring table of commit 2758bf9 and the bandwidth margin then at 1 %). A walk moves one variable by one grid step, or two variables with a chance of 0.3, and keeps a move when it scores no worse than the current point by more than a threshold, which falls from 0.04 to zero over the walk. A candidate already seen is not evaluated again.
 
 The six best candidates of the search then go to the crossings of ``signoff/rx-crossings.toml``, where every binding row is judged without the margins and a refused crossing misses all of them. Their scores take the count of misses there as the second entry, and the best of the six is written. While the solve runs it prints each candidate that beats every earlier one, and after every 25 candidates the count evaluated and the count that the engine refused. The report gives the count of candidates evaluated and the time per candidate. The same seed, count, tables and wiring table give the same file byte for byte.
 
