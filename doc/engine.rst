@@ -445,7 +445,7 @@ Committed sizing
 
 The engine's figures of the commit fb9a18c sizing are its header's, predicted with the tables of that commit. The extracted figures are from ``signoff run signoff/rx.toml`` at commit fc8b9f0 (build/signoff/rx-ci/spec/values.csv), and the 1.08 V figure from ``signoff sim signoff/rx.toml ac noise op --corner tt --at vdd=1.08``, where 40 mismatch samples give a bandwidth of 3.466 to 3.843 GHz (sigma 0.107 GHz), so 0.85 of them meet the transimpedance and bandwidth rows.
 
-The solve still leaves seven operating constraints unmet: M5 under its vdsat at ss_hot and at ``tt_low`` (3.9 % and 2.3 %), IN 0.7 % short of its 30 mV over M1's vdsat at ff_cold, Q1's base-collector forward bias over 0.35 V at ss_hot and fs (357 and 378 mV), and M3 13.4 % under its vdsat at ``tt_low`` and 100 uA. Each is held, and the search found no candidate that meets them together with the binding rows. M1 runs 5.0 % (ss_hot) to 10.2 % (ff_cold) under its ratio, and 18.4 % under at ``tt_low``.
+The solve still leaves six operating constraints unmet: M5 under its vdsat at ss_hot and at ``tt_low`` (3.9 % and 2.3 %), IN 0.7 % short of its 30 mV over M1's vdsat at ff_cold, Q1's base-collector forward bias over 0.35 V at ss_hot and fs (357 and 378 mV), and M3 13.4 % under its vdsat at ``tt_low`` and 100 uA. Each is held, and the search found no candidate that meets them together with the binding rows. M1 runs 5.0 % (ss_hot) to 10.2 % (ff_cold) under its ratio, and 18.4 % under at ``tt_low``.
 
 One pass settles. The solve that wrote this sizing read the wiring table of the commit fb9a18c layout, and the layout of this sizing rounds to the same signal-net wiring (IN 8, V1 16, X 20, OUT 12 and G8 12 fF), so a further pass repeats it.
 
