@@ -147,7 +147,7 @@ Findings
      - The engine clamped silently at a table edge and predicted a starved branch as if it were live. Where Q1's VCE fell under the npn table's 0.3 V or the VSB of M7 or MC passed 0.4 V, f-3dB read up to 249 % high, and where I4 or I7 fell under 20 uA the engine passed two rows that the circuit fails.
      - high
      - A candidate whose operating point leaves a table, starves a branch (under half its quiescent current) or saturates Q1 is refused: it is infeasible in the solve and ``vicsize predict`` prints the reason in place of figures. The tables are extended where the design needs them.
-     - Built. The npn tables start at VCE 0.1 V with a ``ladder_clean`` column, the MOS tables run to VSB 0.6 V and to VGS 1.32 V and VDS 1.35 V, and the engine refuses a point past any table's own edges, a noise-table clamp, an npn row without a clean AC reading and a starved branch (Characterisation guide; Sizing engine guide, section Refusals). tests/refusal.test predict-1.x to predict-3.x and solve-1.x to solve-3.x run a saturated-Q1, a clamped and a starved sizing of tests/cases/ through ``vicsize predict`` and the solve, and each is refused with its reason at every corner; starved-1.1 to starved-1.5 hold the starvation limit just either side of half in both orders. tests/interpolation.test holds Nx 3 of npn13G2 to the mean of Nx 2 and Nx 4 at every corner and the clamp of every table's edges (clamp-1.x, clamp-2.x).
+     - Built. The npn tables start at VCE 0.1 V with a ``ladder_clean`` column, the MOS tables run to VSB 0.6 V and to VGS 1.32 V and VDS 1.35 V, and the engine refuses a point past any table's own edges, a noise-table clamp, an npn row without a clean AC reading and a starved branch (Characterisation guide; Sizing engine guide, section Refusals). tests/refusal.test predict-1.x to predict-3.x and solve-1.x to solve-3.x run a saturated-Q1, a clamped and a starved sizing of tests/cases/ through ``vicsize predict`` and the solve, and each is refused with its reason at every corner; starved-1.1 to starved-1.5 hold the starvation limit just either side of half in both orders. clamp-9.1 to clamp-9.3 hold the refusal of a MOS capacitor and a mirror-filter resistor whose gate leaves its table, and tests/size.test inverted-1.2 that of a full-VDD capacitor reference past 1.32 V. tests/interpolation.test holds Nx 3 of npn13G2 to the mean of Nx 2 and Nx 4 at every corner and the clamp of every table's edges (clamp-1.x, clamp-2.x).
    * - DR33
      - The ranking drives peaking onto the knee of the eye curve, where the eye model is unchecked. Up to about 8 dB of peaking from C8 raises the ss_hot bandwidth and the ff_cold eye, while past it the eye loses 6 to 11 mV per dB, and the eye prediction had been compared only on sizings with about 4 dB of peaking or less.
      - medium

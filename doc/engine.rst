@@ -387,7 +387,7 @@ A stretch row therefore never outranks a binding row. Peaking reaches the bindin
 
 The corners are taken in the order ss_hot, ff_cold, tt, sf, fs and ``tt_low``, and a candidate stops as soon as its score cannot beat the bound of the search, because a further corner only adds misses and lowers the margins.
 
-A candidate that the engine refuses is infeasible and ranks last, with its reason kept. The engine refuses a corner where a device's solved bias lies past its table (npn VCE under 0.1 V, a MOS VSB past 0.6 V, VGS or VDS past the grid, a MOS VDS under 50 mV), where a bias lies past the noise tables, where Q1 sits on an npn row without a clean AC reading (``ladder_clean`` under 1, deep in saturation), where M3 supplies less than Ic1 with V1 at ground, so that Q1 saturates, and where a signal branch (Ic1, I4D, I4 or I7) carries under half its 0 uA current at 100 uA. The eye prediction refuses peaking past its compared range and a response at OUT that does not settle within 64 bits. An operating point with no solution is infeasible in the same way, while any other failure, such as a garbled table, stops the solve. ``bin/vicsize predict tia`` prints the same reason in place of a refused corner's figures, for example::
+A candidate that the engine refuses is infeasible and ranks last, with its reason kept. The engine refuses a corner where a device's solved bias lies past its table (npn VCE under 0.1 V, a MOS VSB past 0.6 V, VGS or VDS past the grid, a MOS VDS under 50 mV, the gate of a MOS capacitor or filter resistor past the VGS grid), where a bias lies past the noise tables, where Q1 sits on an npn row without a clean AC reading (``ladder_clean`` under 1, deep in saturation), where M3 supplies less than Ic1 with V1 at ground, so that Q1 saturates, and where a signal branch (Ic1, I4D, I4 or I7) carries under half its 0 uA current at 100 uA. The eye prediction refuses peaking past its compared range and a response at OUT that does not settle within 64 bits. The solve also refuses a filter capacitor whose full-VDD reference, against which its inversion is judged, lies past the VGS grid. An operating point with no solution is infeasible in the same way, while any other failure, such as a garbled table, stops the solve. ``bin/vicsize predict tia`` prints the same reason in place of a refused corner's figures, for example::
 
    ff_cold  refused: M7 leaves its table at vsb 0.409 V at ff_cold, 100 uA
 

@@ -583,6 +583,14 @@ test peaking-1.2 {the engine refuses the high-peaking sizing at ff_cold with the
     list $status [expr {$peaking > $vicsize::eye::peaking_limit}] [string match "refused: *" $message]
 } -result {1 1 1}
 
+test peaking-1.3 {an allowance that takes the committed sizing's ff_cold peaking just past the limit is refused, just under is answered} -body {
+    set figures [dict get $predicted committed ff_cold]
+    set gap [expr {$vicsize::eye::peaking_limit - [dict get $figures peaking]}]
+    list [catch {vicsize::eye::figures [dict get $figures per_level] [expr {$gap + 0.001}]} message] \
+        [string match "refused: *with * dB of the engine's error added, is past *" $message] \
+        [catch {vicsize::eye::figures [dict get $figures per_level] [expr {$gap - 0.001}]}]
+} -result {1 1 0}
+
 # Write the transient deck of one corner on a netlist, with its PWL photocurrent
 proc write_transient {corner_name folder netlist} {
     global root cases

@@ -46,15 +46,7 @@ proc figure_lines {report} {
 # Corners and rows of the solve, with tt at 1.08 V added as the solve adds it
 set setup [vicsize::engine::setup design/tia.sizing.tcl design/tia.wiring.tcl signoff/rx.toml]
 set rows [vicsize::size::rows signoff/rx.toml]
-set corners [dict create]
-foreach corner [dict get $setup corners] {
-    dict set corners [dict get $corner name] $corner
-}
-set low [dict get $corners tt]
-dict set low name tt_low
-dict set low vdd 1.08
-dict set low table tt
-dict set corners tt_low $low
+set corners [vicsize::size::corners signoff/rx.toml]
 
 # Try a sizing file in the solve and answer its result
 proc trial {path} {
@@ -124,6 +116,42 @@ test starved-1.5 {a level without a branch current fails} -body {
     lset per_level 3 [dict create op [dict create currents [dict create Ic1 1e-4]]]
     vicsize::engine::starved $conditions $per_level
 } -returnCodes error -match glob -result {*I4D*}
+
+step "MOS capacitors and resistors past their tables"
+
+# Evaluate the committed sizing at tt and 0 uA with one device-model call
+# replaced by a script that reports a clamped VGS for the chosen models
+proc clamped_by {call models} {
+    global setup
+    set conditions [vicsize::engine::conditions [dict get [vicsize::size::corners signoff/rx.toml] tt]]
+    rename vicsize::devices::$call vicsize::devices::kept_$call
+    proc vicsize::devices::$call {corner model size vgs {clamped ""}} [string map [list @CALL@ $call @MODELS@ $models] {
+        if {$model in {@MODELS@} && $clamped ne ""} {
+            upvar 1 $clamped names
+            lappend names vgs
+        }
+        return [kept_@CALL@ $corner $model $size $vgs]
+    }]
+    try {
+        catch {vicsize::engine::operating_point $setup $conditions 0.0} message
+    } finally {
+        rename vicsize::devices::$call {}
+        rename vicsize::devices::kept_$call vicsize::devices::$call
+    }
+    return $message
+}
+
+test clamp-9.1 {a PMOS filter capacitor whose gate leaves its table is refused, the first in the topology named} -body {
+    clamped_by mos_capacitor sg13_lv_pmos
+} -match glob -result {refused: CF3 leaves its table at vgs * V at tt, 0 uA}
+
+test clamp-9.2 {a mirror-filter resistor whose gate leaves its table is refused} -body {
+    clamped_by mos_resistor {sg13_lv_nmos sg13_lv_pmos}
+} -match glob -result {refused: RF1 leaves its table at vgs * V at tt, 0 uA}
+
+test clamp-9.3 {with no clamp reported the operating point is answered} -body {
+    dict exists [clamped_by mos_capacitor {}] nodes
+} -result 1
 
 test solve-9.1 {a garbled table is no refusal: it stops the solve with its name} -body {
     set tables [file join $work lut]

@@ -362,22 +362,53 @@ test space-1.3 {the written body reads back to the same sizing} -body {
     list $same [dict size $back]
 } -result [list 1 [expr {[llength $vicsize::tia::devices] / 4}]]
 
+step "the corners of the solve"
+
+test corners-1.1 {the solve adds tt at the Monte Carlo row's 1.08 V as tt_low, read from tt's tables} -body {
+    set corners [vicsize::size::corners signoff/rx.toml]
+    set low [dict get $corners tt_low]
+    list [lsort [dict keys $corners]] [dict get $low vdd] [dict get $low table] \
+        [dict get [vicsize::engine::conditions $low] table] [dict get [dict get $corners tt] vdd]
+} -result {{ff_cold fs sf ss_hot tt tt_low} 1.08 tt tt 1.2}
+
+test corners-1.2 {a configuration whose Monte Carlo row names no supply fails} -body {
+    regsub {at = \{vdd = 1.08\}\n} [read_text signoff/rx.limits.toml] {} unsupplied
+    write_text [file join $work unsupplied.limits.toml] $unsupplied
+    write_text [file join $work unsupplied.toml] "include = \"[file join $work unsupplied.limits.toml]\"\n"
+    vicsize::size::corners [file join $work unsupplied.toml]
+} -returnCodes error -match glob -result {*gives no tt corner or no supply for the mc_yield row}
+
 step "the solve's score of the committed sizing over the six corners"
 
-# Build the corners as the solve does, with tt at 1.08 V added
+# Take the corners of the solve, with tt at 1.08 V added
 set score_setup [vicsize::engine::setup design/tia.sizing.tcl design/tia.wiring.tcl signoff/rx.toml]
 dict set score_setup wiring [vicsize::size::settled [vicsize::wiring::read design/tia.wiring.tcl]]
-set score_corners [dict create]
-foreach corner [dict get $score_setup corners] {
-    dict set score_corners [dict get $corner name] $corner
-}
-set score_low [dict get $score_corners tt]
-dict set score_low name tt_low
-dict set score_low vdd 1.08
-dict set score_low table tt
-dict set score_corners tt_low $score_low
+set score_corners [vicsize::size::corners signoff/rx.toml]
 set full [vicsize::size::score $score_setup $rows $score_corners]
 step "committed sizing: score [dict get $full score]"
+
+test inverted-1.1 {the capacitors' share of their full-VDD value is answered at 1.2 V} -body {
+    set conditions [vicsize::engine::conditions [dict get $score_corners tt]]
+    set evaluation [vicsize::engine::evaluate $score_setup $conditions 0.0]
+    lmap pair [vicsize::size::inverted $score_setup $conditions $evaluation] {lindex $pair 0}
+} -result {C8 CB CF1 CF3 CF5 CF7}
+
+test inverted-1.2 {a full-VDD reference past the tables' 1.32 V is refused, the first capacitor named} -body {
+    dict set conditions vdd 1.5
+    vicsize::size::inverted $score_setup $conditions $evaluation
+} -returnCodes error -result {refused: C8 at full VDD leaves its table at vgs 1.500 V at tt}
+
+test peaking-2.1 {the solve's corner adds the engine's peaking error before the eye's range is judged} -body {
+    set conditions [vicsize::engine::conditions [dict get $score_corners ff_cold]]
+    set kept $vicsize::size::peaking_error
+    set vicsize::size::peaking_error 5.0
+    try {
+        catch {vicsize::size::corner $score_setup $conditions} message
+    } finally {
+        set vicsize::size::peaking_error $kept
+    }
+    string match "refused: *with 5.00 dB of the engine's error added, is past *" $message
+} -result 1
 
 test score-1.1 {the score of the committed sizing is the tally of its six corners, in the solve's order} -body {
     list [dict get $full complete] [dict keys [dict get $full results]] \

@@ -301,12 +301,16 @@ proc vicsize::engine::operating_point {setup conditions iph} {
                 set vsb [expr {$sign * ([dict get $nodes $s] - [dict get $nodes $b])}]
                 switch -- $role {
                     capacitor {
-                        dict set evaluated $name [dict create c [vicsize::devices::mos_capacitor $corner $model \
-                            [dict get $setup sizing $name] $vgs]]
+                        set clamped {}
+                        set c [vicsize::devices::mos_capacitor $corner $model [dict get $setup sizing $name] \
+                            $vgs clamped]
+                        dict set evaluated $name [dict create c $c clamped $clamped]
                     }
                     filter {
-                        dict set evaluated $name [dict create r [vicsize::devices::mos_resistor $corner $model \
-                            [dict get $setup sizing $name] $vgs]]
+                        set clamped {}
+                        set r [vicsize::devices::mos_resistor $corner $model [dict get $setup sizing $name] \
+                            $vgs clamped]
+                        dict set evaluated $name [dict create r $r clamped $clamped]
                     }
                     default {
                         dict set evaluated $name [device $state $name $vgs $vds $vsb]
@@ -319,9 +323,10 @@ proc vicsize::engine::operating_point {setup conditions iph} {
         }
     }
 
-    # Refuse a device whose solved bias lies past its table
+    # Refuse a device whose solved bias lies past its table, the MOS
+    # capacitors and resistors included
     foreach {name model role nets} $vicsize::tia::devices {
-        if {$role in {capacitor filter} || $model eq "rppd"} {
+        if {$model eq "rppd"} {
             continue
         }
         set clamped [dict get $evaluated $name clamped]

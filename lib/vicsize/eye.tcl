@@ -374,14 +374,14 @@ proc vicsize::eye::sort_levels {per_level} {
 
 # Predict the eye of one corner. The caller can pass the evaluations at
 # 0 and 100 uA that it already holds, as level and evaluation pairs.
-proc vicsize::eye::predict {setup conditions {per_level {}}} {
+proc vicsize::eye::predict {setup conditions {per_level {}} {allowance 0.0}} {
     variable levels
     if {[llength $per_level] == 0} {
         foreach level $levels {
             lappend per_level $level [vicsize::engine::evaluate $setup $conditions $level]
         }
     }
-    return [figures $per_level]
+    return [figures $per_level $allowance]
 }
 
 # Give the eye figures of the evaluations at the two levels. Each level's
@@ -390,8 +390,10 @@ proc vicsize::eye::predict {setup conditions {per_level {}}} {
 # and ff_cold open 0.6 % to 3.4 % wider than that, so no blend of the two
 # levels is needed. The ISI figure is the swing less the noiseless eye, so
 # it also holds the share of the DC transimpedance that the slow bias
-# filters carry (about 1.7 % of the swing at tt).
-proc vicsize::eye::figures {per_level} {
+# filters carry (about 1.7 % of the swing at tt). An allowance in dB is
+# added to the predicted peaking before it is held to the compared range,
+# as the solve adds the engine's own peaking error.
+proc vicsize::eye::figures {per_level {allowance 0.0}} {
     variable steps_per_bit
     variable sigmas
     variable peaking_limit
@@ -422,9 +424,10 @@ proc vicsize::eye::figures {per_level} {
             set worst_peaking $peaking
         }
     }
-    if {$worst_peaking > $peaking_limit} {
-        error [format "refused: the predicted peaking of %.3f dB at %g uA is past %.2f dB, the largest at which the eye prediction was compared with ngspice" \
-            $worst_peaking [expr {$worst_level * 1e6}] $peaking_limit]
+    if {$worst_peaking + $allowance > $peaking_limit} {
+        error [format "refused: the predicted peaking of %.3f dB at %g uA%s is past %.2f dB, the largest at which the eye prediction was compared with ngspice" \
+            $worst_peaking [expr {$worst_level * 1e6}] \
+            [expr {$allowance > 0 ? [format ", with %.2f dB of the engine's error added," $allowance] : ""}] $peaking_limit]
     }
 
     lassign $outputs dark lit

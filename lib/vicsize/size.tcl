@@ -92,7 +92,8 @@ namespace eval vicsize::size {
 
     # Corners in the order that prunes a poor candidate soonest. tt_low is
     # tt at the Monte Carlo row's supply, where only the transimpedance and
-    # bandwidth rows that the row counts are held, with every constraint.
+    # bandwidth rows that the row counts are held, with the saturation
+    # constraints.
     variable order {ss_hot ff_cold tt sf fs tt_low}
     variable low_corner tt_low
     variable low_rows {transimpedance bandwidth}
@@ -204,13 +205,9 @@ proc vicsize::size::corner {setup conditions {eye 1} {kinds {margin saturation v
     set worse [dict map {figure pair} [vicsize::engine::worse $levels] {lindex $pair 0}]
     set prediction {}
     if {$eye} {
-        # Refuse peaking past the range over which the eye model was compared
-        set peaking [expr {[dict get $worse peaking_db] + $peaking_error}]
-        if {$peaking > $vicsize::eye::peaking_limit} {
-            error [format "refused: peaking of %.2f dB with the engine's error lies past the %.2f dB to which\
-                the eye prediction was compared at %s" $peaking $vicsize::eye::peaking_limit $name]
-        }
-        set prediction [vicsize::eye::predict $setup $conditions $levels]
+        # Predict the eye, which refuses peaking with the engine's error past
+        # the range over which the eye model was compared
+        set prediction [vicsize::eye::predict $setup $conditions $levels $peaking_error]
         dict set worse opening_mv [dict get $prediction opening_mv]
     }
 
@@ -273,7 +270,11 @@ proc vicsize::size::inverted {setup conditions evaluation} {
         set vgs [expr {abs([dict get $nodes $g] - [dict get $nodes $s])}]
         set size [dict get $setup sizing $name]
         set c [vicsize::devices::mos_capacitor $corner $model $size $vgs]
-        set full [vicsize::devices::mos_capacitor $corner $model $size $vdd]
+        set clamped {}
+        set full [vicsize::devices::mos_capacitor $corner $model $size $vdd clamped]
+        if {[llength $clamped]} {
+            error "refused: $name at full VDD leaves its table at vgs [format %.3f $vdd] V at [dict get $conditions name]"
+        }
         lappend result [list $name [expr {$c / $full}]]
     }
     return $result
@@ -588,25 +589,18 @@ proc vicsize::size::settled {wiring} {
     return $kept
 }
 
-# Run the solve: search, rank the best candidates at the crossings, and
-# return the report, the sizing file's text and the unmet rows
-proc vicsize::size::run {wiring config crossings_config tables count seed {progress {}}} {
+# Give the corners of the solve by name, in the configuration's order,
+# with tt at the Monte Carlo row's supply added as tt_low, read from tt's
+# tables
+proc vicsize::size::corners {config} {
     variable order
     variable low_corner
     variable low_row
-    variable finalists
     set read [vicsize::corners::read $config]
-    set setup [dict create sizing [sizing [point [start]]] \
-        wiring [settled [vicsize::wiring::read $wiring]] \
-        corners [dict get $read corners] sizing_path "" wiring_path $wiring]
-    vicsize::devices::use $tables
-    set rows [rows $config]
     set corners [dict create]
-    foreach corner [dict get $setup corners] {
+    foreach corner [dict get $read corners] {
         dict set corners [dict get $corner name] $corner
     }
-
-    # Add tt at the Monte Carlo row's supply, read from tt's tables
     set supply ""
     foreach spec [dict get $read specs] {
         if {[dict get $spec name] eq $low_row && [dict exists $spec at vdd]} {
@@ -626,6 +620,20 @@ proc vicsize::size::run {wiring config crossings_config tables count seed {progr
             error "$config lists no corner $name"
         }
     }
+    return $corners
+}
+
+# Run the solve: search, rank the best candidates at the crossings, and
+# return the report, the sizing file's text and the unmet rows
+proc vicsize::size::run {wiring config crossings_config tables count seed {progress {}}} {
+    variable finalists
+    set read [vicsize::corners::read $config]
+    set setup [dict create sizing [sizing [point [start]]] \
+        wiring [settled [vicsize::wiring::read $wiring]] \
+        corners [dict get $read corners] sizing_path "" wiring_path $wiring]
+    vicsize::devices::use $tables
+    set rows [rows $config]
+    set corners [corners $config]
     set crossings [dict create]
     foreach corner [dict get [vicsize::corners::read $crossings_config] corners] {
         if {![dict exists $corners [dict get $corner name]]} {
