@@ -3,7 +3,7 @@ Design review findings
 
 The architecture was reviewed before any design work, by working concrete cases through it at the worst corner with the kit's models. Each row below is one case that broke the plan, with its severity, the fix now in the architecture and the test or run that covers it. When you change the sizing, a bench, a fault or the layout, find the rows that touch it and check that their covering test still runs and passes. A cover marked as built runs in this release (the TIA spine, from the repository build to sign-off in CI). A cover that is not built yet names the step that builds it, and its row stays open until then.
 
-Rows DR1 to DR12 come from the review of the architecture, rows DR13 to DR22 from its later findings on the first build, the TIA spine at commit 2f0f56a, and on the changed architecture, and rows DR24 to DR27 and DR33 from its review of the worst-corner solve at commit fb9a18c. Rows DR23 and DR28 to DR32 of that review belong to the LA cell and to the reworked input stage, which are not built yet; they get their rows with the steps that build them. The measured and calculated figures in the failing-case and fix columns are quoted from the review (Design review of the architecture, and its section Findings after the first build), where they came from hand calculations, short single-device ngspice runs and studies of the spine. Limits, targets and sizes are the architecture's. A figure in the last column names the commit and the command that made it.
+Rows DR1 to DR12 come from the review of the architecture, rows DR13 to DR22 from its later findings on the first build, the TIA spine at commit 2f0f56a, and on the changed architecture, and rows DR24 to DR27 and DR33 from its review of the worst-corner solve at commit fb9a18c. Row DR34 comes from findings on the documents at commit 3f3de66. Rows DR23 and DR28 to DR32 of that review belong to the LA cell and to the reworked input stage, which are not built yet; they get their rows with the steps that build them. The measured and calculated figures in the failing-case and fix columns are quoted from the review (Design review of the architecture, and its section Findings after the first build), where they came from hand calculations, short single-device ngspice runs and studies of the spine. Limits, targets and sizes are the architecture's. A figure in the last column names the commit and the command that made it.
 
 Findings
 --------
@@ -36,7 +36,7 @@ Findings
      - At -40 C and 1.08 V, VBE is 0.88 V to 0.89 V. The Q1 base then needs about 1.05 V, which leaves 30 mV for its bias leg. No corner, crossing or Monte Carlo run covered cold at low supply.
      - high
      - Crossings at ss and ff, -40 C and 1.08 V are added. The base leg sits near VDD, since the base draws below 1 uA. A miss at either crossing is mended or listed in signoff/pending.
-     - Not built yet. ``make crossings`` runs the op and ac benches at both crossings in the crossings run, before the corners are closed.
+     - Built, outside CI. ``make crossings`` runs the ac, noise and op benches at both crossings on the extracted layout. At commit 3f3de66 ss_cold_low misses the bandwidth row (3.38 GHz), listed as ``rx-crossings:spec:bandwidth`` in signoff/pending, and ff_cold_low meets the transimpedance, bandwidth, noise and supply-current rows.
    * - DR5
      - engine_double_cap passed the accuracy test. When the input pole is not dominant, a doubled C_IN moves f-3dB by only 15 % to 22 % and leaves gm and Zt alone, which is within the 30 % bound. engine_no_body_effect moves gm + gmb of M7 by only 12 % to 14 % (gmb/gm of 0.14 to 0.16 at VSB = 0.3 V), so an honest 2 % error can hide it under a 10 % bound.
      - high
@@ -116,7 +116,7 @@ Findings
      - signoff/rx-crossings.toml includes signoff/rx.toml and so ran under the same run name. ``make crossings`` emptied the run folder that CI and the datasheet read, and a miss at a crossing could only be listed under the ``rx:spec:`` key of its row. That key either hides a CI regression of the row, or fails CI because the row passes in the CI run.
      - medium
      - The run name in signoff/rx.toml carries a variable, ``rx-$set``, and ``make crossings`` gives that variable another value. The crossings then get a run folder and pending keys of their own.
-     - Built. In signoff/rx.toml the run is named ``rx-$set`` and ``[vars]`` sets ``set = "ci"``, while ``make crossings`` calls signoff with ``-D set=crossings``. The one run of ``make crossings``, with its misses listed under ``rx-crossings:`` keys, has not been made yet (``vicsize:crossings``).
+     - Built. In signoff/rx.toml the run is named ``rx-$set`` and ``[vars]`` sets ``set = "ci"``, while ``make crossings`` calls signoff with ``-D set=crossings``. At commit 3f3de66 ``make crossings`` wrote its run into build/signoff/rx-crossings/, and its misses are listed under ``rx-crossings:`` keys in signoff/pending.
    * - DR21
      - As planned, one CI run could search for a sizing about 21 times: in ``make size``, six times in the accuracy test (two blocks at three points each), twelve times more in the two engine faults that repeat that test, and again in the infeasible and eye tests. At an assumed two minutes a search, that takes 42 of the 60 minutes before the Monte Carlo, eye and fault runs.
      - medium
@@ -126,7 +126,7 @@ Findings
      - At -40 C and 1.08 V the Q1 base cannot sit high enough for M1. IN falls to 95 mV (ss) and 101 mV (ff) against M1's vdsat of 176 and 188 mV, and M1 carries 275 and 347 uA instead of nine times IBIAS. The gain and bandwidth rows still pass there. At tt the same point's M1 carries 409 uA against 450 uA, 9 % under its ratio.
      - high
      - The engine evaluates the crossings of signoff/rx-crossings.toml as well as the five corners, prints their figures, and ranks a candidate that misses a binding row at a crossing below one that does not. M1's ratio error at the five corners is held within 5 %, and at the cold 1.08 V crossings it is printed.
-     - Built in part. The solve takes its six best candidates to the seven crossings, judges every binding row there without margins, ranks by the count of misses after the count of misses at the corners, and prints each crossing's figures with M1's ratio error (``bin/vicsize size tia``). For the committed sizing at commit fc8b9f0 the crossings miss bandwidth and eye at ss_cold_low (3.23 GHz, 37.2 mV), the eye at ff_cold_low (36.9 mV), noise and eye at ff_hot_low (20.65 pA/sqrt(Hz), 39.7 mV) and bandwidth at ss_hot_fast_passives (2.69 GHz), and M1 runs 27.7 % and 29.4 % under its ratio at the cold 1.08 V crossings with IN 82 and 75 mV under its vdsat. M1's ratio error at the five corners is 5.0 % to 10.2 % and is not held (``vicsize:engine:tia`` in signoff/pending). ``make crossings`` has not been run.
+     - Built in part. The solve takes its six best candidates to the seven crossings, judges every binding row there without margins, ranks by the count of misses after the count of misses at the corners, and prints each crossing's figures with M1's ratio error (``bin/vicsize size tia``). For the committed sizing at commit fc8b9f0 the crossings miss bandwidth and eye at ss_cold_low (3.23 GHz, 37.2 mV), the eye at ff_cold_low (36.9 mV), noise and eye at ff_hot_low (20.65 pA/sqrt(Hz), 39.7 mV) and bandwidth at ss_hot_fast_passives (2.69 GHz), and M1 runs 27.7 % and 29.4 % under its ratio at the cold 1.08 V crossings with IN 82 and 75 mV under its vdsat. M1's ratio error at the five corners is 5.0 % to 10.2 % and is not held (``vicsize:engine:tia`` in signoff/pending). On the extracted layout, ``make crossings`` at commit 3f3de66 misses bandwidth at ss_cold_low (3.38 GHz), ff_hot_low (3.37 GHz) and ss_hot_fast_passives (2.77 GHz) and noise at ff_hot_low (20.85 pA/sqrt(Hz)), and meets the transimpedance, bandwidth, noise and supply-current rows at the other crossings; the eye bench is not built.
 
    * - DR24
      - The solve held peaking, a stretch row, as a hard constraint and summed its shortfall with the shortfalls of the binding rows. A candidate with 3.9 dB of peaking at ff_cold added a shortfall of 3.2, while a bandwidth 27 % short at ss_hot added 0.27, so the solve kept a 2.6 GHz sizing with 0.5 dB of peaking over a 3.85 GHz one.
@@ -153,6 +153,11 @@ Findings
      - medium
      - Predicted peaking, with the engine's error added, above the largest peaking at which the eye prediction was compared with the eye transient is treated as leaving a table: the candidate is refused with the reason printed. The comparison includes one sizing with high peaking.
      - Built. tests/cases/eye_peaking.sizing.tcl peaks by 7.81 dB at ff_cold in the engine (tests/eye.test peaking-1.1, at commit fc8b9f0), and the eye prediction refuses it with the limit in place (peaking-1.2). range-2.1 holds the limit, 7.80 dB in lib/vicsize/eye.tcl, at or under the largest peaking whose eye held within 15 % of the transient in the same run. noise-2.7 holds the eye's noise sigma at tt to ngspice's integrated output noise within 20 % on the schematic.
+   * - DR34
+     - OUT falls with DC photocurrent, under 0.6 V at every corner; a fixed 50 uA reference fails noise at ss_hot; six crossings miss noise.
+     - medium
+     - README and open-item list state them.
+     - Built. README, The TIA; ``rx-crossings:spec:noise``.
 
 How a row changes
 -----------------

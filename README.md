@@ -48,10 +48,28 @@ One edit of `design/tia.sizing.tcl` re-sizes both the schematic and the layout. 
 | Pin | Direction | Description |
 |---|---|---|
 | IN | input | photodiode anode, low impedance |
-| OUT | output | single-ended output, about 0.6 V to 0.7 V DC |
-| IBIAS | input | 50 uA reference current into a diode-connected NMOS |
+| OUT | output | single-ended output; its DC level falls as the DC photocurrent rises, from 0.536 V to 0.595 V with no light to 0.481 V to 0.544 V at 100 uA over the five corners (table below) |
+| IBIAS | input | reference current into a diode-connected NMOS that moves with the corners as the specification sets them: 50 uA at tt, sf and fs, 45 uA at ss_hot and 55 uA at ff_cold; a fixed 50 uA reference fails the noise row at ss_hot (below) |
 | VDD | supply | 1.2 V |
 | VSS | supply | ground, also the substrate |
+
+OUT sits at the gate-source voltage of M8 at the current of M7. DC photocurrent takes current out of M7 (400 uA with no light and 227 uA at 100 uA at tt), so OUT falls as the light rises. If you couple the next stage at DC, it must take the whole range below. The levels are those of the extracted layout from the op bench, `out_v_0` and `out_v_100` of `signoff sim signoff/rx.toml ac noise op` at commit 3f3de66:
+
+| Corner | OUT at 0 uA (V) | OUT at 100 uA (V) |
+|---|---|---|
+| tt | 0.566 | 0.513 |
+| ss_hot | 0.576 | 0.516 |
+| ff_cold | 0.542 | 0.493 |
+| sf | 0.595 | 0.544 |
+| fs | 0.536 | 0.481 |
+
+The sign-off run takes the reference current that the specification's corners set, so give the TIA a reference that follows the process in the same way. At ss_hot (ss, 125 C, 1.2 V, slow resistors, capacitors and HBT) the noise of the extracted TIA depends on it, against the row's limit of 20 pA/sqrt(Hz); `signoff sim signoff/rx.toml ac noise op --corner ss_hot --at ibias=45e-6,50e-6,55e-6` at commit 3f3de66 gives:
+
+| IBIAS at ss_hot | Noise (pA/sqrt(Hz)) | Noise row |
+|---|---|---|
+| 45 uA, the specification's | 19.55 | met |
+| 50 uA, a fixed reference | 20.63 | failed |
+| 55 uA | 21.74 | failed |
 
 The topology is kept in `lib/vicsize/tia.tcl` and the sizes in `design/tia.sizing.tcl`, which `make size` writes into `build/sizing/` and you commit with the wiring table of its layout (Sizing engine guide, section Worst-corner solve). The testbenches are plain ngspice decks in `benches/`:
 
